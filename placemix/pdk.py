@@ -1,0 +1,161 @@
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+KIT = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+LIBRARY = "SG13_dev"
+
+DBU = 0.001
+GRID = 0.005
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "TRANS": (26, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "EmWind": (33, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "prBoundary": (189, 4),
+}
+
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+# layout rules, um
+RULES = {
+    "Act.a": 0.15,
+    "Act.b": 0.21,
+    "Cnt.a": 0.16,
+    "Cnt.b": 0.18,
+    "Cnt.b1": 0.20,
+    "Cnt.c": 0.07,
+    "Cnt.g2": 0.09,
+    "pSD.a": 0.31,
+    "pSD.c1": 0.03,
+    "M1.a": 0.16,
+    "M1.b": 0.18,
+    "M1.c1": 0.05,
+    "M1.e": 0.22,
+    "Mn.a": 0.20,
+    "Mn.b": 0.21,
+    "Mn.c1": 0.05,
+    "Mn.e": 0.24,
+    "V1.a": 0.19,
+    "V1.b": 0.22,
+    "V1.c1": 0.05,
+    "Vn.a": 0.19,
+    "Vn.b": 0.22,
+    "Vn.c1": 0.05,
+    "npnG2.c": 0.20,
+    "npnG2.d": 1.21,
+    "npnG2.e": 0.27,
+}
+
+
+def rule(name):
+    return RULES[name]
+
+
+def metal_width(metal):
+    return rule("M1.a") if metal == "Metal1" else rule("Mn.a")
+
+
+def metal_space(metal):
+    return rule("M1.b") if metal == "Metal1" else rule("Mn.b")
+
+
+def via_size(via):
+    return rule("V1.a") if via == "Via1" else rule("Vn.a")
+
+
+def via_space(via):
+    return rule("V1.b") if via == "Via1" else rule("Vn.b")
+
+
+def via_endcap(via):
+    return rule("V1.c1") if via == "Via1" else rule("Vn.c1")
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    kit = Path(root) / KIT
+    if not kit.is_dir():
+        raise RuntimeError(f"no kit {KIT} under {root}")
+    return kit
+
+
+_loaded = False
+
+
+def load_pcells():
+    global _loaded
+    if _loaded:
+        return
+    python = pdk_root() / "libs.tech" / "klayout" / "python"
+    for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    if db.Library.library_by_name(LIBRARY) is None:
+        raise RuntimeError(f"PCell library {LIBRARY} did not register")
+    _loaded = True
+
+
+def new_layout():
+    load_pcells()
+    layout = db.Layout()
+    layout.dbu = DBU
+    layout.technology_name = TECHNOLOGY
+    return layout
+
+
+def layer(layout, name, purpose="drawing"):
+    number, datatype = LAYERS[name]
+    if purpose == "pin":
+        datatype = PIN_DATATYPE
+    elif purpose == "text":
+        datatype = TEXT_DATATYPE
+    return layout.layer(number, datatype)
+
+
+def pcell(layout, name, **params):
+    load_pcells()
+    cell = layout.create_cell(name, LIBRARY, {key: value for key, value in params.items()})
+    if cell is None:
+        raise RuntimeError(f"{LIBRARY} has no PCell {name}")
+    return cell
+
+
+def um(value):
+    return int(round(value / DBU))
+
+
+def dbu_to_um(value):
+    return value * DBU
+
+
+def snap(value):
+    step = um(GRID)
+    return int(round(value / step)) * step
