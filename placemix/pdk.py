@@ -42,23 +42,12 @@ VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
 # layout rules, um
 RULES = {
-    "Act.a": 0.15,
-    "Act.b": 0.21,
     "Cnt.a": 0.16,
     "Cnt.b": 0.18,
-    "Cnt.b1": 0.20,
     "Cnt.c": 0.07,
     "Cnt.g2": 0.09,
-    "pSD.a": 0.31,
     "pSD.c1": 0.03,
-    "M1.a": 0.16,
-    "M1.b": 0.18,
-    "M1.c1": 0.05,
-    "M1.e": 0.22,
-    "Mn.a": 0.20,
     "Mn.b": 0.21,
-    "Mn.c1": 0.05,
-    "Mn.e": 0.24,
     "V1.a": 0.19,
     "V1.b": 0.22,
     "V1.c1": 0.05,
@@ -66,21 +55,11 @@ RULES = {
     "Vn.b": 0.22,
     "Vn.c1": 0.05,
     "npnG2.c": 0.20,
-    "npnG2.d": 1.21,
-    "npnG2.e": 0.27,
 }
 
 
 def rule(name):
     return RULES[name]
-
-
-def metal_width(metal):
-    return rule("M1.a") if metal == "Metal1" else rule("Mn.a")
-
-
-def metal_space(metal):
-    return rule("M1.b") if metal == "Metal1" else rule("Mn.b")
 
 
 def via_size(via):
@@ -93,6 +72,11 @@ def via_space(via):
 
 def via_endcap(via):
     return rule("V1.c1") if via == "Via1" else rule("Vn.c1")
+
+
+def via_pair_width(via):
+    """Metal width that holds two vias side by side with endcap enclosure."""
+    return 2 * via_size(via) + via_space(via) + 2 * via_endcap(via)
 
 
 def pdk_root():

@@ -21,7 +21,6 @@ BASE_GAP = 0.3
 BASE_CLEAR = 0.25
 EMITTER_TRACK = 0.5
 EMITTER_PITCH = 0.9
-STUB = 0.7
 COLLECTOR_STUB_OFFSET = 0.5
 STRAP = 0.8
 STRAP_GAP = 0.5
@@ -50,6 +49,9 @@ def npn_geometry(device):
     if len(collector) != 1 or len(base) != 1 or len(plate) != 1 or not emitters:
         raise RuntimeError("npn13G2 PCell pins are not as expected")
     emitter_strips = [box for box in boxes("Metal1") if any(box.contains(e.center()) for e in emitters)]
+    space = pdk.um(pdk.rule("Mn.b"))
+    if collector[0].bottom - plate[0].top < space or plate[0].bottom - base[0].top < space:
+        raise RuntimeError("npn13G2 pins leave no Metal2 space for the stubs beside the emitter plate")
 
     activ = db.Region(device.begin_shapes_rec(pdk.layer(layout, "Activ"))).merged()
     ring = max(activ.each(), key=lambda polygon: polygon.area())
@@ -161,8 +163,6 @@ def build(layout, nx=2, arrangement=ARRANGEMENT, name="hbt_quad"):
         "low": (middle - gap // 2 - track, middle - gap // 2),
         "high": (middle + gap // 2, middle + gap // 2 + track),
     }
-    if collector_tracks["low"][0] < collector0.top + pdk.um(pdk.rule("Mn.b")):
-        raise RuntimeError("collector channel is too narrow")
 
     base = pdk.um(BASE_TRACK)
     base_gap = pdk.um(BASE_GAP)
@@ -195,7 +195,7 @@ def build(layout, nx=2, arrangement=ARRANGEMENT, name="hbt_quad"):
     # straps over the dummies join the rows
     left_dummy = sites[0]["trans"] * hole
     right_dummy = sites[-1]["trans"] * hole
-    strap = pdk.um(STRAP)
+    strap = pdk.um(max(STRAP, pdk.via_pair_width("Via3")))
     strap_pitch = strap + pdk.um(STRAP_GAP)
     straps = {}
     for side, box in (("left", left_dummy), ("right", right_dummy)):
@@ -229,7 +229,7 @@ def build(layout, nx=2, arrangement=ARRANGEMENT, name="hbt_quad"):
         label(cell, "Metal3", net, db.Box(x_high - strap, bottom, x_high, top))
 
     # device wiring
-    stub = pdk.um(STUB)
+    stub = pdk.um(max(pdk.via_pair_width("Via1"), pdk.via_pair_width("Via2")))
     offset = pdk.um(COLLECTOR_STUB_OFFSET)
     centre_x = geometry["plate"].center().x
     for site in sites:
