@@ -37,9 +37,6 @@ LAYERS = {
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-VIAS = ["Via1", "Via2", "Via3", "Via4"]
-
 # layout rules, um
 RULES = {
     "Cnt.a": 0.16,

@@ -41,8 +41,7 @@ def index(layout, name, purpose="drawing"):
     number, datatype = pdk.LAYERS[name]
     if purpose == "text":
         datatype = pdk.TEXT_DATATYPE
-    found = layout.find_layer(number, datatype)
-    return found
+    return layout.find_layer(number, datatype)
 
 
 def region(layout, top, name):

@@ -130,7 +130,7 @@ def build(layout, nx=2, arrangement=ARRANGEMENT, name="hbt_quad"):
             else:
                 trans = db.Trans(db.Trans.R180, x + outer.left + outer.right, row_y)
             letter = None if dummy else arrangement[row][column - 1]
-            sites.append({"row": row, "column": column, "trans": trans, "letter": letter})
+            sites.append({"row": row, "trans": trans, "letter": letter})
             cell.insert(db.CellInstArray(device.cell_index(), trans))
 
     # guard ring on the outer band of the ties, inner bands contacted too
