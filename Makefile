@@ -2,9 +2,9 @@ export PDK := ihp-sg13g2
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := hbt_quad
+CELLS := hbt_quad mixer_core
 
-.PHONY: all build signoff test clean
+.PHONY: all build signoff test sizing clean
 
 all: build signoff
 
@@ -19,6 +19,11 @@ build: $(VENV)/ready
 
 signoff: build
 	signoff run signoff/micromixer.toml
+
+sizing: $(VENV)/ready
+	$(PYTHON) -m placemix.sizing.mixer
+	$(PYTHON) -m placemix.build --out build mixer_core
+	$(PYTHON) -m placemix.netlist.benches op
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

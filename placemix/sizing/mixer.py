@@ -1,0 +1,364 @@
+import argparse
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from placemix.sizing import sweeps
+
+TARGETS = Path(__file__).with_name("targets.toml")
+RECORD = Path("design/micromixer.toml")
+BOLTZMANN_OVER_Q = 8.617333262e-5
+GRID_UM = 0.01
+
+
+class SizingError(ValueError):
+    pass
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN_OVER_Q * (temp + 273.15)
+
+
+def load_targets(path=TARGETS):
+    try:
+        targets = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read targets {path}: {error}") from error
+    for key in ("bench", "modes", "core", "budget", "condition"):
+        if key not in targets:
+            raise SizingError(f"targets {path} lack [{key}]")
+    names = [condition["name"] for condition in targets["condition"]]
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        if corner not in names:
+            raise SizingError(f"targets {path} lack the {corner} condition")
+    return targets
+
+
+# resistors
+
+def rppd_fit(width, res, temp, folder):
+    short, long = 1.0, 11.0
+    r_short = sweeps.rppd_resistance(width * 1e-6, short * 1e-6, res, temp, folder / "short")
+    r_long = sweeps.rppd_resistance(width * 1e-6, long * 1e-6, res, temp, folder / "long")
+    per_um = (r_long - r_short) / (long - short)
+    return per_um, r_short - per_um * short
+
+
+def rppd_length(target, width, folder):
+    per_um, heads = rppd_fit(width, "typ", 27, folder)
+    length = round((target - heads) / per_um / GRID_UM) * GRID_UM
+    if length < 0.5:
+        raise SizingError(f"{target:.1f} ohm at w = {width} um needs l = {length:.2f} um, below 0.5 um")
+    return round(length, 2)
+
+
+def resistor_values(resistors, res, temp, folder):
+    return {name: sweeps.rppd_resistance(part["w_um"] * 1e-6, part["l_um"] * 1e-6, res, temp,
+                                         folder / name)
+            for name, part in resistors.items()}
+
+
+# transistors
+
+class Junction:
+    def __init__(self, hbt, temp, folder):
+        self.vbe, self.collector = sweeps.vbe_curve(hbt, temp, folder)
+        self.vt = thermal_voltage(temp)
+
+    def at(self, current):
+        rising = np.maximum.accumulate(self.collector)
+        if not rising[0] < current < rising[-1]:
+            raise SizingError(f"{current:.3g} A per emitter lies outside the swept range")
+        return float(np.interp(math.log(current), np.log(np.maximum(rising, 1e-18)), self.vbe))
+
+
+def input_stage(half, emitter, vt, nx):
+    saturation = (half / nx) / math.exp(0.9 / vt)
+
+    def vbe(current):
+        return vt * math.log(current / nx / saturation)
+
+    loop = 2 * (vbe(half) + half * emitter)
+
+    def node(signal):
+        def mismatch(first):
+            second = first + signal
+            return vbe(first) + first * emitter + vbe(second) + second * emitter - loop
+        first = brentq(mismatch, max(1e-12, -signal + 1e-12), 10 * half + abs(signal),
+                       xtol=1e-18, rtol=1e-15)
+        second = first + signal
+        return vbe(second) + second * emitter
+
+    return node
+
+
+def input_stage_iip3(half, emitter, vt, nx, source):
+    node = input_stage(half, emitter, vt, nx)
+    rest = node(0.0)
+    currents = np.linspace(-0.04 * half, 0.04 * half, 81)
+    drive = np.array([current * source + node(current) - rest for current in currents])
+    coefficients = np.polynomial.polynomial.polyfit(drive, currents, 5)
+    linear, cubic = coefficients[1], coefficients[3]
+    if cubic == 0:
+        return math.inf, 1 / linear - source
+    amplitude = math.sqrt(4 / 3 * abs(linear / cubic))
+    power_w = amplitude ** 2 / (8 * source)
+    return 10 * math.log10(power_w / 1e-3), 1 / linear - source
+
+
+def parallel(first, second):
+    return first * second / (first + second)
+
+
+def emitters(core):
+    return core["input_nx"] * core["input_units"]
+
+
+def stage(half, junction, values, core, bench, vcc, vbq):
+    emitter = values["emitter"]
+    vbe_in = junction.at(half / emitters(core))
+    vbe_quad = junction.at(half / 2 / core["quad_nx"])
+    vbe_quad_on = junction.at(half / core["quad_nx"])
+    rf = vbe_in + half * emitter
+    q1_emitter = rf + half * emitter
+    base = q1_emitter + vbe_in
+    quad_emitter = vbq - vbe_quad
+    output = vcc - half * values["load"]
+    bias = half * core["bias_nx"] / emitters(core)
+    bias_vbe = junction.at(bias / core["bias_nx"])
+    quad_peak = vbq + bench["lo_peak_v"] - vbe_quad_on
+    vce = {
+        "q1": quad_emitter - q1_emitter,
+        "q2": vbe_in,
+        "q3": q1_emitter - half * emitter,
+        "q4": quad_emitter - q1_emitter,
+        "quad": output - quad_emitter,
+        "bias_upper": bias_vbe,
+        "bias_lower": bias_vbe,
+    }
+    return {
+        "nodes": {"rfin": rf, "input_emitter": q1_emitter, "input_base": base,
+                  "quad_emitter": quad_emitter, "output": output},
+        "vce": vce,
+        "quad_lo_min": output - quad_peak,
+        "q1_lo_max": quad_peak - q1_emitter,
+        "bias_ua": bias * 1e6,
+    }
+
+
+def gain(half, junction, values, core, bench):
+    emitter = values["emitter"]
+    input_resistance = (junction.vt / half + emitter) / 2
+    load = parallel(values["load"], bench["load_ohm"] / 2)
+    voltage_gain = (2 / math.pi) * bench["switching_efficiency"] * load / input_resistance
+    reflection = (input_resistance - bench["source_ohm"]) / (input_resistance + bench["source_ohm"])
+    return {
+        "input_resistance_ohm": input_resistance,
+        "gain_db": 20 * math.log10(voltage_gain),
+        "s11_db": 20 * math.log10(abs(reflection)),
+    }
+
+
+def margin(results, budget):
+    high = budget["vce_max_v"] - max(max(result["vce"].values()) for result in results)
+    quad = min(result["quad_lo_min"] for result in results) - budget["quad_floor_v"]
+    inputs = min(result["vce"]["q1"] for result in results) - budget["input_floor_v"]
+    return min(high, quad, inputs)
+
+
+def quad_base_bias(half, corners, core, bench, budget):
+    # ground-referenced, so one value serves every corner of a mode
+    candidates = np.round(np.arange(2.0, 3.2, 0.01), 2)
+    scores = []
+    for vbq in candidates:
+        results = [stage(half * values["current_factor"], junction, values, core, bench, vcc, vbq)
+                   for junction, values, vcc in corners]
+        scores.append(margin(results, budget))
+    best = int(np.argmax(scores))
+    if best in (0, len(candidates) - 1):
+        raise SizingError("no quad base bias inside the searched range")
+    return float(candidates[best]), float(scores[best])
+
+
+def size(targets, folder):
+    core, bench, budget = targets["core"], targets["bench"], targets["budget"]
+    modes = targets["modes"]
+    conditions = {condition["name"]: condition for condition in targets["condition"]}
+    folder = Path(folder)
+
+    # resistors
+    typical = Junction("typ", 27, folder / "vbe_typ_27")
+    demanding = modes["demanding"]["core_half_ma"] * 1e-3
+    emitter_ohm = 2 * core["input_resistance_ohm"] - typical.vt / demanding
+    geometry = {
+        "emitter": (emitter_ohm, core["emitter_width_um"]),
+        "bias_emitter": (None, core["bias_emitter_width_um"]),
+        "load": (core["load_ohm"], core["load_width_um"]),
+        "quad_bias": (core["quad_bias_ohm"], core["quad_bias_width_um"]),
+    }
+    resistors = {}
+    for name, (target, width) in geometry.items():
+        if name == "bias_emitter":
+            emitter = resistor_values({"emitter": resistors["emitter"]}, "typ", 27,
+                                      folder / "emitter_typ")["emitter"]
+            target = emitter * emitters(core) / core["bias_nx"]
+        resistors[name] = {"w_um": width, "l_um": rppd_length(target, width, folder / f"fit_{name}"),
+                           "b": 0}
+    resistors["reference"] = {"w_um": budget["reference_width_um"],
+                              "l_um": budget["reference_length_um"], "b": 0}
+
+    # corners and crossings
+    values = {}
+    junctions = {}
+    for name, condition in conditions.items():
+        values[name] = resistor_values(resistors, condition["res"], condition["temp"],
+                                       folder / f"res_{name}")
+        key = (condition["hbt"], condition["temp"])
+        if key not in junctions:
+            junctions[key] = Junction(*key, folder / f"vbe_{key[0]}_{key[1]}")
+    for name in conditions:
+        values[name]["current_factor"] = values["tt"]["reference"] / values[name]["reference"]
+    corners = {name: (junctions[(condition["hbt"], condition["temp"])], values[name],
+                      condition["vcc"]) for name, condition in conditions.items()}
+
+    # modes
+    record_modes = {}
+    headroom = []
+    for mode, settings in modes.items():
+        half = settings["core_half_ma"] * 1e-3
+        vbq, vbq_margin = quad_base_bias(half, corners.values(), core, bench, budget)
+        tt = stage(half, typical, values["tt"], core, bench, conditions["tt"]["vcc"], vbq)
+        iip3, _ = input_stage_iip3(half, values["tt"]["emitter"], typical.vt, emitters(core),
+                                   bench["source_ohm"])
+        total = 2 * settings["core_half_ma"] + settings["lo_buffer_ma"] + settings["bias_ma"]
+        if tt["bias_ua"] * 1e-3 >= settings["bias_ma"]:
+            raise SizingError(f"the input bias stack alone exceeds the {mode} bias budget")
+        record_modes[mode] = {
+            "number": settings["number"],
+            "core_half_ma": settings["core_half_ma"],
+            "input_bias_ua": round(tt["bias_ua"], 2),
+            "quad_base_v": vbq,
+            "quad_base_margin_v": round(vbq_margin, 3),
+            **{key: round(value, 2) for key, value in
+               gain(half, typical, values["tt"], core, bench).items()},
+            "input_stage_iip3_dbm": round(iip3, 2),
+            "total_typical_ma": round(total, 3),
+        }
+        for name, (junction, corner_values, vcc) in corners.items():
+            factor = corner_values["current_factor"]
+            result = stage(half * factor, junction, corner_values, core, bench, vcc, vbq)
+            figures = gain(half * factor, junction, corner_values, core, bench)
+            iip3, _ = input_stage_iip3(half * factor, corner_values["emitter"], junction.vt,
+                                       emitters(core), bench["source_ohm"])
+            headroom.append({
+                "mode": mode,
+                "condition": name,
+                "core_half_ma": round(half * factor * 1e3, 4),
+                **{f"v_{key}": round(value, 3) for key, value in result["nodes"].items()},
+                **{f"vce_{key}": round(value, 3) for key, value in result["vce"].items()},
+                "vce_max": round(max(result["vce"].values()), 3),
+                "quad_lo_min": round(result["quad_lo_min"], 3),
+                "q1_lo_max": round(result["q1_lo_max"], 3),
+                **{key: round(value, 2) for key, value in figures.items()},
+                "input_stage_iip3_dbm": round(iip3, 2),
+                "total_ma": round(total * factor * (1 + budget["reference_drift"]), 3),
+            })
+
+    # current budget
+    highest = max(values[name]["current_factor"] for name in conditions)
+    ceiling = budget["supply_max_ma"] / (highest * (1 + budget["reference_drift"]))
+    return {
+        "sweep": sweep_record(folder, junctions),
+        "core": {key: core[key] for key in ("input_nx", "input_units", "bias_nx", "quad_nx")},
+        "resistors": {name: {**part, "ohm_typ": round(values["tt"][name], 2)}
+                      for name, part in resistors.items()},
+        "modes": record_modes,
+        "budget": {
+            "current_factor_max": round(highest, 4),
+            "demanding_ceiling_ma": round(ceiling, 3),
+            "demanding_typical_ma": record_modes["demanding"]["total_typical_ma"],
+            "demanding_worst_ma": max(row["total_ma"] for row in headroom
+                                      if row["mode"] == "demanding"),
+            "relaxed_worst_ma": max(row["total_ma"] for row in headroom if row["mode"] == "relaxed"),
+        },
+        "headroom": headroom,
+    }
+
+
+def sweep_record(folder, junctions):
+    peak = sweeps.peak_ft(folder / "ft")
+    return {
+        "peak_ft_ghz": round(peak["ft_hz"] / 1e9, 1),
+        "peak_ft_ic_ma": round(peak["ic_a"] * 1e3, 3),
+        "peak_ft_density_ma_um2": round(peak["density_ma_um2"], 2),
+        "vce_v": sweeps.VCE,
+        "vbe_at_0p2ma": {f"{hbt}_{temp}": round(junction.at(0.2e-3), 4)
+                         for (hbt, temp), junction in junctions.items()},
+    }
+
+
+def write_record(record, path):
+    lines = ["# generated by python -m placemix.sizing.mixer from placemix/sizing/targets.toml;"
+             " edit the targets, not this file", ""]
+
+    def value(item):
+        if isinstance(item, bool):
+            return "true" if item else "false"
+        if isinstance(item, str):
+            return f'"{item}"'
+        if isinstance(item, float | np.floating):
+            return repr(float(item))
+        return repr(item)
+
+    def table(name, content):
+        lines.append(f"[{name}]")
+        nested = []
+        for key, item in content.items():
+            if isinstance(item, dict):
+                nested.append((f"{name}.{key}", item))
+            else:
+                lines.append(f"{key} = {value(item)}")
+        lines.append("")
+        for child, item in nested:
+            table(child, item)
+
+    for name in ("sweep", "core", "resistors", "modes", "budget"):
+        table(name, record[name])
+    for row in record["headroom"]:
+        lines.append("[[headroom]]")
+        lines.extend(f"{key} = {value(item)}" for key, item in row.items())
+        lines.append("")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines))
+
+
+def load_record(path=RECORD):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the sizing record {path}: {error}") from error
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="size the micromixer core by hand equations")
+    parser.add_argument("--targets", type=Path, default=TARGETS)
+    parser.add_argument("--out", type=Path, default=RECORD)
+    parser.add_argument("--work", type=Path, default=None)
+    arguments = parser.parse_args(argv)
+    try:
+        targets = load_targets(arguments.targets)
+        record = size(targets, arguments.work or Path(sweeps.scratch()))
+    except (SizingError, sweeps.SweepError) as error:
+        print(f"sizing failed: {error}", file=sys.stderr)
+        return 2
+    write_record(record, arguments.out)
+    print(f"wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

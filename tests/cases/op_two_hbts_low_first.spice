@@ -1,0 +1,15 @@
+* two HBTs at 1.2 V and 1.4 V, the lower one listed first
+.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+RA1 VCC CA 2.1k
+RA2 CA VSS 1.2k
+XQA CA VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
+RB1 VCC CB 1.9k
+RB2 CB VSS 1.4k
+XQB CB VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
+RRF RFIN VSS 1meg
+RLOP LOP VSS 1meg
+RLON LON VSS 1meg
+RIFP IFP VSS 1meg
+RIFN IFN VSS 1meg
+RBIAS IBIAS VSS 10k
+.ends mixer_core

@@ -1,0 +1,163 @@
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from placemix.sizing import mixer, sweeps
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "design" / "micromixer.toml"
+BENCH = {"source_ohm": 50, "load_ohm": 200, "switching_efficiency": 0.85, "lo_peak_v": 0.15}
+
+
+class FlatJunction:
+    def __init__(self, vbe=0.9, vt=0.025852):
+        self.vbe, self.vt = vbe, vt
+
+    def at(self, current):
+        return self.vbe
+
+
+def test_gain_by_hand():
+    # 2/pi * 0.85 * (450 || 100) / 30 = 1.4758, +3.38 dB
+    junction = FlatJunction()
+    half = 1.55e-3
+    values = {"emitter": 60 - junction.vt / half, "load": 450}
+    figures = mixer.gain(half, junction, values, {}, BENCH)
+    assert figures["input_resistance_ohm"] == pytest.approx(30)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(1.4758), abs=0.01)
+    assert figures["s11_db"] == pytest.approx(20 * math.log10(20 / 80), abs=0.01)
+
+
+def test_gain_sees_half_the_differential_load():
+    junction = FlatJunction()
+    values = {"emitter": 60 - junction.vt / 1.55e-3, "load": 1e12}
+    assert mixer.gain(1.55e-3, junction, values, {}, BENCH)["gain_db"] == pytest.approx(
+        20 * math.log10(2 / math.pi * 0.85 * 100 / 30), abs=0.01)
+
+
+def two_tone_iip3(half, emitter, vt, nx, source, amplitude=2e-3):
+    node = mixer.input_stage(half, emitter, vt, nx)
+    rest = node(0.0)
+    samples = 200
+    time = np.arange(samples) / samples
+    drive = amplitude * (np.cos(2 * np.pi * 9 * time) + np.cos(2 * np.pi * 11 * time))
+    current = np.array([brentq(lambda signal: signal * source + node(signal) - rest - value,
+                               -0.9 * half, 0.9 * half, xtol=1e-16) for value in drive])
+    spectrum = np.abs(np.fft.rfft(current)) / samples * 2
+    fundamental, product = spectrum[9], spectrum[7]
+    power_dbm = 10 * math.log10(amplitude ** 2 / (8 * source) / 1e-3)
+    return power_dbm + 20 * math.log10(fundamental / product) / 2
+
+
+@pytest.mark.parametrize("half", [0.6e-3, 1.55e-3])
+def test_iip3_against_a_two_tone_calculation(half):
+    vt = mixer.thermal_voltage(27)
+    estimate, _ = mixer.input_stage_iip3(half, 47.0, vt, 16, 50)
+    assert estimate == pytest.approx(two_tone_iip3(half, 47.0, vt, 16, 50), abs=0.3)
+
+
+def test_iip3_rises_with_emitter_degeneration():
+    vt = mixer.thermal_voltage(27)
+    low, _ = mixer.input_stage_iip3(1.55e-3, 20.0, vt, 16, 50)
+    high, _ = mixer.input_stage_iip3(1.55e-3, 60.0, vt, 16, 50)
+    assert high > low
+
+
+def test_quasi_static_input_resistance():
+    vt = mixer.thermal_voltage(27)
+    _, resistance = mixer.input_stage_iip3(1.55e-3, 47.0, vt, 16, 50)
+    assert resistance == pytest.approx((vt / 1.55e-3 + 47.0) / 2, rel=0.01)
+
+
+def stage_result(vce, quad_lo_min):
+    return {"vce": {"q1": vce["q1"], "quad": vce["quad"]}, "quad_lo_min": quad_lo_min}
+
+
+BUDGET = {"vce_max_v": 1.5, "quad_floor_v": 0.45, "input_floor_v": 0.5}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margin_takes_the_worst_corner_in_either_order(order):
+    results = [stage_result({"q1": 0.9, "quad": 1.0}, 0.8),
+               stage_result({"q1": 0.7, "quad": 1.42}, 0.6)][::order]
+    assert mixer.margin(results, BUDGET) == pytest.approx(0.08)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margin_takes_the_lowest_floor_in_either_order(order):
+    results = [stage_result({"q1": 0.9, "quad": 1.0}, 0.47),
+               stage_result({"q1": 0.53, "quad": 1.0}, 0.8)][::order]
+    assert mixer.margin(results, BUDGET) == pytest.approx(0.02)
+
+
+def test_quad_base_bias_balances_the_extremes():
+    core = {"input_nx": 8, "input_units": 2, "bias_nx": 1, "quad_nx": 2}
+    junction = FlatJunction()
+    corner = {"emitter": 40.0, "load": 450.0, "current_factor": 1.0}
+    corners = [(junction, corner, 3.0), (junction, corner, 3.6)]
+    vbq, score = mixer.quad_base_bias(1e-3, corners, core, BENCH, BUDGET)
+    # q1 = vbq - 0.9 - 0.98, quad = vcc + 0.45 - vbq, quad with lo peak = vcc + 0.3 - vbq
+    # margins: vbq - 2.55 (quad at 3.6 V), 2.85 - vbq (lo peak at 3.0 V), vbq - 2.38 (q1)
+    assert vbq == pytest.approx(2.70, abs=0.006)
+    assert score == pytest.approx(0.15, abs=0.006)
+
+
+def test_quad_base_bias_outside_the_range_fails():
+    core = {"input_nx": 8, "input_units": 2, "bias_nx": 1, "quad_nx": 2}
+    corner = {"emitter": 40.0, "load": 450.0, "current_factor": 1.0}
+    with pytest.raises(mixer.SizingError):
+        mixer.quad_base_bias(1e-3, [(FlatJunction(vbe=0.2), corner, 7.0)], core, BENCH, BUDGET)
+
+
+def test_missing_targets_fail(tmp_path):
+    with pytest.raises(mixer.SizingError):
+        mixer.load_targets(tmp_path / "none.toml")
+
+
+def test_garbled_targets_fail(tmp_path):
+    path = tmp_path / "targets.toml"
+    path.write_text("[core\ninput_nx = ")
+    with pytest.raises(mixer.SizingError):
+        mixer.load_targets(path)
+
+
+def test_targets_without_a_corner_fail(tmp_path):
+    text = mixer.TARGETS.read_text().replace('name = "slow_cold"\n', 'name = "cold"\n')
+    path = tmp_path / "targets.toml"
+    path.write_text(text)
+    with pytest.raises(mixer.SizingError, match="slow_cold"):
+        mixer.load_targets(path)
+    assert mixer.main(["--targets", str(path), "--out", str(tmp_path / "record.toml")]) == 2
+    assert not (tmp_path / "record.toml").exists()
+
+
+def test_sweep_of_a_wrong_corner_fails(tmp_path):
+    with pytest.raises(sweeps.SweepError):
+        sweeps.vbe_curve("nokit", 27, tmp_path)
+
+
+def test_short_resistor_is_refused(tmp_path):
+    with pytest.raises(mixer.SizingError, match="below 0.5 um"):
+        mixer.rppd_length(20.0, 1.0, tmp_path)
+
+
+def test_current_budget_holds_the_ceiling():
+    record = tomllib.loads(RECORD.read_text())
+    budget = record["budget"]
+    # rppd at bcs is 10 % low, so the reference current is about 11 % high
+    assert budget["current_factor_max"] == pytest.approx(1 / 0.9, abs=0.015)
+    assert budget["demanding_ceiling_ma"] == pytest.approx(
+        5.0 / (budget["current_factor_max"] * 1.025), abs=1e-3)
+    assert budget["demanding_typical_ma"] <= budget["demanding_ceiling_ma"]
+    assert budget["demanding_worst_ma"] <= 5.0
+    assert budget["relaxed_worst_ma"] <= 2.5
+
+
+def test_committed_record_is_current(tmp_path):
+    record = mixer.size(mixer.load_targets(), tmp_path)
+    mixer.write_record(record, tmp_path / "record.toml")
+    assert (tmp_path / "record.toml").read_text() == RECORD.read_text()

@@ -1,0 +1,120 @@
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from placemix import build
+from placemix.netlist import benches
+from placemix.netlist.hbts import NetlistError, hbts
+from placemix.sizing import mixer, sweeps
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+LIMITS = ROOT / "signoff" / "micromixer.limits.toml"
+
+
+def vce_limit():
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    return next(row["max"] for row in rows if row["name"] == "vce_max")
+
+
+def run_op(schematic, folder, mode=3, vdd=3.3, record=None):
+    record = record or mixer.load_record(ROOT / "design" / "micromixer.toml")
+    deck = benches.op_deck(schematic, record)
+    title, body = deck.split("\n", 1)
+    header = "\n".join([title, sweeps.model_lines(), ".temp 27", f".param vdd={vdd} mode={mode}"])
+    log = sweeps.simulate("\n".join([header, schematic, body]), folder)
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
+        figures[name] = float(value)
+    if "vce_max_v" not in figures:
+        raise AssertionError(f"no vce_max_v in\n{log}")
+    return figures
+
+
+def case(name):
+    return (CASES / f"{name}.spice").read_text()
+
+
+def test_one_hbt_past_the_limit(tmp_path):
+    figures = run_op(case("op_one_hbt_past"), tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(1.6, abs=2e-3)
+    assert figures["vce_max_v"] > vce_limit()
+
+
+def test_one_hbt_within_the_limit(tmp_path):
+    figures = run_op(case("op_one_hbt_within"), tmp_path)
+    assert figures["vce_max_v"] == pytest.approx(1.45, abs=2e-3)
+    assert figures["vce_max_v"] <= vce_limit()
+
+
+@pytest.mark.parametrize("name", ["op_two_hbts_low_first", "op_two_hbts_high_first"])
+def test_largest_of_two_in_either_order(tmp_path, name):
+    assert run_op(case(name), tmp_path)["vce_max_v"] == pytest.approx(1.4, abs=2e-3)
+
+
+def test_nested_cell_inner_net(tmp_path):
+    devices = hbts(case("op_nested"), "mixer_core", benches.CORE_PORTS)
+    assert {"path": "xdut.xs.xq", "collector": "xdut.c", "emitter": "xdut.xs.mid"} in devices
+    assert run_op(case("op_nested"), tmp_path)["vce_max_v"] == pytest.approx(1.65, abs=2e-3)
+
+
+BAD = tomllib.loads((CASES / "op_bad.toml").read_text())
+
+
+@pytest.mark.parametrize("name", sorted(BAD))
+def test_bad_schematic_is_refused(name):
+    with pytest.raises(NetlistError, match=re.escape(BAD[name]["says"])):
+        benches.op_deck(BAD[name]["text"], mixer.load_record(ROOT / "design" / "micromixer.toml"))
+
+
+def test_missing_schematic_fails(tmp_path, capsys):
+    assert benches.main(["op", "--schematic", str(tmp_path / "none.spice"),
+                         "--out", str(tmp_path / "op.sp")]) == 2
+    assert not (tmp_path / "op.sp").exists()
+
+
+def test_probe_of_a_missing_net_fails(tmp_path):
+    schematic = case("op_one_hbt_past")
+    deck = benches.op_deck(schematic, mixer.load_record(ROOT / "design" / "micromixer.toml"))
+    broken = deck.replace("v(xdut.c)", "v(xdut.nonet)")
+    assert broken != deck
+    title, body = broken.split("\n", 1)
+    header = "\n".join([title, sweeps.model_lines(), ".param vdd=3.3 mode=3"])
+    with pytest.raises(sweeps.SweepError):
+        sweeps.simulate("\n".join([header, schematic, body]), tmp_path)
+
+
+def core_schematic(tmp_path):
+    (tmp_path / "netlist").mkdir()
+    record = mixer.load_record(ROOT / "design" / "micromixer.toml")
+    return build.build_mixer_core(tmp_path, record).read_text(), record
+
+
+def test_committed_deck_is_current(tmp_path):
+    schematic, record = core_schematic(tmp_path)
+    assert (ROOT / "benches" / "op.sp").read_text() == benches.op_deck(schematic, record)
+
+
+def test_core_lists_every_hbt(tmp_path):
+    schematic, record = core_schematic(tmp_path)
+    paths = [device["path"] for device in hbts(schematic, "mixer_core", benches.CORE_PORTS)]
+    expected = 2 * 4 + 4 + 4 * record["core"]["input_units"] + 2
+    assert len(paths) == len(set(paths)) == expected
+
+
+def test_core_currents_match_the_hand_equations(tmp_path):
+    schematic, record = core_schematic(tmp_path)
+    figures = run_op(schematic, tmp_path / "run", mode=3)
+    demanding = record["modes"]["demanding"]
+    tt = next(row for row in record["headroom"]
+              if row["mode"] == "demanding" and row["condition"] == "tt")
+    half = demanding["core_half_ma"]
+    supply = 2 * half + demanding["input_bias_ua"] * 1e-3
+    assert figures["idd_ma"] == pytest.approx(supply, rel=0.08)
+    assert figures["load_drop_v"] == pytest.approx(half * record["resistors"]["load"]["ohm_typ"]
+                                                   * 1e-3, rel=0.08)
+    assert figures["rfin_v"] == pytest.approx(tt["v_rfin"], abs=0.03)
+    assert figures["input_base_v"] == pytest.approx(tt["v_input_base"], abs=0.04)
+    assert figures["vce_max_v"] == pytest.approx(tt["vce_max"], abs=0.06)
