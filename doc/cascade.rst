@@ -219,9 +219,6 @@ No reading tried reproduces Table 4. Table 4 is stricter than the cascade in eve
 Running the study
 -----------------
 
-The figures in this manual come from ``python -m placemix.sizing.cascade`` and ``python -m placemix.sizing.cascade --readings`` on the working tree at commit XXXXXXX. The first prints the comparison with Table 4 and a line for each miss. The second adds the other readings. Both exit with 0 when they ran, misses included, and with 2 and a message on a missing, unparsable or incomplete input, a value that is not a finite number, or a requirement that leaves the downconverter no budget. ``--input FILE`` takes another input file. The tests in tests/test_cascade.py work the demanding mode by hand, run each solved downconverter back through the forward cascade, and try each tolerance 0.001 dB inside and outside.
+The figures in this manual come from ``python -m placemix.sizing.cascade`` and ``python -m placemix.sizing.cascade --readings`` on the working tree at commit e03505f. The first prints the comparison with Table 4 and a line for each miss. The second adds the other readings. Both exit with 0 when they ran, misses included, and with 2 and a message on a missing, unparsable or incomplete input, a value that is not a finite number, or a requirement that leaves the downconverter no budget. ``--input FILE`` takes another input file. The tests in tests/test_cascade.py work the demanding mode by hand, run each solved downconverter back through the forward cascade, and try each tolerance 0.001 dB inside and outside.
 
-Operating point of the mixer core
----------------------------------
-
-Figures follow from the op bench runs.
+The mixer core that the cascade feeds is sized in the mixer core manual.

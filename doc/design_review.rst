@@ -16,22 +16,22 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - With the whole differential load in the gain equation, the demanding mode was put at +0.9 dB of transducer gain, where the load seen by each side (R_C in parallel with R_L/2) gives -5.1 dB.
      - blocks gain rows
      - G = (2/π) η (R_C || R_L/2) / R_in; the gain rows are voltage conversion gain from the RFIN pin, with an S11 row so that a low input resistance cannot buy gain.
-     - not covered yet (twotone bench and linear_ac comparison unbuilt)
+     - The sizing record computes the gain with the corrected equation (+2.84 dB demanding, -0.16 dB relaxed at tt), and tests/test_mixer.py checks it against a hand case. Not covered yet by a measurement (twotone bench and linear_ac comparison unbuilt).
    * - DR2
      - Without a cascode, Q3 carries 1.60 V to 1.93 V at every corner and mode, above the 1.5 V row.
      - blocks vce_max
      - Q4 cascodes Q3 with its base on Q1's base.
-     - not covered yet (op bench unbuilt)
+     - The op bench on the mixer core schematic at tt, slow_cold and fast_hot in modes 1 to 3, at commit e03505f (mixer core manual, operating point). Q3 is at most 0.927 V in those runs (its lines in each run.log) and 0.930 V by hand over every corner and crossing, and no HBT exceeds 1.42 V in the runs.
    * - DR3
      - A fixed quad base bias gives the quad 1.59 V at the fast and cold crossing in the relaxed mode, and 0.52 V at the slow and hot crossing.
      - blocks vce_max at a crossing
      - V_Bq rises in the moderate and relaxed modes by about half of the load drop that each saves.
-     - not covered yet (op bench at the corners and crossing runs unbuilt)
+     - The sizing record picks VBQ per mode (2.80 V, 2.61 V, 2.46 V) over the corners and six crossings by hand. The op bench on the core ran at the three corners and at four crossings, at commit e03505f, with at most 1.42 V. The two crossings that set passives apart from transistors were not simulated.
    * - DR4
      - rppd at bcs runs the reference current 11.1 % high, so the old 4.3 mA target exceeds 5.0 mA at fast_hot.
      - blocks idd_demanding at fast_hot
      - A near-zero temperature coefficient reference across rppd, a 4.39 mA ceiling and a 4.2 mA typical target.
-     - not covered yet (sizing budget and twotone bench unbuilt)
+     - The sizing budget at commit e03505f puts the ceiling at 4.36 mA with rppd's temperature coefficient included, holds the 4.20 mA target under it, and tests/test_mixer.py keeps it so. Not covered yet by the twotone bench at fast_hot.
    * - DR5
      - A reference without working start-up stays at 0.09 nA after a ramp from 0 V, while every bench that starts from .op passes.
      - a dead reference would pass
