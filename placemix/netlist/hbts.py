@@ -43,11 +43,15 @@ def parse(text):
         elif keyword == ".ends":
             if current is None:
                 raise NetlistError(f"line {number}: .ends without .subckt")
+            if current["name"] in subcircuits:
+                raise NetlistError(f"line {number}: {current['name']} is defined twice")
             subcircuits[current["name"]] = current
             current = None
         elif keyword.startswith("."):
-            if keyword in (".end", ".include", ".lib", ".param", ".global", ".option", ".options"):
+            if keyword in (".end", ".param", ".global", ".option", ".options"):
                 continue
+            if keyword in (".include", ".inc", ".lib"):
+                raise NetlistError(f"line {number}: {words[0]} may hide devices, so it is refused")
             raise NetlistError(f"line {number}: unexpected {words[0]}")
         elif current is None:
             raise NetlistError(f"line {number}: element outside a subcircuit")
@@ -61,7 +65,9 @@ def parse(text):
                 "model": positional[-1].lower(),
                 "line": number,
             })
-        elif not re.match(r"^[rclmqdvief]", keyword):
+        elif keyword.startswith("q"):
+            raise NetlistError(f"line {number}: {words[0]} is a bare Q element, not a kit HBT")
+        elif not re.match(r"^[rclmdvief]", keyword):
             raise NetlistError(f"line {number}: cannot read {words[0]}")
     if current is not None:
         raise NetlistError(f"subcircuit {current['name']} has no .ends")

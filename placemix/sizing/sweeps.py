@@ -93,8 +93,6 @@ def ft_curve(folder, hbt="typ", temp=27, points=None):
         device_line(),
         ".control",
         "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
         "echo > ft.dat",
         "echo > ic.dat",
     ]
@@ -126,13 +124,13 @@ def peak_ft(folder):
             "density_ma_um2": float(collector[best] * 1e3 / area_um2)}
 
 
-def rppd_resistance(width, length, res, temp, folder, bends=0):
+def rppd_resistance(width, length, res, temp, folder):
     deck = "\n".join([
         "rppd resistance",
         model_lines(res=res),
         f".temp {temp}",
         "V1 a 0 0.1",
-        f"XR a 0 0 rppd w={width:.4g} l={length:.4g} b={bends}",
+        f"XR a 0 0 rppd w={width:.4g} l={length:.4g} b=0",
         ".control",
         "set num_threads=1",
         "op",

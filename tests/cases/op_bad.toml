@@ -80,3 +80,35 @@ says = "has no .ends"
 text = """
 .subckt mixer_co
 """
+
+[bare_q_element]
+says = "bare Q element"
+text = """
+.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+XQ1 VCC VSS VSS VSS npn13G2 Nx=1
+Q2 VCC VSS VSS npnmodel
+.ends mixer_core
+"""
+
+[included_file]
+says = "may hide devices"
+text = """
+.include more_devices.spice
+.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+XQ1 VCC VSS VSS VSS npn13G2 Nx=1
+.ends mixer_core
+"""
+
+[defined_twice]
+says = "defined twice"
+text = """
+.subckt inner A B
+XQ1 A B B B npn13G2 Nx=1
+.ends inner
+.subckt inner A B
+R1 A B 1k
+.ends inner
+.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+XI VCC VSS inner
+.ends mixer_core
+"""
