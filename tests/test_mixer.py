@@ -26,7 +26,7 @@ def test_gain_by_hand():
     junction = FlatJunction()
     half = 1.55e-3
     values = {"emitter": 60 - junction.vt / half, "load": 450}
-    figures = mixer.gain(half, junction, values, {}, BENCH)
+    figures = mixer.gain(half, junction, values, BENCH)
     assert figures["input_resistance_ohm"] == pytest.approx(30)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(1.4758), abs=0.01)
     assert figures["s11_db"] == pytest.approx(20 * math.log10(20 / 80), abs=0.01)
@@ -35,7 +35,7 @@ def test_gain_by_hand():
 def test_gain_sees_half_the_differential_load():
     junction = FlatJunction()
     values = {"emitter": 60 - junction.vt / 1.55e-3, "load": 1e12}
-    assert mixer.gain(1.55e-3, junction, values, {}, BENCH)["gain_db"] == pytest.approx(
+    assert mixer.gain(1.55e-3, junction, values, BENCH)["gain_db"] == pytest.approx(
         20 * math.log10(2 / math.pi * 0.85 * 100 / 30), abs=0.01)
 
 

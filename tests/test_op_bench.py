@@ -55,9 +55,17 @@ def test_largest_of_two_in_either_order(tmp_path, name):
 
 
 def test_nested_cell_inner_net(tmp_path):
-    devices = hbts(case("op_nested"), "mixer_core", benches.CORE_PORTS)
+    devices = hbts(case("op_nested"), "mixer_core", benches.bench_nets(case("op_nested")))
     assert {"path": "xdut.xs.xq", "collector": "xdut.c", "emitter": "xdut.xs.mid"} in devices
     assert run_op(case("op_nested"), tmp_path)["vce_max_v"] == pytest.approx(1.65, abs=2e-3)
+
+
+def test_port_order_follows_the_schematic(tmp_path):
+    schematic = case("op_one_hbt_past").replace(
+        ".subckt mixer_core VCC VSS RFIN", ".subckt mixer_core VSS RFIN VCC")
+    assert "XDUT 0 rfin vcc " in benches.op_deck(schematic, mixer.load_record(
+        ROOT / "design" / "micromixer.toml"))
+    assert run_op(schematic, tmp_path)["vce_max_v"] == pytest.approx(1.6, abs=2e-3)
 
 
 BAD = tomllib.loads((CASES / "op_bad.toml").read_text())
@@ -99,7 +107,7 @@ def test_committed_deck_is_current(tmp_path):
 
 def test_core_lists_every_hbt(tmp_path):
     schematic, record = core_schematic(tmp_path)
-    paths = [device["path"] for device in hbts(schematic, "mixer_core", benches.CORE_PORTS)]
+    paths = [device["path"] for device in hbts(schematic, "mixer_core", benches.bench_nets(schematic))]
     expected = 2 * 4 + 4 + 4 * record["core"]["input_units"] + 2
     assert len(paths) == len(set(paths)) == expected
 

@@ -3,17 +3,27 @@ import sys
 from pathlib import Path
 
 from placemix import netlist
-from placemix.netlist.hbts import NetlistError, hbts, probe
+from placemix.netlist.hbts import NetlistError, hbts, ports, probe
 from placemix.sizing.mixer import RECORD, SizingError, load_record
 
 REFERENCE_UA = 100
-CORE_PORTS = ["vcc", "0", "rfin", "lop", "lon", "ifp", "ifn", "ibias", "vbq"]
+CORE_NETS = {"vcc": "vcc", "vss": "0", "rfin": "rfin", "lop": "lop", "lon": "lon",
+             "ifp": "ifp", "ifn": "ifn", "ibias": "ibias", "vbq": "vbq"}
 
 
-def op_deck(schematic_text, record, cell="mixer_core", ports=CORE_PORTS):
+def bench_nets(schematic_text, cell="mixer_core"):
+    order = ports(schematic_text, cell)
+    if sorted(order) != sorted(CORE_NETS):
+        raise NetlistError(f"{cell} has ports {' '.join(order)}, "
+                           f"the bench drives {' '.join(sorted(CORE_NETS))}")
+    return [CORE_NETS[port] for port in order]
+
+
+def op_deck(schematic_text, record, cell="mixer_core"):
+    nets = bench_nets(schematic_text, cell)
     devices = [{"path": device["path"], "collector": probe(device["collector"]),
                 "emitter": probe(device["emitter"])}
-               for device in hbts(schematic_text, cell, ports)]
+               for device in hbts(schematic_text, cell, nets)]
     modes = {mode["number"]: mode for mode in record["modes"].values()}
     if sorted(modes) != [1, 2, 3]:
         raise SizingError("the sizing record must hold modes 1, 2 and 3")
@@ -21,7 +31,7 @@ def op_deck(schematic_text, record, cell="mixer_core", ports=CORE_PORTS):
     return netlist.environment.get_template("op.sp.j2").render(
         title=f"{cell} operating point",
         cell=cell,
-        ports=ports,
+        ports=nets,
         devices=devices,
         gain={number: round(mode["input_bias_ua"] / REFERENCE_UA, 6)
               for number, mode in modes.items()},

@@ -74,11 +74,19 @@ def parse(text):
     return subcircuits
 
 
+def top_cell(subcircuits, top):
+    if top.lower() not in subcircuits:
+        raise NetlistError(f"no subcircuit {top.lower()}")
+    return subcircuits[top.lower()]
+
+
+def ports(text, top):
+    return top_cell(parse(text), top)["ports"]
+
+
 def hbts(text, top, ports):
     subcircuits = parse(text)
-    top = top.lower()
-    if top not in subcircuits:
-        raise NetlistError(f"no subcircuit {top}")
+    top = top_cell(subcircuits, top)["name"]
     if len(ports) != len(subcircuits[top]["ports"]):
         raise NetlistError(f"{top} has {len(subcircuits[top]['ports'])} ports, "
                            f"the bench connects {len(ports)}")

@@ -77,6 +77,7 @@ class Junction:
 
 
 def input_stage(half, emitter, vt, nx):
+    # ideal exponentials anchored at 0.9 V; only differences of VBE enter the intercept
     saturation = (half / nx) / math.exp(0.9 / vt)
 
     def vbe(current):
@@ -150,7 +151,7 @@ def stage(half, junction, values, core, bench, vcc, vbq):
     }
 
 
-def gain(half, junction, values, core, bench):
+def gain(half, junction, values, bench):
     emitter = values["emitter"]
     input_resistance = (junction.vt / half + emitter) / 2
     load = parallel(values["load"], bench["load_ohm"] / 2)
@@ -194,20 +195,16 @@ def size(targets, folder):
     typical = Junction("typ", 27, folder / "vbe_typ_27")
     demanding = modes["demanding"]["core_half_ma"] * 1e-3
     emitter_ohm = 2 * core["input_resistance_ohm"] - typical.vt / demanding
-    geometry = {
-        "emitter": (emitter_ohm, core["emitter_width_um"]),
-        "bias_emitter": (None, core["bias_emitter_width_um"]),
-        "load": (core["load_ohm"], core["load_width_um"]),
-        "quad_bias": (core["quad_bias_ohm"], core["quad_bias_width_um"]),
-    }
-    resistors = {}
-    for name, (target, width) in geometry.items():
-        if name == "bias_emitter":
-            emitter = resistor_values({"emitter": resistors["emitter"]}, "typ", 27,
-                                      folder / "emitter_typ")["emitter"]
-            target = emitter * emitters(core) / core["bias_nx"]
-        resistors[name] = {"w_um": width, "l_um": rppd_length(target, width, folder / f"fit_{name}"),
-                           "b": 0}
+
+    def sized(target, width, name):
+        return {"w_um": width, "l_um": rppd_length(target, width, folder / f"fit_{name}"), "b": 0}
+
+    resistors = {"emitter": sized(emitter_ohm, core["emitter_width_um"], "emitter")}
+    emitter_typ = resistor_values(resistors, "typ", 27, folder / "emitter_typ")["emitter"]
+    resistors["bias_emitter"] = sized(emitter_typ * emitters(core) / core["bias_nx"],
+                                      core["bias_emitter_width_um"], "bias_emitter")
+    resistors["load"] = sized(core["load_ohm"], core["load_width_um"], "load")
+    resistors["quad_bias"] = sized(core["quad_bias_ohm"], core["quad_bias_width_um"], "quad_bias")
     resistors["reference"] = {"w_um": budget["reference_width_um"],
                               "l_um": budget["reference_length_um"], "b": 0}
 
@@ -244,14 +241,14 @@ def size(targets, folder):
             "quad_base_v": vbq,
             "quad_base_margin_v": round(vbq_margin, 3),
             **{key: round(value, 2) for key, value in
-               gain(half, typical, values["tt"], core, bench).items()},
+               gain(half, typical, values["tt"], bench).items()},
             "input_stage_iip3_dbm": round(iip3, 2),
             "total_typical_ma": round(total, 3),
         }
         for name, (junction, corner_values, vcc) in corners.items():
             factor = corner_values["current_factor"]
             result = stage(half * factor, junction, corner_values, core, bench, vcc, vbq)
-            figures = gain(half * factor, junction, corner_values, core, bench)
+            figures = gain(half * factor, junction, corner_values, bench)
             iip3, _ = input_stage_iip3(half * factor, corner_values["emitter"], junction.vt,
                                        emitters(core), bench["source_ohm"])
             headroom.append({
