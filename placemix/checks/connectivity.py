@@ -14,8 +14,11 @@ STACK = [
     ("Via3", "Metal4"),
     ("Metal4", "Via4"),
     ("Via4", "Metal5"),
+    ("Metal5", "TopVia1"),
+    ("TopVia1", "TopMetal1"),
 ]
-LABELLED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+LABELLED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+TAP_LAYERS = ["Activ", "pSD", "NWell", "TRANS", "GatPoly"]
 
 
 class LayoutError(Exception):
@@ -67,6 +70,16 @@ class Nets:
             self.l2n.connect(self.layers[lower])
             self.l2n.connect(self.layers[upper])
             self.l2n.connect(self.layers[lower], self.layers[upper])
+
+        # substrate ties: p+ diffusion outside wells and devices
+        drawn = {}
+        for name in TAP_LAYERS:
+            found = index(layout, name)
+            drawn[name] = self.l2n.make_layer(found if found is not None else layout.layer(*pdk.LAYERS[name]), name)
+        self.tap = (drawn["Activ"] & drawn["pSD"]) - drawn["NWell"] - drawn["TRANS"] - drawn["GatPoly"]
+        self.l2n.register(self.tap, "tap")
+        self.l2n.connect(self.tap)
+        self.l2n.connect(self.tap, self.layers["Cont"])
         for name in LABELLED:
             found = index(layout, name, "text")
             if found is None:
@@ -76,7 +89,26 @@ class Nets:
         self.l2n.extract_netlist()
 
     def name_at(self, layer, point):
-        net = self.l2n.probe_net(self.layers[layer], db.DPoint(point.x * self.layout.dbu, point.y * self.layout.dbu))
+        shapes = self.tap if layer == "tap" else self.layers[layer]
+        net = self.l2n.probe_net(shapes, db.DPoint(point.x * self.layout.dbu, point.y * self.layout.dbu))
         if net is None:
             return None
         return net.name or None
+
+    def pieces(self, name):
+        """Number of separate nets labelled exactly name; a net labelled twice over is named 'A,B'."""
+        circuit = self.l2n.netlist().top_circuit()
+        if circuit is None:
+            return 0
+        return sum(1 for net in circuit.each_net() if net.name == name)
+
+    def shapes(self, name, layer):
+        """Merged shapes on one layer of every net labelled name; empty if there is none."""
+        found = db.Region()
+        circuit = self.l2n.netlist().top_circuit()
+        if circuit is None:
+            return found
+        for net in circuit.each_net():
+            if net.name == name:
+                found += self.l2n.shapes_of_net(net, self.layers[layer], True)
+        return found.merged()

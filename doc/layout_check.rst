@@ -1,0 +1,49 @@
+Layout check
+============
+
+The layout check reads finished GDS files and judges two things that the kit's DRC and LVS decks do not: that every device sits inside a guard ring tied to VSS, and that every route declared shielded keeps its shield lines and its ground plane. It works on the layout alone. Connectivity is traced through the kit's layer stack (p+ diffusion, Cont, Metal1 to TopMetal1 and their vias) and nets are named by the metal labels of the top cell, so a shape removed from a GDS is found even where the generator believes it drew it.
+
+Usage::
+
+    python -m placemix.checks.layout --routes design/routes.toml build/gds/CELL.gds ...
+
+``make check`` runs it on every laid-out cell. It prints one line per finding, then a verdict line, and exits with 1 on any finding and with 2 when a file is missing, unreadable or holds more than one top cell.
+
+Guard rings
+-----------
+
+A device shape is any of the following.
+
+========== ==========================
+device     shape
+========== ==========================
+npn13G2    emitter window (EmWind)
+MOS        GatPoly over Activ
+rppd       PolyRes
+cmim       MIM
+========== ==========================
+
+The substrate tie is Activ under pSD, outside NWell, TRANS and GatPoly. A device shape passes when it lies inside a hole of the tie, and the ring that bounds that hole meets all of these conditions:
+
+* it is closed, which follows from the hole itself, because a gap in Activ or pSD opens the hole to the outside;
+* every point of its innermost 0.3 um is within 1.0 um of a Cont on the ring;
+* its net carries the label VSS and no other.
+
+Rings can be nested. One passing ring around a shape is enough, and a shape with no passing ring is reported against its innermost ring.
+
+Shielded routes
+---------------
+
+design/routes.toml declares each shielded route by its cell, its two nets, its layer and the layer of its plane. A declared cell that is not among the files checked is an error. For each conductor, every edge longer than 2 um must face its partner conductor or a VSS shape on the same layer within 1.0 um, edge to edge, over its whole length. Shorter edges are taken as conductor ends and the corners of bends. The plane is the VSS metal on the layer below, and it must cover the whole footprint of both conductors.
+
+Limits
+------
+
+======================================= =========
+limit                                   value
+======================================= =========
+ring band judged for contacts           0.3 um
+largest distance to a ring contact      1.0 um
+largest gap beside a shielded conductor 1.0 um
+longest edge taken as an end or corner  2.0 um
+======================================= =========
