@@ -2,11 +2,14 @@ export PDK := ihp-sg13g2
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := hbt_quad mixer_core
+PRIMITIVES := mirror_npn_1to1 mirror_npn_1to4 mirror_nmos_1to1 mirror_nmos_1to4 mirror_pmos_1to1 mirror_pmos_1to4 \
+	rppd_pair_load rppd_pair_bias cmim_array_filter cmim_array_coupling diff_route_straight diff_route_bent
+LAID_OUT := hbt_quad $(PRIMITIVES)
+CELLS := $(LAID_OUT) mixer_core
 
-.PHONY: all build signoff test sizing clean
+.PHONY: all build check signoff test sizing clean
 
-all: build signoff
+all: build check signoff
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -16,6 +19,9 @@ $(VENV)/ready: requirements.txt
 build: $(VENV)/ready
 	$(PYTHON) -m placemix.build --out build $(CELLS)
 	$(PYTHON) -m placemix.checks.centroid build/gds/hbt_quad.gds
+
+check: $(VENV)/ready
+	$(PYTHON) -m placemix.checks.layout --routes design/routes.toml $(LAID_OUT:%=build/gds/%.gds)
 
 signoff: build
 	signoff run signoff/micromixer.toml

@@ -1,0 +1,101 @@
+rppd_pair
+=========
+
+The rppd pair holds two matched rppd resistors, A and B. Each resistor is a chain of equal segments in series, drawn with the kit's rppd PCell. The segments stand side by side in one row at a single pitch in the order A B A B, and a dummy segment at each end of the row has both terminals on VSS. Resistor B is resistor A turned by 180 degrees about the centre of the row, so every series link, contact row and via of A has a twin of the same shape and length in B. A p+ guard ring drawn by guard_ring.draw surrounds the row and carries the VSS label.
+
+A straight segment (b = 0) has a contact head at each end, and the series links of a resistor alternate between the two edges of the row. A bent segment (b = 1) is a U with both heads on one edge. The B segments are turned, so all links of A lie on the bottom edge and all links of B on the top edge. The bodies of neighbouring segments are 0.82 um apart, which keeps their SalBlock 0.42 um apart (Sal.b) and leaves pSD and EXTBlock space between them. The two legs of a bent segment are 0.18 um apart (PCell ps).
+
+Every link is a Metal2 bar on rows of Via1 over the two heads it joins. With straight segments and three or more segments per resistor, a link of A and a link of B can overlap on the same edge. The link of A on the bottom edge then moves to a second Metal2 row 0.21 um further out, reached by Metal1 stubs from the heads, and its twin in B takes the outer row on the top edge. The two ends of each resistor leave their heads on Metal1 stubs to Metal2 pads in the outermost row, and these pads carry the port labels.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - connects
+   * - A1
+     - Metal2
+     - first end of resistor A, at the left end of the row
+   * - A2
+     - Metal2
+     - second end of resistor A, at the right end of the row
+   * - B1
+     - Metal2
+     - first end of resistor B, at the left end of the row
+   * - B2
+     - Metal2
+     - second end of resistor B, at the right end of the row
+   * - VSS
+     - Metal1
+     - guard ring, dummy segments and the rppd bulk
+
+Cells
+-----
+
+Both cells are sized from the [resistors] table of design/micromixer.toml. The target is the typical resistance of the record (ohm_typ), and the segment length l is chosen so that the total of each resistor stays within 1 % of it by
+
+.. math::
+
+   R = N \frac{257\,L + 70}{w}, \qquad L = (b + 1)\,l + b \left(\frac{2\,(w + 0.006)}{1.85} + ps\right)
+
+with N segments, w, l and ps in um and L the electrical length that the kit's model gives a segment with b bends. The length is rounded to 0.01 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - resistors
+     - w (um)
+     - segment l (um)
+     - segments per resistor
+     - bends per segment
+     - target (ohm)
+     - formula total (ohm)
+   * - rppd_pair_load
+     - IF loads RC1 and RC2 (record entry load)
+     - 2.0
+     - 1.48
+     - 2
+     - 0
+     - 449.81
+     - 450.36
+   * - rppd_pair_bias
+     - quad base feed RBQ1 and RBQ2 (record entry quad_bias)
+     - 1.0
+     - 1.18
+     - 2
+     - 1
+     - 1999.45
+     - 2004.57
+
+Schematic
+---------
+
+Every segment is its own instance of the kit's rppd subcircuit (X element, bulk on VSS) with w, l, b and ps, and the inner nodes of the chains are named NA1 and NB1 onwards. The two dummies have all three terminals on VSS. A bent segment is given the PCell's l, which is the length of one leg, because the model and signoff's LVS add the bend themselves. Signoff merges the series segments of each resistor before it compares sizes.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - allowed values
+   * - width
+     - segment width w (um)
+     - at least 0.5, on the 5 nm grid
+   * - length
+     - PCell length l of one segment or leg (um)
+     - at least 0.5, on the 5 nm grid
+   * - bends
+     - bends b in each segment
+     - 0 or 1
+   * - segments
+     - segments in series per resistor
+     - an integer of at least 2
+
+Other values raise ValueError. More than one bend is refused. With ps under 0.4 um the PCell then moves the contacts out of the resistor, shortens every leg and adds the difference to the last one, and with an even b and ps of 0.4 um or more it draws a broken device.

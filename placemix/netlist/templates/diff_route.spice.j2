@@ -1,0 +1,3 @@
+* {{ cell }}: shielded differential route, wiring only
+.subckt {{ cell }} P N VSS
+.ends {{ cell }}

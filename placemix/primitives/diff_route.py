@@ -1,0 +1,218 @@
+import klayout.db as db
+
+from placemix import netlist, pdk
+from placemix.primitives import guard_ring
+
+CELLS = {
+    "diff_route_straight": {"path": ((0, 0), (40, 0)), "width": 0.5, "spacing": 0.5, "shield_gap": 0.5},
+    "diff_route_bent": {"path": ((0, 0), (20, 0), (20, 20), (40, 20)), "width": 0.5, "spacing": 0.5,
+                        "shield_gap": 0.5},
+}
+
+LAYER = "Metal3"
+PLANE = "Metal2"
+VIA = "Via2"
+
+# metal rules missing from pdk.RULES, um
+MIN_WIDTH = 0.20
+WIDE_LINE = 0.39
+WIDE_SPACE = 0.24
+MAX_WIDTH = 10.0
+MAX_SOLID = 30.0
+
+MAX_SHIELD_GAP = 0.6
+SHIELD_WIDTH = 0.4
+
+
+def on_grid(value):
+    return abs(value / pdk.GRID - round(value / pdk.GRID)) < 1e-6
+
+
+def min_space(*widths):
+    return WIDE_SPACE if max(widths) > WIDE_LINE else pdk.rule("Mn.b")
+
+
+def directions(points):
+    """Unit step of every leg of a Manhattan polyline (dbu points)."""
+    steps = []
+    for start, end in zip(points, points[1:]):
+        dx, dy = end.x - start.x, end.y - start.y
+        if (dx == 0) == (dy == 0):
+            start, end = start.to_dtype(pdk.DBU), end.to_dtype(pdk.DBU)
+            raise ValueError(f"leg from {start} to {end} um is not horizontal or vertical")
+        steps.append(((dx > 0) - (dx < 0), (dy > 0) - (dy < 0)))
+    for first, second in zip(steps, steps[1:]):
+        if first == second:
+            raise ValueError("two legs in a row run the same way; join them into one")
+        if first == (-second[0], -second[1]):
+            raise ValueError("a leg turns back on itself")
+    return steps
+
+
+def offset(points, distance):
+    """The polyline at distance to the left of points (dbu), negative to the right."""
+    steps = directions(points)
+    normals = [(-dy, dx) for dx, dy in steps]
+    shifted = []
+    for index, point in enumerate(points):
+        around = {normals[max(index - 1, 0)], normals[min(index, len(normals) - 1)]}
+        x = point.x + distance * sum(normal[0] for normal in around)
+        y = point.y + distance * sum(normal[1] for normal in around)
+        shifted.append(db.Point(x, y))
+    return shifted
+
+
+def polyline_length(points):
+    return sum(start.distance(end) for start, end in zip(points, points[1:]))
+
+
+def band(points, low, high):
+    """Polygon between the offset lines at low and high (dbu)."""
+    return db.Polygon(offset(points, low) + offset(points, high)[::-1])
+
+
+def centre_length(points, low, high):
+    """Centre-line length of the band between low and high, in dbu (exact for Manhattan legs)."""
+    return (polyline_length(offset(points, low)) + polyline_length(offset(points, high))) / 2
+
+
+def layout_points(path):
+    if len(path) < 2:
+        raise ValueError("a route needs at least two points")
+    for x, y in path:
+        if not (on_grid(x) and on_grid(y)):
+            raise ValueError(f"point ({x}, {y}) is off the {pdk.GRID} um grid")
+    return [db.Point(pdk.um(x), pdk.um(y)) for x, y in path]
+
+
+def cross_section(width, spacing, shield_gap, shield_width):
+    """Edge offsets of each line from the centre line, dbu, P to the left of travel."""
+    for name, value in (("width", width), ("spacing", spacing), ("shield_gap", shield_gap),
+                        ("shield_width", shield_width)):
+        if not on_grid(value):
+            raise ValueError(f"{name} {value} um is off the {pdk.GRID} um grid")
+    if not on_grid(spacing / 2):
+        raise ValueError(f"spacing {spacing} um must be a multiple of {2 * pdk.GRID} um to keep the conductors on grid")
+    if not MIN_WIDTH <= width <= MAX_WIDTH:
+        raise ValueError(f"conductor width {width} um is outside {MIN_WIDTH} to {MAX_WIDTH} um")
+    if spacing < min_space(width):
+        raise ValueError(f"spacing {spacing} um is below the {min_space(width)} um Metal3 rule")
+    if shield_gap < min_space(width, shield_width):
+        raise ValueError(f"shield gap {shield_gap} um is below the {min_space(width, shield_width)} um Metal3 rule")
+    if shield_gap > MAX_SHIELD_GAP:
+        raise ValueError(f"shield gap {shield_gap} um is above {MAX_SHIELD_GAP} um")
+    held = pdk.via_size(VIA) + 2 * pdk.via_endcap(VIA)
+    if shield_width < held:
+        raise ValueError(f"shield width {shield_width} um cannot hold a {VIA} row ({held:.2f} um)")
+
+    inner = pdk.um(spacing) // 2
+    conductor = inner + pdk.um(width)
+    shield = conductor + pdk.um(shield_gap)
+    outer = shield + pdk.um(shield_width)
+    if 2 * outer > pdk.um(MAX_SOLID):
+        raise ValueError(f"route is {pdk.dbu_to_um(2 * outer):.3f} um wide, above {MAX_SOLID} um of plane without slits")
+    return {
+        "P": (inner, conductor),
+        "N": (-conductor, -inner),
+        "shield_left": (shield, outer),
+        "shield_right": (-outer, -shield),
+        "outer": outer,
+    }
+
+
+def lengths(path, width=0.5, spacing=0.5, shield_gap=0.5, shield_width=SHIELD_WIDTH):
+    """Centre-line length of P and N, um."""
+    points = layout_points(path)
+    section = cross_section(width, spacing, shield_gap, shield_width)
+    return {name: pdk.dbu_to_um(centre_length(points, *section[name])) for name in ("P", "N")}
+
+
+def check_path(points, section):
+    outer = section["outer"]
+    legs = [start.distance(end) for start, end in zip(points, points[1:])]
+    if min(legs) < 2 * outer:
+        raise ValueError(f"every leg must be at least {pdk.dbu_to_um(2 * outer):.3f} um, twice the route's half width")
+
+    # a route that folds onto itself loses area when merged
+    margin = pdk.um(pdk.rule("Mn.b")) // 2 + 1
+    grown = db.Region(band(points, -outer - margin, outer + margin)).merged()
+    expected = centre_length(points, -outer, outer) * 2 * (outer + margin)
+    if abs(grown.area() - expected) > 1 or grown.count() != 1:
+        raise ValueError("the route comes too close to itself")
+
+    measured = {name: centre_length(points, *section[name]) for name in ("P", "N")}
+    if measured["P"] != measured["N"]:
+        difference = pdk.dbu_to_um(abs(measured["P"] - measured["N"]))
+        raise ValueError(f"P and N differ by {difference:.3f} um in length; the bends must cancel")
+
+
+def label(cell, metal, name, box):
+    layout = cell.layout()
+    cell.shapes(pdk.layer(layout, metal, "pin")).insert(box)
+    cell.shapes(pdk.layer(layout, metal, "text")).insert(db.Text(name, db.Trans(box.center().x, box.center().y)))
+
+
+def end_boxes(points, low, high):
+    """Squares of side high - low at both ends of the band between low and high."""
+    depth = high - low
+    boxes = []
+    for leg, index in ((points[:2], 0), (points[-2:], 1)):
+        end, inward = leg[index], leg[1 - index]
+        dx = (inward.x > end.x) - (inward.x < end.x)
+        dy = (inward.y > end.y) - (inward.y < end.y)
+        near = offset(leg, low)[index]
+        far = offset(leg, high)[index]
+        boxes.append(db.Box(near, db.Point(far.x + dx * depth, far.y + dy * depth)))
+    return boxes
+
+
+def via_row(cell, points, low, high):
+    """Vias along the centre of a shield line, kept clear of its ends and corners."""
+    layout = cell.layout()
+    size = pdk.um(pdk.via_size(VIA))
+    pitch = size + pdk.um(pdk.via_space(VIA))
+    centre = offset(points, (low + high) // 2)
+    margin = (high - low) // 2 + pdk.um(pdk.via_space(VIA))
+    shapes = cell.shapes(pdk.layer(layout, VIA))
+    for start, end in zip(centre, centre[1:]):
+        if start.y == end.y:
+            y = pdk.snap(start.y - size // 2)
+            for x in guard_ring.contact_row(min(start.x, end.x), max(start.x, end.x), pitch, size, margin):
+                shapes.insert(db.Box(x, y, x + size, y + size))
+        else:
+            x = pdk.snap(start.x - size // 2)
+            for y in guard_ring.contact_row(min(start.y, end.y), max(start.y, end.y), pitch, size, margin):
+                shapes.insert(db.Box(x, y, x + size, y + size))
+
+
+def build(layout, name, path, width=0.5, spacing=0.5, shield_gap=0.5, shield_width=SHIELD_WIDTH):
+    points = layout_points(path)
+    section = cross_section(width, spacing, shield_gap, shield_width)
+    check_path(points, section)
+
+    cell = layout.create_cell(name)
+    metal = cell.shapes(pdk.layer(layout, LAYER))
+    outer = section["outer"]
+
+    # conductors and shields
+    for line in ("P", "N", "shield_left", "shield_right"):
+        metal.insert(band(points, *section[line]))
+
+    # ground plane under the whole footprint
+    cell.shapes(pdk.layer(layout, PLANE)).insert(band(points, -outer, outer))
+
+    for line in ("shield_left", "shield_right"):
+        via_row(cell, points, *section[line])
+
+    # ports at both ends
+    for net in ("P", "N"):
+        for box in end_boxes(points, *section[net]):
+            label(cell, LAYER, net, box)
+    for line in ("shield_left", "shield_right"):
+        for box in end_boxes(points, *section[line]):
+            label(cell, LAYER, "VSS", box)
+    return cell
+
+
+def schematic(name, **params):
+    return netlist.render("diff_route", cell=name)

@@ -1,0 +1,251 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from placemix import netlist, pdk
+from placemix.primitives import guard_ring
+from placemix.primitives.hbt_quad import label
+from placemix.sizing.mixer import RECORD, load_record
+
+PORTS = ["A1", "A2", "B1", "B2", "VSS"]
+
+# typical rppd resistance (257 l + 70) / w, l and w in um, contacts included
+SHEET_OHM = 257.0
+HEADS_OHM_UM = 70.0
+KAPPA = 1.85
+WIDTH_BIAS = 0.006
+
+BEND_SPACE = 0.18
+SEGMENT_GAP = 0.82
+TRACK_SPACE = 0.21
+RING_MARGIN = 0.55
+METAL2_AREA = 0.144
+LENGTH_GRID = 0.01
+MINIMUM = 0.5
+
+
+def effective_length(length, width, bends):
+    """Electrical length of one segment, as the kit's rppd model counts its bends."""
+    return (bends + 1) * length + bends * (2 / KAPPA * (width + WIDTH_BIAS) + BEND_SPACE)
+
+
+def resistance(length, width, bends, segments):
+    return segments * (SHEET_OHM * effective_length(length, width, bends) + HEADS_OHM_UM) / width
+
+
+def segment_length(target, width, bends, segments):
+    per_segment = target * width / segments
+    electrical = (per_segment - HEADS_OHM_UM) / SHEET_OHM
+    bend_part = effective_length(0.0, width, bends)
+    length = (electrical - bend_part) / (bends + 1)
+    return round(round(length / LENGTH_GRID) * LENGTH_GRID, 3)
+
+
+def sized(part, bends, segments):
+    width = part["w_um"]
+    return {
+        "width": width,
+        "length": segment_length(part["ohm_typ"], width, bends, segments),
+        "bends": bends,
+        "segments": segments,
+    }
+
+
+RESISTORS = load_record(Path(__file__).resolve().parents[2] / RECORD)["resistors"]
+CELLS = {
+    "rppd_pair_load": sized(RESISTORS["load"], bends=0, segments=2),
+    "rppd_pair_bias": sized(RESISTORS["quad_bias"], bends=1, segments=2),
+}
+
+
+def check(width, length, bends, segments):
+    for name, value in (("width", width), ("length", length)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"the segment {name} must be a number of um, not {value!r}")
+        if value < MINIMUM:
+            raise ValueError(f"the segment {name} must be at least {MINIMUM} um, not {value} um")
+        if abs(value / pdk.GRID - round(value / pdk.GRID)) > 1e-6:
+            raise ValueError(f"the segment {name} {value} um is off the {pdk.GRID} um grid")
+    if isinstance(bends, bool) or bends not in (0, 1):
+        raise ValueError(f"a segment may have 0 or 1 bend, not {bends!r}")
+    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 2:
+        raise ValueError(f"each resistor needs at least two segments, not {segments!r}")
+
+
+def via_row(cell, box):
+    layout = cell.layout()
+    size = pdk.um(pdk.via_size("Via1"))
+    pitch = size + pdk.um(pdk.via_space("Via1"))
+    endcap = pdk.um(pdk.via_endcap("Via1"))
+    count = max(1, (box.width() - 2 * endcap - size) // pitch + 1)
+    used = (count - 1) * pitch + size
+    left = pdk.snap(box.center().x - used // 2)
+    bottom = pdk.snap(box.center().y - size // 2)
+    shapes = cell.shapes(pdk.layer(layout, "Via1"))
+    for index in range(count):
+        x = left + index * pitch
+        shapes.insert(db.Box(x, bottom, x + size, bottom + size))
+
+
+def device_geometry(device):
+    layout = device.layout()
+    body = db.Region(device.begin_shapes_rec(pdk.layer(layout, "PolyRes"))).bbox()
+    pads = [shape.box for shape in device.each_shape(pdk.layer(layout, "Metal1", "pin")) if shape.is_box()]
+    if len(pads) != 2 or body.empty():
+        raise RuntimeError("rppd PCell pins are not as expected")
+    return body, sorted(pads, key=lambda box: (box.bottom, box.left))
+
+
+class Row:
+    """Slots of the segment row and the half turn that maps resistor A onto B."""
+
+    def __init__(self, body, columns):
+        self.body = body
+        self.pitch = body.width() + pdk.um(SEGMENT_GAP)
+        right = (columns - 1) * self.pitch + body.width()
+        self.image = db.Trans(db.Trans.R180, right, body.top + body.bottom)
+
+    def slot(self, column, turned=False):
+        x = column * self.pitch
+        if turned:
+            return db.Trans(db.Trans.R180, x + self.body.right, self.body.top + self.body.bottom)
+        return db.Trans(db.Trans.R0, x - self.body.left, 0)
+
+    def edge(self, box):
+        return "bottom" if box.center().y < self.body.center().y else "top"
+
+
+def chain(row, pads, segments):
+    """Pads of resistor A in series order, as (in, out) for each segment."""
+    ends = []
+    for index in range(segments):
+        trans = row.slot(2 * index + 1)
+        first, second = (trans * pad for pad in pads)
+        if row.edge(first) == row.edge(second):
+            ends.append(sorted((first, second), key=lambda box: box.left))
+        elif index % 2 == 0:
+            ends.append((first, second))
+        else:
+            ends.append((second, first))
+    return ends
+
+
+def overlaps(first, second, space):
+    return first.left < second.right + space and second.left < first.right + space
+
+
+def track_levels(row, links):
+    """Track of each link of A: 0 on the pads, 1 one row further out.
+
+    A link of A that runs beside a link of B on the same edge takes the
+    outer row at the bottom and the pad row at the top. Its twin in B then
+    takes the other row, so the two never share one.
+    """
+    space = pdk.um(TRACK_SPACE)
+    levels = []
+    for start, end in links:
+        span = start + end
+        edge = row.edge(span)
+        twins = [row.image * (other[0] + other[1]) for other in links]
+        clash = any(row.edge(twin) == edge and overlaps(span, twin, space) for twin in twins)
+        levels.append(1 if clash and edge == "bottom" else 0)
+    return levels
+
+
+def level_box(row, pad, level, height):
+    """Row of the given level beside the pad, outward from the body."""
+    step = level * (height + pdk.um(TRACK_SPACE))
+    if row.edge(pad) == "bottom":
+        return db.Box(pad.left, pad.bottom - step, pad.right, pad.top - step)
+    return db.Box(pad.left, pad.bottom + step, pad.right, pad.top + step)
+
+
+def port_pad(row, box):
+    """Port row lengthened outward until it holds the Metal2 minimum area."""
+    step = pdk.um(pdk.GRID)
+    area = pdk.um(METAL2_AREA) * pdk.um(1.0)
+    height = max(box.height(), -(-area // (box.width() * step)) * step)
+    if row.edge(box) == "bottom":
+        return db.Box(box.left, box.top - height, box.right, box.top)
+    return db.Box(box.left, box.bottom, box.right, box.bottom + height)
+
+
+def build(layout, name, width, length, bends, segments):
+    check(width, length, bends, segments)
+    cell = layout.create_cell(name)
+    device = pdk.pcell(layout, "rppd", w=width * 1e-6, l=length * 1e-6, b=bends, ps=BEND_SPACE * 1e-6)
+    body, pads = device_geometry(device)
+    row = Row(body, 2 * segments + 2)
+    height = pads[0].height()
+
+    # resistor A in the odd columns, B is its half turn
+    for index in range(segments):
+        trans = row.slot(2 * index + 1)
+        for placed in (trans, row.image * trans):
+            cell.insert(db.CellInstArray(device.cell_index(), placed))
+    dummy = row.slot(0, turned=True)
+    for placed in (dummy, row.image * dummy):
+        cell.insert(db.CellInstArray(device.cell_index(), placed))
+
+    ends = chain(row, pads, segments)
+    links = [(ends[index][1], ends[index + 1][0]) for index in range(segments - 1)]
+    levels = track_levels(row, links)
+    port_level = max(levels) + 1
+
+    metal1 = db.Region()
+    metal2 = db.Region()
+    vias = []
+
+    # series links
+    for (start, end), level in zip(links, levels):
+        rows = [level_box(row, pad, level, height) for pad in (start, end)]
+        metal2.insert(rows[0] + rows[1])
+        for pad, box in zip((start, end), rows):
+            metal1.insert(pad + box)
+            vias.append(box)
+
+    # port stubs
+    ports = {}
+    for port, pad in (("1", ends[0][0]), ("2", ends[-1][1])):
+        box = level_box(row, pad, port_level, height)
+        metal1.insert(pad + box)
+        metal2.insert(port_pad(row, box))
+        vias.append(box)
+        ports[port] = port_pad(row, box)
+
+    for region in (metal1, metal2):
+        region.insert(region.transformed(row.image))
+    vias += [row.image * box for box in vias]
+    cell.shapes(pdk.layer(layout, "Metal1")).insert(metal1.merged())
+    cell.shapes(pdk.layer(layout, "Metal2")).insert(metal2.merged())
+    for box in vias:
+        via_row(cell, box)
+
+    # guard ring
+    content = cell.bbox() + metal1.bbox() + metal2.bbox()
+    hole = content.enlarged(pdk.um(RING_MARGIN), pdk.um(RING_MARGIN))
+    outer = guard_ring.draw(cell, hole, fill_implant=False)
+
+    # dummies tied to the ring
+    ties = {}
+    for placed in (dummy, row.image * dummy):
+        for pad in (placed * box for box in pads):
+            wall = hole.bottom if row.edge(pad) == "bottom" else hole.top
+            key = (placed.disp.x, wall)
+            ties[key] = ties.get(key, db.Box()) + pad + db.Box(pad.left, wall, pad.right, wall)
+    for box in ties.values():
+        cell.shapes(pdk.layer(layout, "Metal1")).insert(box)
+
+    # labels
+    for port, box in ports.items():
+        label(cell, "Metal2", "A" + port, box)
+        label(cell, "Metal2", "B" + ("2" if port == "1" else "1"), row.image * box)
+    ring = (outer.width() - hole.width()) // 2
+    label(cell, "Metal1", "VSS", db.Box(outer.left, hole.bottom, hole.left, hole.bottom + ring))
+    return cell
+
+
+def schematic(name, width, length, bends, segments):
+    check(width, length, bends, segments)
+    return netlist.render("rppd_pair", cell=name, width=width, length=length, bends=bends,
+                          space=BEND_SPACE, segments=segments)
