@@ -87,3 +87,24 @@ Schematic
 ---------
 
 The template lists every unit as its own cap_cmim instance with w and l equal to the unit side, top plate first. The dummies are listed too, with both plates on VSS, and the match drops them as shorted devices.
+
+Results
+-------
+
+Area and wiring capacitance come from ``signoff run signoff/micromixer.toml`` at commit 4d6b2f1, where drc, lvs and pex pass for both cells. The capacitance of one capacitor is simulated on the schematic by ``python -m placemix.sizing.primitives`` at commit 33acd59 (tt, an .ac run at 1 MHz). tests/test_primitive_values.py holds it within 2 % of the plate area and edge figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - wiring (fF)
+     - capacitance (fF)
+   * - cmim_array_filter
+     - 1975.23
+     - 76.35
+     - 612.80
+   * - cmim_array_coupling
+     - 1317.96
+     - 67.72
+     - 153.20 each

@@ -91,3 +91,21 @@ Parameters
      - at least 0.29 um
    * - route width
      - at most 30 um, the widest plane that needs no slits
+
+Results
+-------
+
+The figures come from ``signoff run signoff/micromixer.toml`` at commit 4d6b2f1, where drc and pex pass for both cells. The lvs item stops with "the schematic holds no device", because the route holds wires only, so it stands in signoff/pending as a tool row. In its place the layout check (``make check``) traces P, N and VSS on the GDS and fails on a conductor or ground split into pieces and on two nets joined, which loses a net's own name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - wiring (fF)
+   * - diff_route_straight
+     - 132.0
+     - 23.54
+   * - diff_route_bent
+     - 932.0
+     - 35.06

@@ -34,7 +34,7 @@ Rings can be nested. One passing ring around a shape is enough, and a shape with
 Shielded routes
 ---------------
 
-design/routes.toml declares each shielded route by its cell, its two nets, its layer and the layer of its plane. A declared cell that is not among the files checked is an error. For each conductor, every edge longer than 2 um must face its partner conductor or a VSS shape on the same layer within 1.0 um, edge to edge, over its whole length. Shorter edges are taken as conductor ends and the corners of bends. The plane is the VSS metal on the layer below, and it must cover the whole footprint of both conductors.
+design/routes.toml declares each shielded route by its cell, its two nets, its layer and the layer of its plane. A declared cell that is not among the files checked is an error. For each conductor, every edge longer than 2 um must face its partner conductor or a VSS shape on the same layer within 1.0 um, edge to edge, over its whole length. Shorter edges are taken as conductor ends and the corners of bends. The plane is the VSS metal on the layer below, and it must cover the whole footprint of both conductors. Each of the two nets and VSS must also be one piece. A net split in two keeps its label on both pieces and is reported as open, and two nets joined take a combined name, so the conductor is reported missing. For a route this stands in for LVS, which `signoff` does not run on a cell without devices.
 
 Limits
 ------
@@ -47,3 +47,10 @@ largest distance to a ring contact      1.0 um
 largest gap beside a shielded conductor 1.0 um
 longest edge taken as an end or corner  2.0 um
 ======================================= =========
+
+Results
+-------
+
+``make check`` at commit 4d6b2f1 (run by .ci/run on a clean clone) printed ``layout check PASS: 13 layouts, 123 devices, 2 routes, 0 findings`` for the HBT quad and the twelve primitive cells. The device count is of device shapes, one for each emitter window, gate, resistor body or MIM plate. In the same ``signoff run``, the faults guard_ring_removed (the MOS mirrors drawn without their ring) and shield_removed (the route drawn without one shield line) failed this check with the expected finding, and cut_spacing failed drc.
+
+tests/test_layout_check.py holds the limits on hand-drawn cases: a contact gap of 2.0 um passes and 2.01 um fails, a shield gap of 1.0 um passes and 1.01 um fails. tests/test_primitive_check.py plants a removed ring, a cut ring and a renamed ground on copies of six built cells, and a removed shield line and a removed plane on copies of both routes. Each copy fails.

@@ -92,3 +92,42 @@ Parameters
 ----------
 
 The generator takes the device kind, the number of input and output units, and for MOS the unit's w and l in um. The row must read the same from both ends, so at most one of the two unit counts may be odd. A ValueError is raised for an unknown kind, a count below 1, two odd counts, more than 16 units in all, a w or l given for npn, w outside 1.5 to 20 um, l below 0.45 um (nmos) or 0.4 um (pmos) or above 10 um, and a w or l off the 5 nm grid.
+
+Results
+-------
+
+Area and wiring capacitance come from ``signoff run signoff/micromixer.toml`` at commit 4d6b2f1, where drc, lvs and pex pass for all six cells. The current ratio is simulated on the schematic by ``python -m placemix.sizing.primitives`` at commit 33acd59 (tt, 27 C, OUT held at the voltage of IN, 100 uA into an npn input and 20 uA into a MOS input). tests/test_primitive_values.py holds the MOS ratios within 1 % of the unit ratio and the npn ratios between N / (1 + (N + 1) / 100) and N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - wiring (fF)
+     - current ratio
+   * - mirror_npn_1to1
+     - 382.35
+     - 13.37
+     - 0.9975
+   * - mirror_npn_1to4
+     - 444.47
+     - 16.50
+     - 3.9752
+   * - mirror_nmos_1to1
+     - 73.87
+     - 5.98
+     - 1.0000
+   * - mirror_nmos_1to4
+     - 84.12
+     - 7.64
+     - 4.0000
+   * - mirror_pmos_1to1
+     - 94.10
+     - 6.34
+     - 1.0000
+   * - mirror_pmos_1to4
+     - 106.55
+     - 7.95
+     - 4.0000
+
+Mismatch and the extracted netlist were not simulated.

@@ -99,3 +99,29 @@ Parameters
      - an integer of at least 2
 
 Other values raise ValueError. More than one bend is refused. With ps under 0.4 um the PCell then moves the contacts out of the resistor, shortens every leg and adds the difference to the last one, and with an even b and ps of 0.4 um or more it draws a broken device.
+
+Results
+-------
+
+Area and wiring capacitance come from ``signoff run signoff/micromixer.toml`` at commit 4d6b2f1, where drc, lvs and pex pass for both cells. The resistance of each resistor is simulated on the schematic by ``python -m placemix.sizing.primitives`` at commit 33acd59 (tt, 27 C, 0.1 V across each resistor). tests/test_primitive_values.py holds it within 1 % of the sizing record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - wiring (fF)
+     - A and B (ohm)
+     - record (ohm)
+   * - rppd_pair_load
+     - 107.39
+     - 8.50
+     - 452.51
+     - 449.81
+   * - rppd_pair_bias
+     - 127.49
+     - 7.94
+     - 2003.97
+     - 1999.45
+
+The schematics of A and B are alike, so the two simulated values are equal by construction. Their match in silicon depends on the layout, and mismatch was not simulated.

@@ -11,6 +11,7 @@ On a fresh machine, from the project root:
 | `make` | builds every layout and netlist into build/, runs the quad's common-centroid check and the layout check, then runs `signoff run signoff/micromixer.toml` |
 | `make check` | runs the guard-ring and shield check on the layouts in build/gds |
 | `make test` | runs the tests |
+| `python -m placemix.sizing.primitives` | prints the schematic values of the primitive cells (mirror ratios, pair resistances, array capacitances) at tt |
 | `make sizing` | reruns the sizing study into design/micromixer.toml and regenerates benches/op.sp |
 
 Both create .venv from requirements.txt on their first run. PDK_ROOT must name the folder that holds ihp-sg13g2, and the Makefile sets PDK to ihp-sg13g2 itself. CI runs .ci/run, which calls `make test` and `make` and prints signoff/pending.
