@@ -54,6 +54,11 @@ def region(layout, top, name):
     return db.Region(top.begin_shapes_rec(found)).merged()
 
 
+def tap(shapes):
+    """Substrate tie from the drawn layers of TAP_LAYERS: p+ diffusion outside wells and devices."""
+    return (shapes["Activ"] & shapes["pSD"]) - shapes["NWell"] - shapes["TRANS"] - shapes["GatPoly"]
+
+
 class Nets:
     """Metal nets of a flattened layout, named by their labels."""
 
@@ -71,12 +76,11 @@ class Nets:
             self.l2n.connect(self.layers[upper])
             self.l2n.connect(self.layers[lower], self.layers[upper])
 
-        # substrate ties: p+ diffusion outside wells and devices
         drawn = {}
         for name in TAP_LAYERS:
             found = index(layout, name)
             drawn[name] = self.l2n.make_layer(found if found is not None else layout.layer(*pdk.LAYERS[name]), name)
-        self.tap = (drawn["Activ"] & drawn["pSD"]) - drawn["NWell"] - drawn["TRANS"] - drawn["GatPoly"]
+        self.tap = tap(drawn)
         self.l2n.register(self.tap, "tap")
         self.l2n.connect(self.tap)
         self.l2n.connect(self.tap, self.layers["Cont"])

@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from placemix import pdk
+from placemix.checks import connectivity
 from placemix.checks.connectivity import LayoutError, Nets, read, region
 
 GROUND = "VSS"
@@ -74,11 +75,7 @@ def rings(layout, top, nets):
 
 
 def tap_region(layout, top):
-    activ = region(layout, top, "Activ")
-    tie = activ & region(layout, top, "pSD")
-    for name in ("NWell", "TRANS", "GatPoly"):
-        tie -= region(layout, top, name)
-    return tie.merged()
+    return connectivity.tap({name: region(layout, top, name) for name in connectivity.TAP_LAYERS}).merged()
 
 
 def guard_faults(layout, top, nets):

@@ -8,7 +8,7 @@ CELLS = {
     "cmim_array_coupling": {"arrangement": ("ABBA", "BAAB"), "unit": 5.0},
 }
 
-MIM = (36, 0)
+MIM = pdk.LAYERS["MIM"]
 UNIT_MIN = 5.0
 UNIT_MAX = 30.0
 
