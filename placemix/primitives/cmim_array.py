@@ -2,6 +2,7 @@ import klayout.db as db
 
 from placemix import netlist, pdk
 from placemix.primitives import guard_ring
+from placemix.primitives.hbt_quad import label
 
 CELLS = {
     "cmim_array_filter": {"arrangement": ("AAAA", "AAAA", "AAAA", "AAAA"), "unit": 5.0},
@@ -162,12 +163,6 @@ def via_pair(cell, via, centre):
     width = pdk.um(pdk.via_pair_width(via) - 2 * pdk.via_endcap(via))
     x, y = pdk.snap(centre.x), pdk.snap(centre.y)
     via_row(cell, via, db.Box(x - width // 2, y - size // 2, x + width // 2, y + size // 2))
-
-
-def label(cell, metal, name, box):
-    layout = cell.layout()
-    cell.shapes(pdk.layer(layout, metal, "pin")).insert(box)
-    cell.shapes(pdk.layer(layout, metal, "text")).insert(db.Text(name, db.Trans(box.center().x, box.center().y)))
 
 
 def build(layout, name, arrangement, unit):

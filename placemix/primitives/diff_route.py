@@ -2,6 +2,7 @@ import klayout.db as db
 
 from placemix import netlist, pdk
 from placemix.primitives import guard_ring
+from placemix.primitives.hbt_quad import label
 
 CELLS = {
     "diff_route_straight": {"path": ((0, 0), (40, 0)), "width": 0.5, "spacing": 0.5, "shield_gap": 0.5},
@@ -144,12 +145,6 @@ def check_path(points, section):
     if measured["P"] != measured["N"]:
         difference = pdk.dbu_to_um(abs(measured["P"] - measured["N"]))
         raise ValueError(f"P and N differ by {difference:.3f} um in length; the bends must cancel")
-
-
-def label(cell, metal, name, box):
-    layout = cell.layout()
-    cell.shapes(pdk.layer(layout, metal, "pin")).insert(box)
-    cell.shapes(pdk.layer(layout, metal, "text")).insert(db.Text(name, db.Trans(box.center().x, box.center().y)))
 
 
 def end_boxes(points, low, high):
