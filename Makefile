@@ -5,9 +5,9 @@ PYTHON := $(VENV)/bin/python
 PRIMITIVES := mirror_npn_1to1 mirror_npn_1to4 mirror_nmos_1to1 mirror_nmos_1to4 mirror_pmos_1to1 mirror_pmos_1to4 \
 	rppd_pair_load rppd_pair_bias cmim_array_filter cmim_array_coupling diff_route_straight diff_route_bent
 LAID_OUT := hbt_quad $(PRIMITIVES)
-CELLS := $(LAID_OUT) mixer_core
+CELLS := $(LAID_OUT) mixer_core lo_buffer bias_dac micromixer
 
-.PHONY: all build check signoff test sizing clean
+.PHONY: all build check signoff test rtl-test sizing crossings clean
 
 all: build check signoff
 
@@ -28,11 +28,19 @@ signoff: build
 
 sizing: $(VENV)/ready
 	$(PYTHON) -m placemix.sizing.mixer
-	$(PYTHON) -m placemix.build --out build mixer_core
+	$(PYTHON) -m placemix.build --out build micromixer
 	$(PYTHON) -m placemix.netlist.benches op
 
-test: $(VENV)/ready
+crossings: build
+	$(PYTHON) -m placemix.measure.crossings --jobs 2
+
+test: $(VENV)/ready rtl-test
 	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/mode_register_tb.vvp tb/mode_register_tb.v rtl/mode_register.v
+	vvp build/rtl/mode_register_tb.vvp
 
 clean:
 	rm -rf build

@@ -22,16 +22,42 @@ def build_hbt_quad(out, record):
     return path
 
 
-def build_mixer_core(out, record):
+def core_netlist(record):
     units = [chr(ord("A") + index) for index in range(record["core"]["input_units"])]
-    core = netlist.render("mixer_core", core=record["core"], resistors=record["resistors"],
-                          units=units)
-    path = out / "netlist" / "mixer_core.spice"
-    path.write_text(quad_netlist(record) + core)
-    return path
+    return quad_netlist(record) + netlist.render("mixer_core", core=record["core"],
+                                                 resistors=record["resistors"], units=units)
 
 
-CELLS = {"hbt_quad": build_hbt_quad, "mixer_core": build_mixer_core}
+def lo_buffer_netlist(record):
+    return netlist.render("lo_buffer", buffer=record["lo_buffer"])
+
+
+def bias_dac_netlist(record):
+    return netlist.render("bias_dac", dac=record["dac"])
+
+
+def block_netlist(record):
+    return (core_netlist(record) + lo_buffer_netlist(record) + bias_dac_netlist(record)
+            + netlist.render("micromixer"))
+
+
+def schematic_builder(name, render):
+    def build(out, record):
+        path = out / "netlist" / f"{name}.spice"
+        path.write_text(render(record))
+        return path
+    return build
+
+
+build_mixer_core = schematic_builder("mixer_core", core_netlist)
+
+CELLS = {
+    "hbt_quad": build_hbt_quad,
+    "mixer_core": build_mixer_core,
+    "lo_buffer": schematic_builder("lo_buffer", lo_buffer_netlist),
+    "bias_dac": schematic_builder("bias_dac", bias_dac_netlist),
+    "micromixer": schematic_builder("micromixer", block_netlist),
+}
 
 
 def primitive_module(module_name):

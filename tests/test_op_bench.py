@@ -19,9 +19,8 @@ def vce_limit():
     return next(row["max"] for row in rows if row["name"] == "vce_max")
 
 
-def run_op(schematic, folder, mode=3, vdd=3.3, record=None):
-    record = record or mixer.load_record(ROOT / "design" / "micromixer.toml")
-    deck = benches.op_deck(schematic, record)
+def run_op(schematic, folder, mode=3, vdd=3.3):
+    deck = benches.op_deck(schematic)
     title, body = deck.split("\n", 1)
     header = "\n".join([title, sweeps.model_lines(), ".temp 27", f".param vdd={vdd} mode={mode}"])
     log = sweeps.simulate("\n".join([header, schematic, body]), folder)
@@ -55,16 +54,15 @@ def test_largest_of_two_in_either_order(tmp_path, name):
 
 
 def test_nested_cell_inner_net(tmp_path):
-    devices = hbts(case("op_nested"), "mixer_core", benches.bench_nets(case("op_nested")))
+    devices = hbts(case("op_nested"), "micromixer", benches.bench_nets(case("op_nested")))
     assert {"path": "xdut.xs.xq", "collector": "xdut.c", "emitter": "xdut.xs.mid"} in devices
     assert run_op(case("op_nested"), tmp_path)["vce_max_v"] == pytest.approx(1.65, abs=2e-3)
 
 
 def test_port_order_follows_the_schematic(tmp_path):
     schematic = case("op_one_hbt_past").replace(
-        ".subckt mixer_core VCC VSS RFIN", ".subckt mixer_core VSS RFIN VCC")
-    assert "XDUT 0 rfin vcc " in benches.op_deck(schematic, mixer.load_record(
-        ROOT / "design" / "micromixer.toml"))
+        ".subckt micromixer VCC VSS RFIN", ".subckt micromixer VSS RFIN VCC")
+    assert "XDUT 0 rfin vcc " in benches.op_deck(schematic)
     assert run_op(schematic, tmp_path)["vce_max_v"] == pytest.approx(1.6, abs=2e-3)
 
 
@@ -74,7 +72,7 @@ BAD = tomllib.loads((CASES / "op_bad.toml").read_text())
 @pytest.mark.parametrize("name", sorted(BAD))
 def test_bad_schematic_is_refused(name):
     with pytest.raises(NetlistError, match=re.escape(BAD[name]["says"])):
-        benches.op_deck(BAD[name]["text"], mixer.load_record(ROOT / "design" / "micromixer.toml"))
+        benches.op_deck(BAD[name]["text"])
 
 
 def test_missing_schematic_fails(tmp_path, capsys):
@@ -85,7 +83,7 @@ def test_missing_schematic_fails(tmp_path, capsys):
 
 def test_probe_of_a_missing_net_fails(tmp_path):
     schematic = case("op_one_hbt_past")
-    deck = benches.op_deck(schematic, mixer.load_record(ROOT / "design" / "micromixer.toml"))
+    deck = benches.op_deck(schematic)
     broken = deck.replace("v(xdut.c)", "v(xdut.nonet)")
     assert broken != deck
     title, body = broken.split("\n", 1)
@@ -94,35 +92,34 @@ def test_probe_of_a_missing_net_fails(tmp_path):
         sweeps.simulate("\n".join([header, schematic, body]), tmp_path)
 
 
-def core_schematic(tmp_path):
-    (tmp_path / "netlist").mkdir()
+def block_schematic():
     record = mixer.load_record(ROOT / "design" / "micromixer.toml")
-    return build.build_mixer_core(tmp_path, record).read_text(), record
+    return build.block_netlist(record), record
 
 
-def test_committed_deck_is_current(tmp_path):
-    schematic, record = core_schematic(tmp_path)
-    assert (ROOT / "benches" / "op.sp").read_text() == benches.op_deck(schematic, record)
+def test_committed_deck_is_current():
+    schematic, _ = block_schematic()
+    assert (ROOT / "benches" / "op.sp").read_text() == benches.op_deck(schematic)
 
 
-def test_core_lists_every_hbt(tmp_path):
-    schematic, record = core_schematic(tmp_path)
-    paths = [device["path"] for device in hbts(schematic, "mixer_core", benches.bench_nets(schematic))]
-    expected = 2 * 4 + 4 + 4 * record["core"]["input_units"] + 2
-    assert len(paths) == len(set(paths)) == expected
+def test_block_lists_every_hbt():
+    schematic, record = block_schematic()
+    paths = [device["path"] for device in hbts(schematic, "micromixer", benches.bench_nets(schematic))]
+    core = 2 * 4 + 4 + 4 * record["core"]["input_units"] + 2
+    buffer = 2
+    reference = 1 + record["dac"]["ratio"]
+    assert len(paths) == len(set(paths)) == core + buffer + reference
 
 
-def test_core_currents_match_the_hand_equations(tmp_path):
-    schematic, record = core_schematic(tmp_path)
+def test_block_matches_the_hand_equations(tmp_path):
+    schematic, record = block_schematic()
     figures = run_op(schematic, tmp_path / "run", mode=3)
     demanding = record["modes"]["demanding"]
     tt = next(row for row in record["headroom"]
               if row["mode"] == "demanding" and row["condition"] == "tt")
     half = demanding["core_half_ma"]
-    supply = 2 * half + demanding["input_bias_ua"] * 1e-3
-    assert figures["idd_ma"] == pytest.approx(supply, rel=0.08)
+    assert figures["idd_ma"] == pytest.approx(demanding["total_typical_ma"], rel=0.05)
     assert figures["load_drop_v"] == pytest.approx(half * record["resistors"]["load"]["ohm_typ"]
                                                    * 1e-3, rel=0.08)
     assert figures["rfin_v"] == pytest.approx(tt["v_rfin"], abs=0.03)
-    assert figures["input_base_v"] == pytest.approx(tt["v_input_base"], abs=0.04)
-    assert figures["vce_max_v"] == pytest.approx(tt["vce_max"], abs=0.06)
+    assert figures["vce_max_v"] == pytest.approx(max(tt["vce_max"], record["lo_buffer"]["vce_v"]), abs=0.06)

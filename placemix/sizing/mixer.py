@@ -28,7 +28,7 @@ def load_targets(path=TARGETS):
         targets = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"cannot read targets {path}: {error}") from error
-    for key in ("bench", "modes", "core", "budget", "condition"):
+    for key in ("bench", "modes", "core", "budget", "condition", "lo_buffer", "dac"):
         if key not in targets:
             raise SizingError(f"targets {path} lack [{key}]")
     names = [condition["name"] for condition in targets["condition"]]
@@ -111,6 +111,16 @@ def input_stage_iip3(half, emitter, vt, nx, source):
     return 10 * math.log10(power_w / 1e-3), 1 / linear - source
 
 
+def current_gain(hbt, temp, collector, folder):
+    collectors, bases = sweeps.gain_curve(hbt, temp, folder)
+    rising = np.maximum.accumulate(collectors)
+    if not rising[0] < collector < rising[-1]:
+        raise SizingError(f"{collector:.3g} A lies outside the current gain sweep")
+    base = math.exp(np.interp(math.log(collector), np.log(np.maximum(rising, 1e-18)),
+                              np.log(np.maximum(bases, 1e-18))))
+    return collector / base
+
+
 def parallel(first, second):
     return first * second / (first + second)
 
@@ -171,6 +181,199 @@ def margin(results, budget):
     return min(high, quad, inputs)
 
 
+# bias dac and lo buffer
+
+def units(current, unit, what):
+    count = round(current / unit)
+    if count < 1 or abs(count * unit - current) > 0.01 * current:
+        raise SizingError(f"{what} of {current * 1e6:.2f} uA is no whole number of "
+                          f"{unit * 1e6:.3f} uA units")
+    return count
+
+
+def reference(dac, folder):
+    # zero temperature coefficient of the branch current, rppd's own coefficient included
+    unit = dac["unit_ua"] * 1e-6
+    branch = dac["branch_units"] * unit
+    width = dac["reference_width_um"]
+    cold, typical, hot = (Junction("typ", temp, folder / f"vbe_typ_{temp}") for temp in (-40, 27, 85))
+    long = 50.0
+    ohms = [sweeps.rppd_resistance(width * 1e-6, long * 1e-6, "typ", temp, folder / f"tc_{temp}")
+            for temp in (-40, 27, 85)]
+    alpha = (ohms[2] - ohms[0]) / (125 * ohms[1])
+    log_ratio = math.log(dac["ratio"])
+    ptat = branch / 2
+    for _ in range(30):
+        slope = (hot.at(ptat * 358.15 / 300.15) - cold.at(ptat * 233.15 / 300.15)) / 125
+        vbe = typical.at(ptat)
+        share = 1.0
+        for _ in range(30):
+            equivalent = typical.vt * log_ratio + share * vbe
+            share = (alpha * equivalent - BOLTZMANN_OVER_Q * log_ratio) / slope
+        ptat_ohm = equivalent / branch
+        ptat = typical.vt * log_ratio / ptat_ohm
+    return {
+        "branch_ua": round(branch * 1e6, 3),
+        "ptat_ua": round(ptat * 1e6, 3),
+        "vbe_v": round(vbe, 4),
+        "vbe_slope_mv_per_k": round(slope * 1e3, 4),
+        "rppd_tc_ppm_per_k": round(alpha * 1e6, 1),
+        "ptat_ohm": ptat_ohm,
+        "ctat_ohm": ptat_ohm / share,
+    }
+
+
+def dac_counts(targets):
+    dac, modes, core = targets["dac"], targets["modes"], targets["core"]
+    unit = dac["unit_ua"] * 1e-6
+    sink = dac["feed_units"] * unit
+    counts = {"branch": dac["branch_units"], "startup": dac["startup_units"],
+              "feed": dac["feed_units"], "quad": dac["quad_units"], "lo_base": dac["lo_base_units"]}
+    ibias, tail = [], []
+    for name in ("relaxed", "moderate", "demanding"):
+        half = modes[name]["core_half_ma"] * 1e-3
+        ibias.append(units(half * core["bias_nx"] / emitters(core), unit, f"the {name} loop current"))
+        tail.append(units(modes[name]["lo_buffer_ma"] * 1e-3, sink, f"the {name} LO buffer tail"))
+    for steps, what in ((ibias, "loop current"), (tail, "LO buffer tail")):
+        if not steps[0] <= steps[1] <= steps[2]:
+            raise SizingError(f"the {what} must not fall from relaxed to demanding")
+    counts.update({"ibias_base": ibias[0], "ibias_step1": ibias[1] - ibias[0],
+                   "ibias_step2": ibias[2] - ibias[1], "tail_base": tail[0],
+                   "tail_step1": tail[1] - tail[0], "tail_step2": tail[2] - tail[1]})
+    return counts
+
+
+def bias_dac(targets, ref, quad_base, folder):
+    dac, modes, core, buffer = targets["dac"], targets["modes"], targets["core"], targets["lo_buffer"]
+    unit = dac["unit_ua"] * 1e-6
+    sink = dac["feed_units"] * unit
+    counts = dac_counts(targets)
+
+    # quad base string, less the quad's base current
+    string = dac["quad_units"] * unit
+    totals, base_currents = [], []
+    for name in ("relaxed", "moderate", "demanding"):
+        half = modes[name]["core_half_ma"] * 1e-3
+        device = half / 2 / core["quad_nx"]
+        beta = current_gain("typ", 27, device, folder / f"gain_{name}")
+        base_currents.append(2 * half / beta)
+        totals.append(quad_base[name] / (string - base_currents[-1]))
+    if not totals[0] > totals[1] > totals[2]:
+        raise SizingError("the quad base bias must fall from relaxed to demanding")
+    quad_ohms = {"quad_top": totals[2], "quad_step2": totals[1] - totals[2],
+                 "quad_step1": totals[0] - totals[1]}
+
+    # lo buffer base, a fixed drop below VCC
+    typical = Junction("typ", 27, folder / "vbe_typ_27")
+    demanding_tail = (counts["tail_base"] + counts["tail_step1"] + counts["tail_step2"]) * sink
+    load_ohm = buffer["swing_v"] / demanding_tail
+    drop = buffer["vce_v"] - typical.at(demanding_tail / 2 / buffer["nx"]) + demanding_tail / 2 * load_ohm
+    if drop <= 0:
+        raise SizingError("the LO buffer needs its bases above VCC")
+    lo_base_ohm = drop / (dac["lo_base_units"] * sink)
+
+    ohms = {"ptat": ref["ptat_ohm"], "ctat": ref["ctat_ohm"], **quad_ohms, "lo_base": lo_base_ohm,
+            "lo_load": load_ohm, "termination": buffer["termination_ohm"]}
+    record = {key: dac[key] for key in ("unit_ua", "ratio", "filter_units", "quad_filter_units",
+                                        "cmim_um", "pmos_unit", "nmos_unit", "cascode", "pullup",
+                                        "kick", "inverter_p", "inverter_n", "switch_p", "switch_n")}
+    record.update({
+        "counts": counts,
+        "reference": {key: value for key, value in ref.items() if not key.endswith("_ohm")},
+        "quad_base_current_ua": [round(current * 1e6, 3) for current in base_currents],
+        "lo_base_drop_v": round(drop, 4),
+    })
+    buffer_record = {key: buffer[key] for key in ("nx", "coupling_units", "cmim_um", "vce_v")}
+    return record, buffer_record, ohms
+
+
+WIDTHS = {"ptat": "reference_width_um", "ctat": "reference_width_um", "quad_top": "quad_width_um",
+          "quad_step1": "quad_width_um", "quad_step2": "quad_width_um", "lo_base": "lo_base_width_um"}
+
+
+def place_resistors(targets, dac, buffer, ohms, folder):
+    def sized(name, width):
+        part = {"w_um": width, "l_um": rppd_length(ohms[name], width, folder / f"fit_{name}"), "b": 0}
+        part["ohm_typ"] = round(sweeps.rppd_resistance(width * 1e-6, part["l_um"] * 1e-6, "typ", 27,
+                                                       folder / f"value_{name}"), 2)
+        return part
+
+    dac["resistors"] = {name: sized(name, targets["dac"][key]) for name, key in WIDTHS.items()}
+    buffer["load"] = sized("lo_load", targets["lo_buffer"]["load_width_um"])
+    buffer["termination"] = sized("termination", targets["lo_buffer"]["termination_width_um"])
+
+
+def trim(targets, core_parts, dac, buffer, ohms, quad_base, folder, rounds=3):
+    # hand values of the reference and the quad base string, corrected by ngspice at tt
+    from placemix import netlist
+
+    unit = targets["dac"]["unit_ua"] * 1e-6
+    order = ("relaxed", "moderate", "demanding")
+    strings = {"relaxed": ("quad_top", "quad_step1", "quad_step2"),
+               "moderate": ("quad_top", "quad_step2"), "demanding": ("quad_top",)}
+    history = {}
+    for round_ in range(rounds + 1):
+        place_resistors(targets, dac, buffer, ohms, folder / f"trim_{round_}")
+        units_ = [chr(ord("A") + index) for index in range(core_parts["core"]["input_units"])]
+        text = "".join([
+            netlist.render("hbt_quad", half=core_parts["core"]["quad_nx"] // 2),
+            netlist.render("mixer_core", units=units_, **core_parts),
+            netlist.render("lo_buffer", buffer=buffer),
+            netlist.render("bias_dac", dac=dac),
+            netlist.render("micromixer"),
+        ])
+        measured = {}
+        for number, name in enumerate(order, 1):
+            deck = "\n".join([
+                "micromixer trim",
+                sweeps.model_lines(),
+                ".temp 27",
+                text,
+                "VCC vcc 0 3.3",
+                f"VEN1 en1 0 {3.3 if number >= 2 else 0}",
+                f"VEN2 en2 0 {3.3 if number >= 3 else 0}",
+                "XDUT vcc 0 rfin lop lon ifp ifn en1 en2 micromixer",
+                "RLOAD ifp ifn 200",
+                ".control",
+                "set num_threads=1",
+                "op",
+                "echo $&@n.xdut.xdac.xpa1.nsg13_hv_pmos[ids] $&v(xdut.vbq) > trim.dat",
+                ".endc",
+                ".end",
+                ""])
+            row = sweeps.run(deck, folder / f"trim_{round_}_{name}", ["trim.dat"])["trim.dat"][0]
+            measured[name] = {"unit": abs(row[0]), "vbq": row[1]}
+        history.setdefault("unit_ua", []).append(round(float(measured["demanding"]["unit"]) * 1e6, 4))
+        for name in order:
+            history.setdefault(f"vbq_{name}_v", []).append(round(float(measured[name]["vbq"]), 4))
+        if round_ == rounds:
+            break
+
+        # reference current, then each mode's string length
+        scale = measured["demanding"]["unit"] / unit
+        ohms["ptat"] *= scale
+        ohms["ctat"] *= scale
+        totals = {name: sum(ohms[part] for part in strings[name]) * quad_base[name] / measured[name]["vbq"]
+                  / scale for name in order}
+        ohms["quad_top"] = totals["demanding"]
+        ohms["quad_step2"] = totals["moderate"] - totals["demanding"]
+        ohms["quad_step1"] = totals["relaxed"] - totals["moderate"]
+        if min(ohms["quad_step1"], ohms["quad_step2"]) <= 0:
+            raise SizingError("trimming left the quad base string without a step")
+    return history
+
+
+def block_currents(unit_ua, counts, mode):
+    unit = unit_ua * 1e-3
+    steps = {1: 0, 2: 1, 3: 2}[mode]
+    ibias = counts["ibias_base"] + (steps >= 1) * counts["ibias_step1"] + (steps >= 2) * counts["ibias_step2"]
+    tail = counts["tail_base"] + (steps >= 1) * counts["tail_step1"] + (steps >= 2) * counts["tail_step2"]
+    sink = counts["feed"] * unit
+    bias = unit * (2 * counts["branch"] + counts["startup"] + counts["feed"] + counts["quad"] + ibias)
+    return {"ibias_ma": ibias * unit, "tail_ma": tail * sink,
+            "bias_ma": bias + counts["lo_base"] * sink}
+
+
 def quad_base_bias(half, corners, core, bench, budget):
     # ground-referenced, so one value serves every corner of a mode
     candidates = np.round(np.arange(2.0, 3.2, 0.01), 2)
@@ -205,8 +408,11 @@ def size(targets, folder):
                                       core["bias_emitter_width_um"], "bias_emitter")
     resistors["load"] = sized(core["load_ohm"], core["load_width_um"], "load")
     resistors["quad_bias"] = sized(core["quad_bias_ohm"], core["quad_bias_width_um"], "quad_bias")
-    resistors["reference"] = {"w_um": budget["reference_width_um"],
-                              "l_um": budget["reference_length_um"], "b": 0}
+    ref = reference(targets["dac"], folder / "dac")
+    resistors["reference"] = {"w_um": targets["dac"]["reference_width_um"],
+                              "l_um": rppd_length(ref["ptat_ohm"], targets["dac"]["reference_width_um"],
+                                                  folder / "fit_reference"), "b": 0}
+    counts = dac_counts(targets)
 
     # corners and crossings
     values = {}
@@ -231,9 +437,8 @@ def size(targets, folder):
         tt = stage(half, typical, values["tt"], core, bench, conditions["tt"]["vcc"], vbq)
         iip3, _ = input_stage_iip3(half, values["tt"]["emitter"], typical.vt, emitters(core),
                                    bench["source_ohm"])
-        total = 2 * settings["core_half_ma"] + settings["lo_buffer_ma"] + settings["bias_ma"]
-        if tt["bias_ua"] * 1e-3 >= settings["bias_ma"]:
-            raise SizingError(f"the input bias stack alone exceeds the {mode} bias budget")
+        currents = block_currents(targets["dac"]["unit_ua"], counts, settings["number"])
+        total = 2 * settings["core_half_ma"] + currents["tail_ma"] + currents["bias_ma"]
         record_modes[mode] = {
             "number": settings["number"],
             "core_half_ma": settings["core_half_ma"],
@@ -243,6 +448,8 @@ def size(targets, folder):
             **{key: round(value, 2) for key, value in
                gain(half, typical, values["tt"], bench).items()},
             "input_stage_iip3_dbm": round(iip3, 2),
+            "lo_buffer_ma": round(currents["tail_ma"], 4),
+            "bias_ma": round(currents["bias_ma"], 4),
             "total_typical_ma": round(total, 3),
         }
         for name, (junction, corner_values, vcc) in corners.items():
@@ -265,6 +472,13 @@ def size(targets, folder):
                 "total_ma": round(total * factor * (1 + budget["reference_drift"]), 3),
             })
 
+    # bias dac and lo buffer
+    quad_base = {mode: settings["quad_base_v"] for mode, settings in record_modes.items()}
+    dac, buffer, ohms = bias_dac(targets, ref, quad_base, folder / "dac")
+    core_parts = {"core": {key: core[key] for key in ("input_nx", "input_units", "bias_nx", "quad_nx")},
+                  "resistors": resistors}
+    dac["trim"] = trim(targets, core_parts, dac, buffer, ohms, quad_base, folder / "dac")
+
     # current budget
     highest = max(values[name]["current_factor"] for name in conditions)
     ceiling = budget["supply_max_ma"] / (highest * (1 + budget["reference_drift"]))
@@ -274,6 +488,8 @@ def size(targets, folder):
         "resistors": {name: {**part, "ohm_typ": round(values["tt"][name], 2)}
                       for name, part in resistors.items()},
         "modes": record_modes,
+        "lo_buffer": buffer,
+        "dac": dac,
         "budget": {
             "current_factor_max": round(highest, 4),
             "demanding_ceiling_ma": round(ceiling, 3),
@@ -323,7 +539,7 @@ def write_record(record, path):
         for child, item in nested:
             table(child, item)
 
-    for name in ("sweep", "core", "resistors", "modes", "budget"):
+    for name in ("sweep", "core", "resistors", "modes", "lo_buffer", "dac", "budget"):
         table(name, record[name])
     for row in record["headroom"]:
         lines.append("[[headroom]]")

@@ -82,6 +82,27 @@ def vbe_curve(hbt, temp, folder):
     return data[:, 0], data[:, 1]
 
 
+def gain_curve(hbt, temp, folder):
+    deck = "\n".join([
+        f"{HBT} current gain sweep",
+        model_lines(hbt=hbt),
+        f".temp {temp}",
+        f"VC c 0 {VCE}",
+        "VB b 0 0.8",
+        device_line(),
+        ".control",
+        "set num_threads=1",
+        "dc VB 0.6 1.05 0.005",
+        "let collector = -i(VC)",
+        "let base = -i(VB)",
+        "wrdata gain.dat collector base",
+        ".endc",
+        ".end",
+        ""])
+    data = run(deck, folder, ["gain.dat"])["gain.dat"]
+    return data[:, 1], data[:, 3]
+
+
 def ft_curve(folder, hbt="typ", temp=27, points=None):
     points = points if points is not None else np.arange(0.80, 1.001, 0.005)
     lines = [

@@ -3,44 +3,44 @@
 [no_ends]
 says = "no .ends"
 text = """
-.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+.subckt micromixer VCC VSS RFIN LOP LON IFP IFN EN1 EN2
 XQ1 VCC VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 """
 
 [no_hbt]
 says = "holds no HBT"
 text = """
-.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+.subckt micromixer VCC VSS RFIN LOP LON IFP IFN EN1 EN2
 R1 VCC VSS 1k
-.ends mixer_core
+.ends micromixer
 """
 
 [three_pin_hbt]
 says = "needs pins"
 text = """
-.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+.subckt micromixer VCC VSS RFIN LOP LON IFP IFN EN1 EN2
 XQ1 VCC VSS VSS npn13G2 Nx=1
-.ends mixer_core
+.ends micromixer
 """
 
 [unknown_cell]
 says = "unknown subcircuit"
 text = """
-.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+.subckt micromixer VCC VSS RFIN LOP LON IFP IFN EN1 EN2
 XQ1 VCC VSS VSS VSS npn_nokit Nx=1
-.ends mixer_core
+.ends micromixer
 """
 
 [wrong_ports]
 says = "ports"
 text = """
-.subckt mixer_core VCC VSS RFIN
+.subckt micromixer VCC VSS RFIN
 XQ1 VCC VSS VSS VSS npn13G2 Nx=1
-.ends mixer_core
+.ends micromixer
 """
 
 [no_top]
-says = "no subcircuit mixer_core"
+says = "no subcircuit micromixer"
 text = """
 .subckt other A B
 XQ1 A B B B npn13G2 Nx=1
@@ -51,17 +51,17 @@ XQ1 A B B B npn13G2 Nx=1
 says = "outside a subcircuit"
 text = """
 XQ1 VCC VSS VSS VSS npn13G2 Nx=1
-.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
-.ends mixer_core
+.subckt micromixer VCC VSS RFIN LOP LON IFP IFN EN1 EN2
+.ends micromixer
 """
 
 [unreadable_line]
 says = "cannot read"
 text = """
-.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+.subckt micromixer VCC VSS RFIN LOP LON IFP IFN EN1 EN2
 XQ1 VCC VSS VSS VSS npn13G2 Nx=1
 @@ 3e
-.ends mixer_core
+.ends micromixer
 """
 
 [short_subcircuit_call]
@@ -70,9 +70,9 @@ text = """
 .subckt inner A B
 XQ1 A B B B npn13G2 Nx=1
 .ends inner
-.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+.subckt micromixer VCC VSS RFIN LOP LON IFP IFN EN1 EN2
 XI VCC inner
-.ends mixer_core
+.ends micromixer
 """
 
 [truncated]
@@ -84,19 +84,19 @@ text = """
 [bare_q_element]
 says = "bare Q element"
 text = """
-.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+.subckt micromixer VCC VSS RFIN LOP LON IFP IFN EN1 EN2
 XQ1 VCC VSS VSS VSS npn13G2 Nx=1
 Q2 VCC VSS VSS npnmodel
-.ends mixer_core
+.ends micromixer
 """
 
 [included_file]
 says = "may hide devices"
 text = """
 .include more_devices.spice
-.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+.subckt micromixer VCC VSS RFIN LOP LON IFP IFN EN1 EN2
 XQ1 VCC VSS VSS VSS npn13G2 Nx=1
-.ends mixer_core
+.ends micromixer
 """
 
 [defined_twice]
@@ -108,7 +108,7 @@ XQ1 A B B B npn13G2 Nx=1
 .subckt inner A B
 R1 A B 1k
 .ends inner
-.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+.subckt micromixer VCC VSS RFIN LOP LON IFP IFN EN1 EN2
 XI VCC VSS inner
-.ends mixer_core
+.ends micromixer
 """

@@ -4,7 +4,7 @@ XQ TOP VSSI MID VSSI npn13G2 Nx=1 le=0.9u we=0.07u
 RMID MID BOTTOM 1meg
 RV VSSI BOTTOM 0.001
 .ends stack
-.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+.subckt micromixer VCC VSS RFIN LOP LON IFP IFN EN1 EN2
 R1 VCC C 1.65k
 R2 C VSS 1.65k
 XS C VSS stack
@@ -15,5 +15,6 @@ RLOP LOP VSS 1meg
 RLON LON VSS 1meg
 RIFP IFP VSS 1meg
 RIFN IFN VSS 1meg
-RBIAS IBIAS VSS 10k
-.ends mixer_core
+REN1 EN1 VSS 10k
+REN2 EN2 VSS 10k
+.ends micromixer

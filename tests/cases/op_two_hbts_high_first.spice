@@ -1,5 +1,5 @@
 * two HBTs at 1.4 V and 1.2 V, the higher one listed first
-.subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
+.subckt micromixer VCC VSS RFIN LOP LON IFP IFN EN1 EN2
 RB1 VCC CB 1.9k
 RB2 CB VSS 1.4k
 XQB CB VSS VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
@@ -11,5 +11,6 @@ RLOP LOP VSS 1meg
 RLON LON VSS 1meg
 RIFP IFP VSS 1meg
 RIFN IFN VSS 1meg
-RBIAS IBIAS VSS 10k
-.ends mixer_core
+REN1 EN1 VSS 10k
+REN2 EN2 VSS 10k
+.ends micromixer
