@@ -19,7 +19,7 @@ CLOP locouple_p lop 10p
 CLON locouple_n lon 10p
 RLOAD ifp ifn 200
 
-.options method=gear
+.options method=gear abstol=1e-11
 
 .control
 op
