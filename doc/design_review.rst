@@ -21,22 +21,22 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - Without a cascode, Q3 carries 1.60 V to 1.93 V at every corner and mode, above the 1.5 V row.
      - blocks vce_max
      - Q4 cascodes Q3 with its base on Q1's base.
-     - The op bench on the mixer core schematic at tt, slow_cold and fast_hot in modes 1 to 3, at commit e03505f (mixer core manual, operating point). Q3 is at most 0.927 V in those runs (its lines in each run.log) and 0.930 V by hand over every corner and crossing, and no HBT exceeds 1.42 V in the runs.
+     - The op bench on the whole block schematic, with the LO buffer and the bias DAC, at tt, slow_cold and fast_hot in modes 1 to 3 (``signoff sim signoff/micromixer.toml op --schematic`` at commit 269a5ea, bias DAC manual). Q3 is at most 0.924 V and no HBT exceeds 1.381 V. The same bench at the six crossings (``make crossings``, crossing manual) gives at most 1.446 V. The earlier runs on the core with bench-fed bias, at commit e03505f, gave Q3 at most 0.927 V.
    * - DR3
      - A fixed quad base bias gives the quad 1.59 V at the fast and cold crossing in the relaxed mode, and 0.52 V at the slow and hot crossing.
      - blocks vce_max at a crossing
      - V_Bq rises in the moderate and relaxed modes by about half of the load drop that each saves.
-     - The sizing record picks VBQ per mode (2.80 V, 2.61 V, 2.46 V) over the corners and six crossings by hand. The op bench on the core ran at the three corners and at four crossings, at commit e03505f, with at most 1.42 V. The two crossings that set passives apart from transistors were not simulated.
+     - The sizing record picks VBQ per mode (2.80 V, 2.61 V, 2.46 V) over the corners and six crossings by hand, and the bias DAC generates it from a ground-referenced rppd string. The op bench on the whole block ran at the three corners and at all six crossings at commit 269a5ea, with at most 1.446 V (quad, moderate, 3.6 V and -40 C) and no miss (crossing manual).
    * - DR4
      - rppd at bcs runs the reference current 11.1 % high, so the old 4.3 mA target exceeds 5.0 mA at fast_hot.
      - blocks idd_demanding at fast_hot
      - A near-zero temperature coefficient reference across rppd, a 4.39 mA ceiling and a 4.2 mA typical target.
-     - The sizing budget at commit e03505f puts the ceiling at 4.36 mA with rppd's temperature coefficient included, holds the 4.20 mA target under it, and tests/test_mixer.py keeps it so. Not covered yet by the twotone bench at fast_hot.
+     - The reference is a current-mode bandgap whose current follows rppd alone (bias DAC manual). The sizing budget puts the ceiling at 4.36 mA with rppd's temperature coefficient included and the typical demanding total at 4.22 mA, and tests/test_mixer.py keeps it so. The op bench on the whole block at fast_hot gives 4.66 mA in the demanding mode with LO off (commit 269a5ea). Not covered yet by the twotone bench at fast_hot.
    * - DR5
      - A reference without working start-up stays at 0.09 nA after a ramp from 0 V, while every bench that starts from .op passes.
      - a dead reference would pass
      - A startup bench ramps VCC from 0 V with uic, with a settling row and a fault that disconnects the start-up device.
-     - not covered yet (startup bench and fault unbuilt)
+     - The startup bench (``signoff sim signoff/micromixer.toml startup --schematic`` at commit 269a5ea) settles within 179.3 ns in every mode at the three corners, against the specification's 5000 ns, and the start-up row runs in ``signoff run``. With the start-up pull-down cut from PG in a scratch copy, all nine runs stay unstarted (bias DAC manual). The [[fault]] entry comes with the DAC layout, and signoff/pending lists it.
    * - DR6
      - One load resistor at up to twice its value still gives 77 dB to 97 dB of ripple rejection with ideal bias.
      - fault may be uncatchable

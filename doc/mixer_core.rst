@@ -3,7 +3,7 @@ Mixer core
 
 The mixer core is a micromixer in the form of the adaptive multimode image-reject downconverter paper, Section IV-B. The RF input current meets the emitter of the common-base device Q1 and the diode-connected Q2 at RFIN. Q3 mirrors Q2, and Q4 cascodes Q3 with its base on Q1's base, so the collectors of Q1 and Q4 carry two currents whose difference is the RF input current. A translinear loop of two diodes (QB1 and QB2) sets the base voltage of Q1 and Q4, so that the product of the two branch currents stays constant and the stage works in class AB. Emitter resistors of equal value in the Q1, Q2 and Q3 branches set the input resistance and linearise the stage. The cross-coupled quad (the hbt_quad cell) switches the two currents into the load pair RC1 and RC2, and IFP and IFN are its collectors.
 
-The input devices are 16 emitters each and the bias diodes one emitter each, so the loop runs at 1/16 of the branch current. The bias resistors RB1 and RB2 are 16 times the emitter resistor, which keeps the loop balanced at equal current density. Until the bias DAC exists, the loop current enters at IBIAS and the quad base bias at VBQ, and the bench feeds both. VBQ reaches the quad bases through RBQ1 and RBQ2, and the LO buffer will drive the bases through coupling capacitors.
+The input devices are 16 emitters each and the bias diodes one emitter each, so the loop runs at 1/16 of the branch current. The bias resistors RB1 and RB2 are 16 times the emitter resistor, which keeps the loop balanced at equal current density. In the block, the bias DAC drives the loop current into IBIAS and the quad base bias onto VBQ (bias DAC manual). VBQ reaches the quad bases through RBQ1 and RBQ2, and the LO buffer drives the bases through coupling capacitors.
 
 Every value below comes from the sizing record, design/micromixer.toml, which ``python -m placemix.sizing.mixer`` writes from the design targets in placemix/sizing/targets.toml. The schematic is rendered from the same record by placemix/netlist/templates/mixer_core.spice.j2.
 
@@ -95,7 +95,7 @@ The mode sets the branch current, the loop current and the quad base bias. The h
      - gain
      - S11
      - input stage IIP3
-     - block total, typical target
+     - block total, typical
    * - relaxed (1)
      - 0.60 mA
      - 37.5 uA
@@ -104,7 +104,7 @@ The mode sets the branch current, the loop current and the quad base bias. The h
      - -0.16 dB
      - -25.8 dB
      - +3.1 dBm
-     - 1.95 mA
+     - 1.959 mA
    * - moderate (2)
      - 1.05 mA
      - 65.6 uA
@@ -113,7 +113,7 @@ The mode sets the branch current, the loop current and the quad base bias. The h
      - +1.82 dB
      - -15.7 dB
      - +6.7 dBm
-     - 3.02 mA
+     - 3.038 mA
    * - demanding (3)
      - 1.55 mA
      - 96.9 uA
@@ -122,14 +122,14 @@ The mode sets the branch current, the loop current and the quad base bias. The h
      - +2.84 dB
      - -13.1 dB
      - +10.2 dBm
-     - 4.20 mA
+     - 4.219 mA
 
 VBQ is referenced to ground and holds one value in each mode. It is chosen per mode to give the largest common margin against three bounds over the three corners and the six crossings: 1.5 V on any HBT, 0.45 V on a quad device at the LO peak, and 0.5 V on Q1 and Q4. The LO peak at each quad base is taken as 0.15 V, a design target for the LO buffer. The margins are 0.096 V, 0.097 V and 0.050 V in the relaxed, moderate and demanding modes. The demanding margin is set by the quad at the LO peak at 3.0 V and 85 C (0.50 V) and by Q1 at slow_cold (0.56 V).
 
 Current budget
 --------------
 
-The block total adds the two branches, the LO buffer and the bias and DAC share of the plan (0.85 mA and 0.25 mA in the demanding mode). The loop current (0.097 mA) lies inside that bias share. The reference is modelled as a fixed voltage across a long rppd resistor, so every current follows rppd's spread. Ngspice runs of that resistor give a current factor of 1.109 at bcs and 27 C and 1.119 at bcs and -40 C, where rppd's own temperature coefficient adds 0.9 %. With 2.5 % left for drift, base currents and the class-AB rise, the typical demanding total must stay below 5.0 / (1.119 x 1.025) = 4.36 mA. The target of 4.20 mA holds it. The highest totals over the corners and crossings are 4.82 mA (demanding, fast and cold) and 2.24 mA (relaxed), against the specification's 5.0 mA and 2.5 mA.
+The block total adds the two branches, the LO buffer tail and the bias DAC's own current, each a whole number of reference units (0.85 mA and 0.269 mA in the demanding mode, bias DAC manual). Every current follows rppd's spread through the reference. Ngspice runs of the reference's R1 over the corners and crossings give a current factor of at most 1.120, where rppd's own temperature coefficient is included. With 2.5 % left for drift, base currents and the class-AB rise, the typical demanding total must stay below 5.0 / (1.120 x 1.025) = 4.36 mA. The typical total of 4.22 mA holds it. The highest totals over the corners and crossings are 4.84 mA (demanding, fast and cold) and 2.25 mA (relaxed), against the specification's 5.0 mA and 2.5 mA.
 
 Headroom by hand
 ----------------
@@ -169,7 +169,7 @@ The S11 figure at the fast and cold crossing leaves 0.9 dB to the specification'
 Operating point
 ---------------
 
-benches/op.sp runs .op on the core in the mode given by ``mode``. It is generated from the core's schematic netlist by ``python -m placemix.netlist.benches op``, which lists every npn13G2 in the hierarchy and probes its collector and emitter nets. The bench prints vce_max_v, the largest VCE of the 22 HBTs, and also the supply current, the mean load drop and two node voltages. The bench feeds IBIAS from a current-controlled source that mirrors the current in an rppd reference resistor, so the bias follows rppd's spread as the DAC's will, and feeds VBQ from a voltage source. Probes on inner nets name the schematic's nets, so an extracted netlist must keep those net names.
+The runs in this section were made on the core alone, before the bias DAC existed. Since commit 6fefa02 benches/op.sp holds the whole block, and its figures are in the bias DAC manual and the crossing manual. At commit e03505f, benches/op.sp ran .op on the core in the mode given by ``mode``. It was generated from the core's schematic netlist by ``python -m placemix.netlist.benches op``, which lists every npn13G2 in the hierarchy and probes its collector and emitter nets. The bench printed vce_max_v, the largest VCE of the 22 HBTs, and also the supply current, the mean load drop and two node voltages. It fed IBIAS from a current-controlled source that mirrors the current in an rppd reference resistor, so the bias followed rppd's spread, and fed VBQ from a voltage source. Probes on inner nets name the schematic's nets, so an extracted netlist must keep those net names.
 
 The runs below are ``signoff sim signoff/micromixer.toml op --schematic --corner CORNER``, with ``--at vdd=V`` or ``--at temp=T`` for the crossings, at commit e03505f, one thread each.
 
@@ -219,9 +219,9 @@ The runs below are ``signoff sim signoff/micromixer.toml op --schematic --corner
 
 Every HBT stays below the specification's 1.5 V in every mode at the three corners and at the four crossings that ``signoff sim`` can reach. The two crossings that set passives apart from transistors need a resistor corner unlike the HBT corner and were not run. The supply current here is the core and its loop only.
 
-At tt in the demanding mode the hand equations give 3.197 mA of core supply, 0.697 V of load drop, 0.862 V at RFIN, 1.725 V at the bases of Q1 and Q4 and 0.978 V of largest VCE. The op bench gives 3.074 mA, 0.670 V, 0.858 V, 1.717 V and 1.007 V. tests/test_op_bench.py holds the currents within 8 % and the voltages within 30 mV to 60 mV of the hand figures, tightly enough to catch a factor of two or a swapped mode.
+At tt in the demanding mode the hand equations give 3.197 mA of core supply, 0.697 V of load drop, 0.862 V at RFIN, 1.725 V at the bases of Q1 and Q4 and 0.978 V of largest VCE. The op bench gave 3.074 mA, 0.670 V, 0.858 V, 1.717 V and 1.007 V. On the whole block, tests/test_op_bench.py now holds the supply current within 5 % of the record's typical total, the load drop within 8 % and RFIN within 30 mV of the hand figures, and tests/test_bias_dac.py holds the DAC's currents (bias DAC manual).
 
 Limits of this view
 -------------------
 
-The core has no layout yet, so signoff notes it and checks no drc, lvs or pex on it. The vce_max row is about the whole block, so its bench on the core is run with ``signoff sim`` and the row stays in signoff/pending until the block schematic exists. The LO is off in the op bench, so the quad's VCE at the LO peak is a hand figure only. Gain, S11 and IIP3 here are hand figures, and the twotone bench will measure them.
+The core has no layout yet, so signoff notes it and checks no drc, lvs or pex on it. The LO is off in the op bench, so the quad's VCE at the LO peak is a hand figure only. Gain, S11 and IIP3 here are hand figures, and the twotone bench will measure them.

@@ -1,4 +1,4 @@
-mode_register
+Mode register
 =============
 
 The mode register holds one of three modes and drives two enables in thermometer code. It is plain synthesizable Verilog-2005 with two clock domains and an asynchronous reset. In the SCLK domain an 8-bit shift register takes SDATA on each rising SCLK, MSB first, and a 4-bit counter counts the SCLK edges of the current frame and holds at 9 once past eight, so a long burst never wraps back to 8. In the SLOAD domain each rising SLOAD loads MODE from the shift register when the frame is valid. A toggle flag in the SLOAD domain marks the start of a new frame. The SCLK domain keeps a copy of the toggle, and when the two differ at a rising SCLK it copies the toggle and restarts the count at 1. While they differ, no SCLK edge has come since the last SLOAD, and the SLOAD domain takes the count as zero. The toggle flips only on a rising SLOAD that comes after at least one SCLK edge. If it flipped again on a second SLOAD with no SCLK between, the two flips would cancel, and the SCLK domain would carry on with its old count instead of starting a new frame. There are no synchronisers between the domains, and the design relies on the host to keep setup time between SCLK and SLOAD edges.
@@ -17,13 +17,13 @@ Ports
      - asynchronous reset, active low: MODE relaxed, frame cleared
    * - SCLK
      - input
-     - serial clock; SDATA is sampled on its rising edge
+     - serial clock, SDATA is sampled on its rising edge
    * - SDATA
      - input
      - serial data, MSB first
    * - SLOAD
      - input
-     - load strobe; its rising edge loads MODE from a valid frame and starts a new frame
+     - load strobe, whose rising edge loads MODE from a valid frame and starts a new frame
    * - EN1
      - output
      - high in moderate and demanding
@@ -55,7 +55,7 @@ Modes
      - EN2
      - EN1
    * - 00
-     - none; the register keeps its mode
+     - none, the register keeps its mode
      - unchanged
      - unchanged
    * - 01
@@ -146,4 +146,6 @@ Verification
      - a valid moderate frame after the check above
      - moderate
 
-With Icarus Verilog 13.0, ``make rtl-test`` printed ``PASS`` for every check and ``mode_register: 31 checks, 0 failed``, and exited with 0. On a copy of the project with the fault mode_bit_inverted applied (EN1 decoded from the inverted MODE bit 1), the same command printed ``FAIL`` for all 31 checks, the first ``FAIL relaxed after reset: EN2 EN1 = 01, expected 00``, and ``vvp`` exited with 1. ``verilator --lint-only -Wall rtl/mode_register.v`` (Verilator 5.046) printed no warning, and ``yosys -p 'read_verilog rtl/mode_register.v; synth -top mode_register; stat'`` mapped the register to 16 flip-flops with asynchronous reset and 28 gates.
+At commit 269a5ea, with Icarus Verilog 13.0, ``make rtl-test`` printed ``PASS`` for every check and ``mode_register: 31 checks, 0 failed``, and exited with 0. On a copy of that commit with tests/faults/mode_bit_inverted.patch applied (EN1 decoded from the inverted MODE bit 1), the same command printed ``FAIL`` for the checks, the first ``FAIL relaxed after reset: EN2 EN1 = 01, expected 00``, and make exited with 2. ``signoff run`` plants the same patch as the fault mode_bit_inverted and requires that line. ``verilator --lint-only -Wall rtl/mode_register.v`` (Verilator 5.046) printed no warning, and ``yosys -p 'read_verilog rtl/mode_register.v; synth -top mode_register; stat'`` mapped the register to 16 flip-flops with asynchronous reset and 28 gates.
+
+Two changes of the register cannot be seen at EN1 and EN2, so no check can catch them: leaving out the no-clock condition of the load, because the frame that it would reload is the one already loaded, and leaving the shift register uncleared by reset, because no frame is valid before eight new bits have replaced it.
