@@ -161,3 +161,37 @@ def test_committed_record_is_current(tmp_path):
     record = mixer.size(mixer.load_targets(), tmp_path)
     mixer.write_record(record, tmp_path / "record.toml")
     assert (tmp_path / "record.toml").read_text() == RECORD.read_text()
+
+
+def test_whole_units_are_counted():
+    assert mixer.units(37.5e-6, 3.125e-6, "loop") == 12
+    assert mixer.units(37.5e-6 * 1.0099, 3.125e-6, "loop") == 12
+
+
+def test_current_off_the_unit_grid_is_refused():
+    with pytest.raises(mixer.SizingError, match="no whole number"):
+        mixer.units(37.5e-6 * 1.0101, 3.125e-6, "loop")
+
+
+def test_falling_tail_is_refused():
+    targets = mixer.load_targets()
+    targets["modes"]["moderate"]["lo_buffer_ma"] = 0.5
+    with pytest.raises(mixer.SizingError, match="must not fall"):
+        mixer.dac_counts(targets)
+
+
+def test_rising_quad_base_bias_is_refused(tmp_path):
+    targets = mixer.load_targets()
+    reference = {"ptat_ohm": 15e3, "ctat_ohm": 120e3}
+    with pytest.raises(mixer.SizingError, match="must fall from relaxed"):
+        mixer.bias_dac(targets, reference, {"relaxed": 2.6, "moderate": 2.7, "demanding": 2.46}, tmp_path)
+
+
+@pytest.mark.parametrize("mode, ibias_units, tail_units", [(1, 12, 22), (2, 21, 28), (3, 31, 34)])
+def test_block_currents_by_mode(mode, ibias_units, tail_units):
+    counts = tomllib.loads(RECORD.read_text())["dac"]["counts"]
+    currents = mixer.block_currents(3.125, counts, mode)
+    assert currents["ibias_ma"] == pytest.approx(ibias_units * 3.125e-3)
+    assert currents["tail_ma"] == pytest.approx(tail_units * 0.025)
+    fixed = (2 * 3 + 1 + 8 + 32) * 3.125e-3 + 0.025
+    assert currents["bias_ma"] == pytest.approx(fixed + ibias_units * 3.125e-3)

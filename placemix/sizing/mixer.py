@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from placemix import netlist
 from placemix.sizing import sweeps
 
 TARGETS = Path(__file__).with_name("targets.toml")
@@ -305,19 +306,17 @@ def place_resistors(targets, dac, buffer, ohms, folder):
 
 def trim(targets, core_parts, dac, buffer, ohms, quad_base, folder, rounds=3):
     # hand values of the reference and the quad base string, corrected by ngspice at tt
-    from placemix import netlist
-
     unit = targets["dac"]["unit_ua"] * 1e-6
     order = ("relaxed", "moderate", "demanding")
     strings = {"relaxed": ("quad_top", "quad_step1", "quad_step2"),
                "moderate": ("quad_top", "quad_step2"), "demanding": ("quad_top",)}
     history = {}
-    for round_ in range(rounds + 1):
-        place_resistors(targets, dac, buffer, ohms, folder / f"trim_{round_}")
-        units_ = [chr(ord("A") + index) for index in range(core_parts["core"]["input_units"])]
+    for attempt in range(rounds + 1):
+        place_resistors(targets, dac, buffer, ohms, folder / f"trim_{attempt}")
+        letters = [chr(ord("A") + index) for index in range(core_parts["core"]["input_units"])]
         text = "".join([
             netlist.render("hbt_quad", half=core_parts["core"]["quad_nx"] // 2),
-            netlist.render("mixer_core", units=units_, **core_parts),
+            netlist.render("mixer_core", units=letters, **core_parts),
             netlist.render("lo_buffer", buffer=buffer),
             netlist.render("bias_dac", dac=dac),
             netlist.render("micromixer"),
@@ -341,12 +340,12 @@ def trim(targets, core_parts, dac, buffer, ohms, quad_base, folder, rounds=3):
                 ".endc",
                 ".end",
                 ""])
-            row = sweeps.run(deck, folder / f"trim_{round_}_{name}", ["trim.dat"])["trim.dat"][0]
+            row = sweeps.run(deck, folder / f"trim_{attempt}_{name}", ["trim.dat"])["trim.dat"][0]
             measured[name] = {"unit": abs(row[0]), "vbq": row[1]}
         history.setdefault("unit_ua", []).append(round(float(measured["demanding"]["unit"]) * 1e6, 4))
         for name in order:
             history.setdefault(f"vbq_{name}_v", []).append(round(float(measured[name]["vbq"]), 4))
-        if round_ == rounds:
+        if attempt == rounds:
             break
 
         # reference current, then each mode's string length

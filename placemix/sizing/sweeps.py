@@ -63,9 +63,9 @@ def device_line(nx=1):
     return (f"XQ c b 0 0 {HBT} Nx={nx} le={EMITTER['le']:.3g} we={EMITTER['we']:.3g}")
 
 
-def vbe_curve(hbt, temp, folder):
+def base_sweep(title, hbt, temp, sweep, writes, folder, output):
     deck = "\n".join([
-        f"{HBT} base-emitter sweep",
+        f"{HBT} {title}",
         model_lines(hbt=hbt),
         f".temp {temp}",
         f"VC c 0 {VCE}",
@@ -73,33 +73,24 @@ def vbe_curve(hbt, temp, folder):
         device_line(),
         ".control",
         "set num_threads=1",
-        "dc VB 0.55 1.15 0.001",
-        "wrdata vbe.dat -i(VC)",
+        f"dc VB {sweep}",
+        *writes,
         ".endc",
         ".end",
         ""])
-    data = run(deck, folder, ["vbe.dat"])["vbe.dat"]
+    return run(deck, folder, [output])[output]
+
+
+def vbe_curve(hbt, temp, folder):
+    data = base_sweep("base-emitter sweep", hbt, temp, "0.55 1.15 0.001",
+                      ["wrdata vbe.dat -i(VC)"], folder, "vbe.dat")
     return data[:, 0], data[:, 1]
 
 
 def gain_curve(hbt, temp, folder):
-    deck = "\n".join([
-        f"{HBT} current gain sweep",
-        model_lines(hbt=hbt),
-        f".temp {temp}",
-        f"VC c 0 {VCE}",
-        "VB b 0 0.8",
-        device_line(),
-        ".control",
-        "set num_threads=1",
-        "dc VB 0.6 1.05 0.005",
-        "let collector = -i(VC)",
-        "let base = -i(VB)",
-        "wrdata gain.dat collector base",
-        ".endc",
-        ".end",
-        ""])
-    data = run(deck, folder, ["gain.dat"])["gain.dat"]
+    data = base_sweep("current gain sweep", hbt, temp, "0.6 1.05 0.005",
+                      ["let collector = -i(VC)", "let base = -i(VB)", "wrdata gain.dat collector base"],
+                      folder, "gain.dat")
     return data[:, 1], data[:, 3]
 
 
