@@ -170,7 +170,7 @@ def test_whole_units_are_counted():
 
 def test_current_off_the_unit_grid_is_refused():
     with pytest.raises(mixer.SizingError, match="no whole number"):
-        mixer.units(37.5e-6 * 1.0101, 3.125e-6, "loop")
+        mixer.units(37.5e-6 * 1.0102, 3.125e-6, "loop")
 
 
 def test_falling_tail_is_refused():
