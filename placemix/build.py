@@ -2,15 +2,13 @@ import argparse
 import importlib
 from pathlib import Path
 
-from placemix import netlist, pdk
+from placemix import pdk
+from placemix.netlist import (bias_dac_netlist, block_netlist, core_netlist, lo_buffer_netlist,
+                              quad_netlist)
 from placemix.primitives import hbt_quad
 from placemix.sizing.mixer import RECORD, load_record
 
 PRIMITIVES = ("mirror", "rppd_pair", "cmim_array", "diff_route")
-
-
-def quad_netlist(record):
-    return netlist.render("hbt_quad", half=record["core"]["quad_nx"] // 2)
 
 
 def build_hbt_quad(out, record):
@@ -20,25 +18,6 @@ def build_hbt_quad(out, record):
     layout.write(str(path))
     (out / "netlist" / f"{cell.name}.spice").write_text(quad_netlist(record))
     return path
-
-
-def core_netlist(record):
-    units = [chr(ord("A") + index) for index in range(record["core"]["input_units"])]
-    return quad_netlist(record) + netlist.render("mixer_core", core=record["core"],
-                                                 resistors=record["resistors"], units=units)
-
-
-def lo_buffer_netlist(record):
-    return netlist.render("lo_buffer", buffer=record["lo_buffer"])
-
-
-def bias_dac_netlist(record):
-    return netlist.render("bias_dac", dac=record["dac"])
-
-
-def block_netlist(record):
-    return (core_netlist(record) + lo_buffer_netlist(record) + bias_dac_netlist(record)
-            + netlist.render("micromixer"))
 
 
 def schematic_builder(name, render):

@@ -15,3 +15,26 @@ environment = jinja2.Environment(
 
 def render(name, **values):
     return environment.get_template(f"{name}.spice.j2").render(**values)
+
+
+def quad_netlist(record):
+    return render("hbt_quad", half=record["core"]["quad_nx"] // 2)
+
+
+def core_netlist(record):
+    units = [chr(ord("A") + index) for index in range(record["core"]["input_units"])]
+    return quad_netlist(record) + render("mixer_core", core=record["core"],
+                                         resistors=record["resistors"], units=units)
+
+
+def lo_buffer_netlist(record):
+    return render("lo_buffer", buffer=record["lo_buffer"])
+
+
+def bias_dac_netlist(record):
+    return render("bias_dac", dac=record["dac"])
+
+
+def block_netlist(record):
+    return (core_netlist(record) + lo_buffer_netlist(record) + bias_dac_netlist(record)
+            + render("micromixer"))

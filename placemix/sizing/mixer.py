@@ -313,14 +313,7 @@ def trim(targets, core_parts, dac, buffer, ohms, quad_base, folder, rounds=3):
     history = {}
     for attempt in range(rounds + 1):
         place_resistors(targets, dac, buffer, ohms, folder / f"trim_{attempt}")
-        letters = [chr(ord("A") + index) for index in range(core_parts["core"]["input_units"])]
-        text = "".join([
-            netlist.render("hbt_quad", half=core_parts["core"]["quad_nx"] // 2),
-            netlist.render("mixer_core", units=letters, **core_parts),
-            netlist.render("lo_buffer", buffer=buffer),
-            netlist.render("bias_dac", dac=dac),
-            netlist.render("micromixer"),
-        ])
+        text = netlist.block_netlist({**core_parts, "lo_buffer": buffer, "dac": dac})
         measured = {}
         for number, name in enumerate(order, 1):
             deck = "\n".join([
