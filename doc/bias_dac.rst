@@ -206,7 +206,9 @@ The runs below are at commit 269a5ea on the whole block schematic (signoff help 
      - 4.657 mA
      - 1.381 V (Q1 and Q4, relaxed)
 
-The DAC's own HBTs are diodes at 0.63 V to 0.78 V. The supply current is the operating point with LO off, and the twotone bench measures it with LO applied. The smallest Q1 and Q4 VCE is 0.508 V, in the demanding mode at slow_cold, where the reference runs 2 % low and VBQ with it.
+The DAC's own HBTs are diodes at 0.63 V to 0.78 V. The supply current is the operating point with LO off, and the twotone bench measures it with LO applied. The smallest Q1 and Q4 VCE is 0.508 V, in the demanding mode at slow_cold.
+
+The same op decks at commit dab1496, with VBQ and one PMOS unit printed, give VBQ of 2.398 V, 2.461 V and 2.541 V in the demanding mode at slow_cold, tt and fast_hot, and unit currents of 2.79 uA, 3.13 uA and 3.51 uA. The unit current follows rppd's spread as intended. VBQ moves by -2.6 % and +3.3 %, because the reference is set for a flat current rather than a flat voltage and the quad's base current varies with the corner. The sizing record took VBQ as fixed within a mode, so this spread comes out of its margins. In the relaxed mode VBQ is 2.875 V at fast_hot against 2.801 V at tt, which puts Q1 and Q4 at 1.381 V against 1.308 V in the record's hand headroom.
 
 ``signoff sim signoff/micromixer.toml startup --schematic`` ramps VCC from 0 V to its full value in 1 us with uic and LO off, and ``python -m placemix.measure.startup`` turns the supply current into settle_ns, the time from the end of the ramp until the current stays within 2 % of its .op value. A run that has not settled by the end of its 6 us window after the ramp reports the window, 6000 ns, as a lower bound.
 
