@@ -38,3 +38,11 @@ def bias_dac_netlist(record):
 def block_netlist(record):
     return (core_netlist(record) + lo_buffer_netlist(record) + bias_dac_netlist(record)
             + render("micromixer"))
+
+
+def linear_block_netlist(record):
+    renamed = {name: f"{name}_linear" for name in ("hbt_quad", "mixer_core", "micromixer")}
+    rest = block_netlist(record).removeprefix(quad_netlist(record))
+    lines = [line if line.startswith("*") else " ".join(renamed.get(token, token) for token in line.split())
+             for line in rest.splitlines()]
+    return render("hbt_quad_linear") + "\n".join(lines) + "\n"

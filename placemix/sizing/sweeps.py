@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import tempfile
 from pathlib import Path
@@ -30,7 +29,9 @@ def model_lines(hbt="typ", res="typ", cap="typ", mos="tt"):
 def simulate(deck, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    # ngspice 45 starts two threads for the kit's osdi devices unless told otherwise
+    init = (pdk_root() / "libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
     (folder / "run.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:

@@ -1,0 +1,86 @@
+import argparse
+import copy
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from placemix import netlist
+from placemix.measure import windows
+from placemix.measure.fft import FftError, read_table
+from placemix.sizing import mixer, sweeps
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+
+
+def quad_schematic(record, nx):
+    # the quad draws every device in two equal halves
+    if nx < 2 or nx % 2:
+        raise FftError(f"quad Nx = {nx} does not split into two equal halves")
+    changed = copy.deepcopy(record)
+    changed["core"]["quad_nx"] = nx
+    return netlist.block_netlist(changed)
+
+
+def load_schematic(record, factor, folder):
+    # only RC1 is mis-sized, so the pair no longer matches
+    part = record["resistors"]["load"]
+    length = mixer.rppd_length(part["ohm_typ"] * factor, part["w_um"], Path(folder) / "fit")
+    text = netlist.block_netlist(record)
+    pattern = re.compile(r"^(XRC1 .* l=)[0-9.]+u", re.MULTILINE)
+    if len(pattern.findall(text)) != 1:
+        raise FftError("the block schematic holds no single load resistor RC1")
+    return pattern.sub(rf"\g<1>{length}u", text), length
+
+
+STUDIES = {"quad_nx": {"bench": "twotone", "modes": (3,)}, "load": {"bench": "ripple", "modes": (1, 2, 3)}}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="a row's figure against a sizing change, at the three corners")
+    parser.add_argument("study", choices=sorted(STUDIES))
+    parser.add_argument("--values", type=float, nargs="+", required=True,
+                        help="quad Nx, or the factor on RC1's resistance")
+    parser.add_argument("--work", type=Path, default=Path("build/sensitivity"))
+    parser.add_argument("--jobs", type=int, default=1)
+    arguments = parser.parse_args(argv)
+    study = STUDIES[arguments.study]
+    record = mixer.load_record()
+    corners = windows.corners()
+    name, columns, measure = windows.POSTS[study["bench"]]
+    bench_text = Path(f"benches/{study['bench']}.sp").read_text()
+
+    def schematic(value):
+        folder = arguments.work / f"{arguments.study}_{value:g}"
+        if arguments.study == "quad_nx":
+            return quad_schematic(record, int(value)), f"Nx = {int(value)}"
+        text, length = load_schematic(record, value, folder)
+        return text, f"RC1 x {value:g} (l = {length} um)"
+
+    def one(job):
+        value, corner, mode = job
+        text, label = schematic(value)
+        folder = arguments.work / f"{arguments.study}_{value:g}_{corner}_{mode}"
+        began = time.monotonic()
+        sweeps.simulate(windows.deck(bench_text, text, corners[corner], mode), folder)
+        figures = measure(read_table(folder / name, columns))
+        return label, corner, mode, figures, time.monotonic() - began
+
+    work = [(value, corner, mode) for value in arguments.values for corner in CORNERS
+            for mode in study["modes"]]
+    try:
+        with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
+            results = list(pool.map(one, work))
+    except (FftError, sweeps.SweepError, mixer.SizingError, OSError) as error:
+        print(f"sensitivity: {error}", file=sys.stderr)
+        return 2
+
+    for label, corner, mode, figures, took in results:
+        shown = " ".join(f"{key}={value:.4f}" for key, value in figures.items())
+        print(f"{arguments.study} {label} {corner} mode {mode}: {shown} ({took:.0f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

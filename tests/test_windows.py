@@ -1,0 +1,70 @@
+import argparse
+import re
+from pathlib import Path
+
+import pytest
+
+from placemix import netlist
+from placemix.measure import sensitivity, windows
+from placemix.measure.fft import FftError
+from placemix.sizing import mixer
+
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = mixer.load_record(ROOT / "design" / "micromixer.toml")
+BENCH = "bench title\nVCC vcc 0 {vdd}\n.control\ntran 20p 240n 40n 20p\nwrdata out.dat v(vcc)\n.endc\n.end\n"
+CORNER = {"name": "slow_cold", "process": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs", "vdd": 3.0, "temp": -40}
+
+
+def test_times_are_read_with_their_prefix():
+    assert windows.seconds("20p") == pytest.approx(20e-12)
+    assert windows.seconds("1.5n") == pytest.approx(1.5e-9)
+    for text in ("20", "20x", "p20", ""):
+        with pytest.raises(argparse.ArgumentTypeError):
+            windows.seconds(text)
+
+
+def test_deck_takes_the_new_window_and_the_corner():
+    text = windows.deck(BENCH, "* cells", CORNER, 3, tran=(10e-12, 300e-9, 60e-9))
+    assert "tran 1e-11 3e-07 6e-08 1e-11" in text and "tran 20p" not in text
+    assert text.startswith("bench title\n")
+    assert ".lib cornerHBT.lib hbt_wcs\n" in text and ".lib cornerMOShv.lib mos_ss" in text
+    assert ".temp -40" in text and ".param vdd=3.0 mode=3" in text
+
+
+def test_deck_keeps_its_window_when_none_is_given():
+    assert "tran 20p 240n 40n 20p" in windows.deck(BENCH, "* cells", CORNER, 1)
+
+
+def test_mismatch_sample_takes_the_mismatch_sections():
+    text = windows.deck(BENCH, "* cells", CORNER, 3, seed=7)
+    assert ".lib cornerRES.lib res_wcs_mismatch" in text and ".option seed=7" in text
+
+
+@pytest.mark.parametrize("bench", [BENCH.replace("tran 20p 240n 40n 20p\n", ""),
+                                   BENCH.replace("tran 20p 240n 40n 20p\n", "tran 20p 240n 40n 20p\n" * 2)],
+                         ids=["none", "two"])
+def test_deck_without_one_tran_line_is_refused(bench):
+    with pytest.raises(FftError, match="single tran"):
+        windows.deck(bench, "* cells", CORNER, 3, tran=(10e-12, 300e-9, 60e-9))
+
+
+def test_quad_nx_changes_every_quad_device():
+    text = sensitivity.quad_schematic(RECORD, 6)
+    quad = [line for line in text.splitlines() if re.match(r"XQ[5-8][AB] ", line)]
+    assert len(quad) == 8 and all("Nx=3 " in line for line in quad)
+    with pytest.raises(FftError, match="halves"):
+        sensitivity.quad_schematic(RECORD, 3)
+
+
+def test_load_factor_changes_rc1_alone(tmp_path):
+    text, length = sensitivity.load_schematic(RECORD, 2.0, tmp_path)
+    part = RECORD["resistors"]["load"]
+    assert 1.9 * part["l_um"] < length < 2.3 * part["l_um"]
+    assert re.search(rf"^XRC1 VCC IFP VSS rppd w={part['w_um']}u l={length}u", text, re.MULTILINE)
+    assert re.search(rf"^XRC2 VCC IFN VSS rppd w={part['w_um']}u l={part['l_um']}u", text, re.MULTILINE)
+
+
+def test_schematic_without_rc1_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(netlist, "block_netlist", lambda record: "* no loads\n")
+    with pytest.raises(FftError, match="RC1"):
+        sensitivity.load_schematic(RECORD, 1.1, tmp_path)
