@@ -68,3 +68,16 @@ def test_schematic_without_rc1_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(netlist, "block_netlist", lambda record: "* no loads\n")
     with pytest.raises(FftError, match="RC1"):
         sensitivity.load_schematic(RECORD, 1.1, tmp_path)
+
+
+def test_quad_halves_drop_the_second_half_in_order():
+    full = netlist.block_netlist(RECORD)
+    one = sensitivity.halves_schematic(RECORD, 1)
+    assert set(full.splitlines()) - set(one.splitlines()) == {
+        line for line in full.splitlines() if line.startswith("XQ5B ")}
+    every = sensitivity.halves_schematic(RECORD, 4)
+    assert not re.search(r"^XQ[5-8]B ", every, re.MULTILINE)
+    assert len(re.findall(r"^XQ[5-8]A ", every, re.MULTILINE)) == 4
+    for count in (0, 5):
+        with pytest.raises(FftError, match="cannot lose"):
+            sensitivity.halves_schematic(RECORD, count)

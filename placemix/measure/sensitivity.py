@@ -12,6 +12,7 @@ from placemix.measure.fft import FftError, read_table
 from placemix.sizing import mixer, sweeps
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
+QUAD = ("Q5", "Q6", "Q7", "Q8")
 
 
 def quad_schematic(record, nx):
@@ -21,6 +22,19 @@ def quad_schematic(record, nx):
     changed = copy.deepcopy(record)
     changed["core"]["quad_nx"] = nx
     return netlist.block_netlist(changed)
+
+
+def halves_schematic(record, count):
+    # the first count quad devices lose their second half, so each of them is one emitter short
+    if not 1 <= count <= len(QUAD):
+        raise FftError(f"{count} of the {len(QUAD)} quad devices cannot lose a half")
+    text = netlist.block_netlist(record)
+    for device in QUAD[:count]:
+        pattern = re.compile(rf"^X{device}B .*\n", re.MULTILINE)
+        if len(pattern.findall(text)) != 1:
+            raise FftError(f"the block schematic holds no single {device}B")
+        text = pattern.sub("", text)
+    return text
 
 
 def load_schematic(record, factor, folder):
@@ -34,14 +48,17 @@ def load_schematic(record, factor, folder):
     return pattern.sub(rf"\g<1>{length}u", text), length
 
 
-STUDIES = {"quad_nx": {"bench": "twotone", "modes": (3,)}, "load": {"bench": "ripple", "modes": (1, 2, 3)}}
+STUDIES = {"quad_nx": {"bench": "twotone", "modes": (3,)}, "quad_halves": {"bench": "twotone", "modes": (3,)},
+           "load": {"bench": "ripple", "modes": (1, 2, 3)}}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="a row's figure against a sizing change, at the three corners")
     parser.add_argument("study", choices=sorted(STUDIES))
     parser.add_argument("--values", type=float, nargs="+", required=True,
-                        help="quad Nx, or the factor on RC1's resistance")
+                        help="quad Nx, quad devices that lose a half, or the factor on RC1's resistance")
+    parser.add_argument("--tran", type=windows.seconds, nargs=3, metavar=("STEP", "STOP", "START"),
+                        help="replaces the bench's time step and window, for a change that settles slowly")
     parser.add_argument("--work", type=Path, default=Path("build/sensitivity"))
     parser.add_argument("--jobs", type=int, default=1)
     arguments = parser.parse_args(argv)
@@ -55,21 +72,24 @@ def main(argv=None):
         folder = arguments.work / f"{arguments.study}_{value:g}"
         if arguments.study == "quad_nx":
             return quad_schematic(record, int(value)), f"Nx = {int(value)}"
+        if arguments.study == "quad_halves":
+            return halves_schematic(record, int(value)), f"{' '.join(QUAD[:int(value)])} one half short"
         text, length = load_schematic(record, value, folder)
         return text, f"RC1 x {value:g} (l = {length} um)"
 
     def one(job):
         value, corner, mode = job
-        text, label = schematic(value)
+        text, label = schematics[value]
         folder = arguments.work / f"{arguments.study}_{value:g}_{corner}_{mode}"
         began = time.monotonic()
-        sweeps.simulate(windows.deck(bench_text, text, corners[corner], mode), folder)
+        sweeps.simulate(windows.deck(bench_text, text, corners[corner], mode, tran=arguments.tran), folder)
         figures = measure(read_table(folder / name, columns))
         return label, corner, mode, figures, time.monotonic() - began
 
     work = [(value, corner, mode) for value in arguments.values for corner in CORNERS
             for mode in study["modes"]]
     try:
+        schematics = {value: schematic(value) for value in arguments.values}
         with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
             results = list(pool.map(one, work))
     except (FftError, sweeps.SweepError, mixer.SizingError, OSError) as error:

@@ -60,7 +60,10 @@ def study(bench, corner, mode, seed, step, stop, starts, folder):
     rows = []
     for start in starts:
         keep = table["time"] >= start - step / 2
-        rows.append((start, measure({key: values[keep] for key, values in table.items()})))
+        try:
+            rows.append((start, measure({key: values[keep] for key, values in table.items()})))
+        except FftError as error:
+            rows.append((start, str(error)))
     return took, rows
 
 
@@ -92,7 +95,8 @@ def main(argv=None):
 
     for step, (took, rows) in results:
         for start, figures in rows:
-            shown = " ".join(f"{key}={value:.4f}" for key, value in figures.items())
+            shown = (figures if isinstance(figures, str)
+                     else " ".join(f"{key}={value:.4f}" for key, value in figures.items()))
             print(f"{arguments.bench} {arguments.corner} mode {arguments.mode} seed {arguments.seed} "
                   f"step {step * 1e12:.0f} ps start {start * 1e9:.0f} ns: {shown}")
         print(f"{arguments.bench} step {step * 1e12:.0f} ps to {arguments.stop * 1e9:.0f} ns: {took:.1f} s")
