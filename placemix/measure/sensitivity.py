@@ -82,8 +82,12 @@ def main(argv=None):
         text, label = schematics[value]
         folder = arguments.work / f"{arguments.study}_{value:g}_{corner}_{mode}"
         began = time.monotonic()
-        sweeps.simulate(windows.deck(bench_text, text, corners[corner], mode, tran=arguments.tran), folder)
-        figures = measure(read_table(folder / name, columns))
+        try:
+            sweeps.simulate(windows.deck(bench_text, text, corners[corner], mode, tran=arguments.tran), folder)
+            figures = measure(read_table(folder / name, columns))
+        except (FftError, sweeps.SweepError) as error:
+            lines = str(error).strip().splitlines()
+            figures = next((line.strip() for line in lines if "too small" in line), lines[0])
         return label, corner, mode, figures, time.monotonic() - began
 
     work = [(value, corner, mode) for value in arguments.values for corner in CORNERS
@@ -97,7 +101,8 @@ def main(argv=None):
         return 2
 
     for label, corner, mode, figures, took in results:
-        shown = " ".join(f"{key}={value:.4f}" for key, value in figures.items())
+        shown = (figures if isinstance(figures, str)
+                 else " ".join(f"{key}={value:.4f}" for key, value in figures.items()))
         print(f"{arguments.study} {label} {corner} mode {mode}: {shown} ({took:.0f} s)")
     return 0
 
