@@ -1,0 +1,12 @@
+def read_rows(path, error):
+    """Numbered, split, non-blank lines of a text file; error is raised for a missing or empty one."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise error(f"{path} is missing") from None
+    except OSError as problem:
+        raise error(f"{path} cannot be read: {problem}") from None
+    rows = [(index, line.split()) for index, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not rows:
+        raise error(f"{path} is empty")
+    return rows

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
+from placemix.measure import read_rows
+
 # a read tone must stand this far above both neighbouring bins; 20 dB bounds the
 # scalloping of a tone that is off its bin to 0.12 dB
 CLEARANCE_DB = 20.0
@@ -16,15 +18,7 @@ class FftError(ValueError):
 def read_table(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise FftError(f"{path} is missing") from None
-    except OSError as error:
-        raise FftError(f"{path} cannot be read: {error}") from None
-    rows = [(index, line.split()) for index, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not rows:
-        raise FftError(f"{path} is empty")
+    rows = read_rows(path, FftError)
 
     header = [name.lower() for name in rows[0][1]]
     wanted = ["time", *[name.lower() for name in names]]

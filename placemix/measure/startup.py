@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from placemix.measure import read_rows
+
 RAMP_END = 1e-6
 BAND = 0.02
 CURRENT_FILE = "startup.dat"
@@ -27,17 +29,7 @@ def number(text, where):
 
 
 def lines(path):
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path} is missing") from None
-    except OSError as error:
-        raise MeasureError(f"{path} cannot be read: {error}") from None
-    rows = [(index, line.split()) for index, line in enumerate(text.splitlines(), 1)
-            if line.strip()]
-    if not rows:
-        raise MeasureError(f"{path} is empty")
-    return rows
+    return read_rows(path, MeasureError)
 
 
 def read(folder, ramp_end=None):

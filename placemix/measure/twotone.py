@@ -14,8 +14,10 @@ REFERENCE_OHM = 50.0
 FILE = "twotone.dat"
 COLUMNS = ("vif", "vrf", "irf", "vsource", "isupply")
 
+
 def available_dbm(emf_peak, ohms=SOURCE_OHM):
     return 10 * math.log10(emf_peak ** 2 / (8 * ohms) / 1e-3)
+
 
 def figures(table, window=WINDOW):
     spectrum, _ = spectra(table, COLUMNS, window)
@@ -52,6 +54,7 @@ def figures(table, window=WINDOW):
         "s11_db": max(tone["s11_db"] for tone in tones.values()),
     }, {"tones": tones, "iip3": iip3}
 
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="gain, IIP3, supply current and S11 of a two-tone run")
     parser.add_argument("--dir", type=Path, help="run folder, SIGNOFF_DIR when not given")
@@ -74,6 +77,7 @@ def main(argv=None):
               f"zin {impedance.real:.2f}{impedance.imag:+.2f}j ohm")
     print(f"twotone: iip3 lower {detail['iip3']['lower']:.3f} dBm, upper {detail['iip3']['upper']:.3f} dBm")
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main())
