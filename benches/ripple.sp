@@ -41,7 +41,8 @@ CSUP2 supplysecond 0 {probe_c}
 .options method=gear
 
 .control
-tran 40p 125n 75n 40p
+* 25 ps, because at 40 ps most mismatch samples at fast_hot stop on a timestep failure in the quad
+tran 25p 125n 75n 25p
 let vif = v(ifsecond)
 let vsupply = v(supplysecond)
 linearize vif vsupply

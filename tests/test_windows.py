@@ -81,3 +81,11 @@ def test_quad_halves_drop_the_second_half_in_order():
     for count in (0, 5):
         with pytest.raises(FftError, match="cannot lose"):
             sensitivity.halves_schematic(RECORD, count)
+
+
+def test_crossings_join_the_corners():
+    found = windows.corners(ROOT / "signoff" / "micromixer.limits.toml", ROOT / "benches" / "crossings.toml")
+    assert {"tt", "slow_cold", "fast_hot", "fast_cold", "passives_fast"} <= set(found)
+    text = windows.deck(BENCH, "* cells", found["passives_fast"], 3)
+    assert ".lib cornerMOShv.lib mos_ss" in text and ".lib cornerRES.lib res_bcs" in text
+    assert ".lib cornerHBT.lib hbt_wcs" in text and ".temp 27" in text

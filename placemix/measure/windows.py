@@ -13,6 +13,7 @@ from placemix.measure.fft import FftError, read_table
 from placemix.sizing import sweeps
 
 LIMITS = Path("signoff/micromixer.limits.toml")
+CROSSINGS = Path("benches/crossings.toml")
 SCHEMATIC = Path("build/netlist/micromixer.spice")
 TRAN = re.compile(r"^tran\s+\S+\s+\S+\s+\S+\s+\S+\s*$", re.MULTILINE)
 UNITS = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
@@ -30,9 +31,12 @@ def seconds(text):
     return float(match[1]) * UNITS[match[2]]
 
 
-def corners(path=LIMITS):
+def corners(path=LIMITS, plan=CROSSINGS):
     table = tomllib.loads(Path(path).read_text())
-    return {corner["name"]: corner for corner in table["corner"]}
+    found = {corner["name"]: corner for corner in table["corner"]}
+    for crossing in tomllib.loads(Path(plan).read_text())["crossing"]:
+        found[crossing["name"]] = {**crossing, "process": crossing["mos"]}
+    return found
 
 
 def deck(bench_text, schematic_text, corner, mode, seed=0, tran=None):
@@ -70,7 +74,7 @@ def study(bench, corner, mode, seed, step, stop, starts, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="a bench's figures against its time step and window start")
     parser.add_argument("bench", choices=sorted(POSTS))
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="a corner of the specification or a crossing")
     parser.add_argument("--mode", type=int, default=3)
     parser.add_argument("--seed", type=int, default=0, help="mismatch sample, 0 for none")
     parser.add_argument("--steps", type=seconds, nargs="+", required=True)
