@@ -16,7 +16,7 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - With the whole differential load in the gain equation, the demanding mode was put at +0.9 dB of transducer gain, where the load seen by each side (R_C in parallel with R_L/2) gives -5.1 dB.
      - blocks gain rows
      - G = (2/π) η (R_C || R_L/2) / R_in; the gain rows are voltage conversion gain from the RFIN pin, with an S11 row so that a low input resistance cannot buy gain.
-     - The sizing record computes the gain with the corrected equation (+2.84 dB demanding, -0.16 dB relaxed at tt), and tests/test_mixer.py checks it against a hand case. Not covered yet by a measurement (twotone bench and linear_ac comparison unbuilt).
+     - The sizing record computes the gain with the corrected equation (+2.84 dB demanding, -0.16 dB relaxed at tt), and tests/test_mixer.py checks it against a hand case. The twotone bench on the whole block schematic (``signoff sim signoff/micromixer.toml twotone --schematic`` at commit 3a27f3d) measures at least +3.67 dB demanding and +0.66 dB relaxed at the three corners, with S11 at most -13.2 dB. tests/test_linear_ac.py holds the FFT gain against the linear_ac gain (3.773 dB and 3.712 dB at tt, demanding), and the FFT's S11 against an .ac run, each within 1 dB (bench manual).
    * - DR2
      - Without a cascode, Q3 carries 1.60 V to 1.93 V at every corner and mode, above the 1.5 V row.
      - blocks vce_max
@@ -31,7 +31,7 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - rppd at bcs runs the reference current 11.1 % high, so the old 4.3 mA target exceeds 5.0 mA at fast_hot.
      - blocks idd_demanding at fast_hot
      - A near-zero temperature coefficient reference across rppd, a 4.39 mA ceiling and a 4.2 mA typical target.
-     - The reference is a current-mode bandgap whose current follows rppd alone (bias DAC manual). The sizing budget puts the ceiling at 4.36 mA with rppd's temperature coefficient included and the typical demanding total at 4.22 mA, and tests/test_mixer.py keeps it so. The op bench on the whole block at fast_hot gives 4.66 mA in the demanding mode with LO off (commit 269a5ea). Not covered yet by the twotone bench at fast_hot.
+     - The reference is a current-mode bandgap whose current follows rppd alone (bias DAC manual). The sizing budget puts the ceiling at 4.36 mA with rppd's temperature coefficient included and the typical demanding total at 4.22 mA, and tests/test_mixer.py keeps it so. The op bench on the whole block at fast_hot gives 4.66 mA in the demanding mode with LO off (commit 269a5ea), and the twotone bench gives 4.669 mA with LO and RF applied (commit 3a27f3d, bench manual). The idd_demanding row runs in ``signoff run`` at the three corners.
    * - DR5
      - A reference without working start-up stays at 0.09 nA after a ramp from 0 V, while every bench that starts from .op passes.
      - a dead reference would pass
@@ -41,19 +41,19 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - One load resistor at up to twice its value still gives 77 dB to 97 dB of ripple rejection with ideal bias.
      - fault may be uncatchable
      - The fault aims at psrr_corners with a mis-size chosen from the measured ripple current; if none fails the row, it is a listed miss with its figure.
-     - not covered yet (ripple bench and sensitivity run unbuilt)
+     - The ripple bench runs the psrr and psrr_corners rows in ``signoff run``. ``python -m placemix.measure.sensitivity load --values 1.1 1.3 2.0`` at commit 868e0ae mis-sizes RC1 alone and gives at worst 54.2 dB, 45.4 dB and 36.9 dB against 35 dB (bench manual). No realistic mis-size fails the row, so the fault stays on the pending list as unbuilt with these figures.
    * - DR7
      - An ideal 2/π switching gain differs from the transistor quad by 0.6 dB to 5.7 dB, beyond the 1 dB tolerance.
      - CI would fail a good design
      - The linear model uses the fundamental of tanh(v_LO/2V_T) at the LO amplitude measured at the quad bases.
-     - not covered yet (linear_ac bench unbuilt)
+     - The linear_ac bench takes g from the LO amplitude of an LO-only run of the block (0.377 V at the quad bases at tt, demanding, so g = 0.6316), and tests/test_linear_ac.py holds its gain within 1 dB of the FFT gain (0.06 dB apart at commit 3a27f3d). At this amplitude the quad switches hard and g is 0.07 dB below 2/π, so the weak-LO case of the finding does not arise in this block.
    * - DR8
      - 90 ripple runs on one core take 137 minutes, and the plan came to at least 142 minutes on 2 cores.
      - breaks the CI limit
      - Run counts times a budget for each run on 2 cores, a coarser ripple step, and faults aimed at rows with few runs.
-     - not covered yet (run budget not measured)
+     - The ripple bench reads one 20 MHz period at a 40 ps step, and the twotone bench a 200 ns window at 20 ps (window and step studies in the bench manual). RUN_TIME_DR8 The budget on the extracted netlist is not measured yet.
    * - DR9
      - The quad's own IIP3 falls only from 17.6 dBm to 14.4 dBm when Nx goes from 4 to 1.
      - fault may be uncatchable
      - The IIP3 sensitivity to the quad's Nx is run before the fault is written; the quad generator takes Nx as a parameter.
-     - not covered yet (sensitivity run and fault unbuilt)
+     - ``python -m placemix.measure.sensitivity quad_nx --values 8 6 4 2`` at commit 3a27f3d and ``quad_halves`` at commit 4ad9f13 (bench manual). IIP3 rises as Nx falls to the design's 2, and a quad of single-emitter devices still gives +6.88 dBm at slow_cold. No shrink fails the +2 dBm row, so the fault stays on the pending list as unbuilt with these figures.

@@ -115,6 +115,8 @@ def linear(tmp_path_factory):
 
 
 def test_linear_gain_agrees_with_the_fft_gain(two_tone, linear):
+    print(f"gain: fft {two_tone['gain_db']:.4f} dB, linear_ac {linear['gain_db']:.4f} dB, "
+          f"lo {linear['lo_quad_vpk']:.4f} V, switching gain {linear['switching_gain']:.5f}")
     assert linear["gain_db"] == pytest.approx(two_tone["gain_db"], abs=1.0)
 
 
@@ -122,4 +124,7 @@ def test_fft_s11_agrees_with_an_ac_run(two_tone, tmp_path):
     deck = crossings.deck(INPUT_MATCH.read_text(), netlist.block_netlist(RECORD), linear_ac.TYPICAL, MODE)
     found = crossings.figures(sweeps.simulate(deck, tmp_path))
     impedance = complex(found["zin_re"], found["zin_im"])
+    fft_impedance = two_tone["impedance"]
+    print(f"s11: fft {two_tone['s11_db']:.4f} dB ({fft_impedance.real:.2f}{fft_impedance.imag:+.2f}j ohm), "
+          f"ac {reflection_db(impedance):.4f} dB ({impedance.real:.2f}{impedance.imag:+.2f}j ohm)")
     assert reflection_db(impedance) == pytest.approx(two_tone["s11_db"], abs=1.0)
