@@ -31,7 +31,7 @@ Ripple bench
 
 benches/ripple.sp puts 10 mV peak at 20 MHz on VCC, with the LO applied and the RF source terminated. The transient runs at a 25 ps step to 125 ns and writes one period of 20 MHz after 75 ns into ripple.dat. ``python -m placemix.measure.ripple`` reads the 20 MHz bin of the supply and of the differential IF and prints psrr_db, the supply ripple over the IF ripple. The LO is an exact multiple of 20 MHz (105 periods in the window), so it is coherent too.
 
-The LO reaches the IF at a few millivolts, and linear interpolation of those samples puts a broadband floor of 4 uV to 9 uV into every bin, which limits the reading to about 61 dB to 67 dB. Both the IF and the supply are therefore sampled through the same probe, two buffered RC sections at 200 MHz built from bench elements. The probe attenuates the LO by about 41 dB and changes the ratio at 20 MHz by nothing, because both signals pass through equal sections. Where the IF bin does not stand 20 dB above the 40 MHz bin, the larger of the two is taken, so the figure is then a lower bound on the rejection. This happens only where the rejection is above 100 dB.
+The LO reaches the differential IF at a few millivolts, and linear interpolation of those samples spreads a floor over every bin that is as large as the ripple that mismatch leaves. Both the IF and the supply are therefore sampled through the same probe, two buffered RC sections at 200 MHz built from bench elements. The probe attenuates the LO by about 41 dB and changes the ratio at 20 MHz by nothing, because both signals pass through equal sections. Where the IF bin does not stand 20 dB above the 40 MHz bin, the larger of the two is taken, so the figure is then a lower bound on the rejection. This happens only where the rejection is above 100 dB.
 
 linear_ac bench
 ---------------
@@ -41,7 +41,7 @@ benches/linear_ac.sp is an .ac run at 2165 MHz of the whole block with the quad 
 Comparisons
 -----------
 
-Each figure that the posts compute is held against a hand calculation or a second simulation.
+Each figure that the posts compute is held against a hand calculation or a second simulation. The figures of the two .ac comparisons are printed by ``.venv/bin/python -m pytest tests/test_linear_ac.py -k agrees -s`` at commit 0eb6e39.
 
 .. list-table::
    :header-rows: 1
@@ -303,4 +303,40 @@ The rejection falls by about 20 dB for each tenfold of the mis-size, as the comm
 Run time
 --------
 
-RUN_TIME_TABLE
+Each run below is one ``signoff sim signoff/micromixer.toml BENCH --schematic --corner CORNER --at mode=MODE --samples 0`` alone on the machine, one ngspice thread, timed from the command's start to its end. The twotone runs are at commit 3a27f3d and the others at commit 0eb6e39, on the whole block schematic. The budget is the plan's, for one run on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs in ``signoff run``
+     - time of one run, schematic
+     - budget of one run, extracted
+     - serial total, schematic
+   * - op
+     - 9
+     - 1.2 s
+     - 2 s
+     - 0.2 min
+   * - startup
+     - 9
+     - 7.0 s to 7.1 s
+     - 10 s
+     - 1.1 min
+   * - twotone
+     - 9
+     - 31.6 s to 39.2 s
+     - 60 s
+     - 5.3 min
+   * - ripple
+     - 99 (90 samples at tt, 9 at the corners)
+     - 14.7 s to 19.8 s (slow_cold slowest), 13.8 s for two samples and the nominal run at once
+     - 15 s
+     - 27 min
+   * - lo_drive
+     - none, no row reads it
+     - 11.7 s
+     -
+     -
+
+The schematic runs come to about 34 minutes serial, 17 minutes on 2 cores. The ripple bench is already at or above its budget on the schematic, so it will exceed it on the extracted netlist. Either each ripple run or the number of runs must be cut before the extracted block enters CI, and the budget stays on the pending list until it is measured there. In pytest, tests/test_linear_ac.py runs one twotone run, one lo_drive run and two .ac runs of 0.4 s and 0.6 s in 42 s.
