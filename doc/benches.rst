@@ -303,7 +303,7 @@ The rejection falls by about 20 dB for each tenfold of the mis-size, as the comm
 Run time
 --------
 
-Each run below is one ``signoff sim signoff/micromixer.toml BENCH --schematic --corner CORNER --at mode=MODE --samples 0`` alone on the machine, one ngspice thread, timed from the command's start to its end. The twotone runs are at commit 3a27f3d and the others at commit 0eb6e39, on the whole block schematic. The budget is the plan's, for one run on the extracted netlist.
+Each run below is one ``signoff sim signoff/micromixer.toml BENCH --schematic --corner CORNER --at mode=MODE --samples 0`` alone on the machine, one ngspice thread, timed from the command's start to its end. The runs are at commit bf152dc, on the whole block schematic. The budget is the plan's, for one run on the extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -315,28 +315,28 @@ Each run below is one ``signoff sim signoff/micromixer.toml BENCH --schematic --
      - serial total, schematic
    * - op
      - 9
-     - 1.2 s
+     - 1.0 s to 1.1 s
      - 2 s
      - 0.2 min
    * - startup
      - 9
-     - 7.0 s to 7.1 s
+     - 7.0 s to 9.0 s
      - 10 s
-     - 1.1 min
+     - 1.2 min
    * - twotone
      - 9
-     - 31.6 s to 39.2 s
+     - 32.1 s to 41.9 s
      - 60 s
-     - 5.3 min
+     - 5.4 min
    * - ripple
      - 99 (90 samples at tt, 9 at the corners)
-     - 14.7 s to 19.8 s (slow_cold slowest), 13.8 s for two samples and the nominal run at once
+     - 14.3 s to 18.1 s (slow_cold slowest), 16.1 s for the nominal run and two samples at once
      - 15 s
-     - 27 min
+     - 26 min
    * - lo_drive
      - none, no row reads it
-     - 11.7 s
+     - 13.1 s
      -
      -
 
-The schematic runs come to about 34 minutes serial, 17 minutes on 2 cores. The ripple bench is already at or above its budget on the schematic, so it will exceed it on the extracted netlist. Either each ripple run or the number of runs must be cut before the extracted block enters CI, and the budget stays on the pending list until it is measured there. In pytest, tests/test_linear_ac.py runs one twotone run, one lo_drive run and two .ac runs of 0.4 s and 0.6 s in 42 s.
+The schematic runs come to about 33 minutes serial, 16 minutes on 2 cores. The ripple bench is already at or above its budget on the schematic, so it will exceed it on the extracted netlist. Either each ripple run or the number of runs must be cut before the extracted block enters CI, and the budget stays on the pending list until it is measured there. In pytest, tests/test_linear_ac.py runs one twotone run, one lo_drive run and two .ac runs of 0.4 s and 0.6 s in 42 s.
