@@ -339,4 +339,4 @@ Each run below is one ``signoff sim signoff/micromixer.toml BENCH --schematic --
      -
      -
 
-The schematic runs come to about 33 minutes serial, 16 minutes on 2 cores. The ripple bench is already at or above its budget on the schematic, so it will exceed it on the extracted netlist. Either each ripple run or the number of runs must be cut before the extracted block enters CI, and the budget stays on the pending list until it is measured there. In pytest, tests/test_linear_ac.py runs one twotone run, one lo_drive run and two .ac runs of 0.4 s and 0.6 s in 42 s.
+The schematic runs come to about 33 minutes serial, 16 minutes on 2 cores. On a clean clone at commit 4f6e2d4, ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` took 1046 s in all, and the spec check of ``signoff run`` 921 s of it. The ripple bench is already at or above its budget on the schematic, so it will exceed it on the extracted netlist. Either each ripple run or the number of runs must be cut before the extracted block enters CI, and the budget stays on the pending list until it is measured there. In pytest, tests/test_linear_ac.py runs one twotone run, one lo_drive run and two .ac runs of 0.4 s and 0.6 s in 42 s.

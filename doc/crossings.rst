@@ -89,3 +89,49 @@ Results
      - 3.795 mA
 
 No run misses. The largest value, 1.446 V, is on the quad (Q6B) in the moderate mode at 3.6 V and -40 C, where VBQ is held to ground while the loads follow the supply. The relaxed supply current is at most 2.167 mA (fast_cold). The other benches have not been run at the crossings.
+
+Two-tone at the crossings
+-------------------------
+
+The mixer core manual left S11 at the fast and cold crossing to the twotone bench, so that bench was run at every crossing too, with the bench's own step and window. At commit 4f6e2d4, for each crossing and mode, ``python -m placemix.measure.windows twotone --corner CROSSING --mode MODE --steps 20p --stop 240n --starts 40n``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gain_db, relaxed, moderate, demanding
+     - iip3_dbm
+     - idd_ma
+     - s11_db
+   * - fast_hot_low_supply
+     - 0.54, 2.80, 3.97
+     - 3.42, 6.76, 10.12
+     - 2.183, 3.335, 4.604
+     - -28.6, -16.3, -13.3
+   * - slow_cold_high_supply
+     - 1.04, 2.82, 3.70
+     - 0.19, 4.53, 8.25
+     - 1.782, 2.718, 3.751
+     - -28.0, -17.4, -14.7
+   * - slow_hot
+     - -1.17, 1.26, 2.53
+     - 0.53, 4.02, 7.18
+     - 1.728, 2.625, 3.614
+     - -21.5, -24.5, -18.0
+   * - fast_cold
+     - 2.41, 4.10, 4.94
+     - 2.46, 6.79, 10.63
+     - 2.194, 3.356, 4.635
+     - -18.0, -13.2, -11.5
+   * - passives_fast
+     - 1.02, 3.08, 4.12
+     - 1.50, 5.42, 8.70
+     - 2.136, 3.255, 4.484
+     - -24.1, -15.3, -12.8
+   * - passives_slow
+     - 0.26, 2.33, 3.39
+     - 1.85, 5.45, 8.82
+     - 1.805, 2.756, 3.807
+     - -31.8, -19.5, -15.7
+
+No binding row is missed at a crossing. The closest are S11 at the fast and cold crossing in the demanding mode (-11.5 dB, 1.5 dB inside the specification's -10 dB, against -10.9 dB by hand) and the relaxed gain at the slow and hot crossing (-1.17 dB against -3 dB). The ripple bench has not been run at the crossings.

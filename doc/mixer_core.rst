@@ -164,7 +164,7 @@ The sizing record holds every node voltage and every collector-emitter voltage o
      - -10.9 dB
      - demanding, fast and cold
 
-The S11 figure at the fast and cold crossing leaves 0.9 dB to the specification's -10 dB before any parasitic capacitance at RFIN, so the twotone bench must check it there.
+The S11 figure at the fast and cold crossing leaves 0.9 dB to the specification's -10 dB before any parasitic capacitance at RFIN. The twotone bench gives -11.5 dB there on the whole block schematic (crossing manual).
 
 Operating point
 ---------------
@@ -224,4 +224,4 @@ At tt in the demanding mode the hand equations give 3.197 mA of core supply, 0.6
 Limits of this view
 -------------------
 
-The core has no layout yet, so signoff notes it and checks no drc, lvs or pex on it. The LO is off in the op bench, so the quad's VCE at the LO peak is a hand figure only. Gain, S11 and IIP3 here are hand figures, and the twotone bench will measure them.
+The core has no layout yet, so signoff notes it and checks no drc, lvs or pex on it. The LO is off in the op bench, so the quad's VCE at the LO peak is a hand figure only. Gain, S11 and IIP3 here are hand figures, and the twotone bench measures them on the whole block (bench manual).
