@@ -12,7 +12,7 @@ from placemix.sizing import mixer
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = mixer.load_record(ROOT / "design" / "micromixer.toml")
 BENCH = "bench title\nVCC vcc 0 {vdd}\n.control\ntran 20p 240n 40n 20p\nwrdata out.dat v(vcc)\n.endc\n.end\n"
-CORNER = {"name": "slow_cold", "process": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs", "vdd": 3.0, "temp": -40}
+CORNER = {"name": "slow_cold", "mos": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs", "vdd": 3.0, "temp": -40}
 
 
 def test_times_are_read_with_their_prefix():
@@ -89,3 +89,10 @@ def test_crossings_join_the_corners():
     text = windows.deck(BENCH, "* cells", found["passives_fast"], 3)
     assert ".lib cornerMOShv.lib mos_ss" in text and ".lib cornerRES.lib res_bcs" in text
     assert ".lib cornerHBT.lib hbt_wcs" in text and ".temp 27" in text
+
+
+def test_specification_corner_takes_the_crossing_form():
+    found = windows.corners(ROOT / "signoff" / "micromixer.limits.toml", ROOT / "benches" / "crossings.toml")
+    assert found["tt"] == {"hbt": "typ", "res": "typ", "cap": "typ", "mos": "tt", "temp": 27, "vdd": 3.3}
+    text = windows.deck(BENCH, "* cells", found["tt"], 3)
+    assert ".option seed" not in text and ".lib cornerHBT.lib hbt_typ\n" in text

@@ -54,12 +54,15 @@ def figures(log):
     return found
 
 
-def deck(bench_text, schematic_text, crossing, mode):
+def deck(bench_text, schematic_text, crossing, mode, seed=0):
+    # a seed draws one mismatch sample from the kit's mismatch sections
     title, body = bench_text.split("\n", 1)
+    end = "_mismatch" if seed else ""
     return "\n".join([
         title,
-        sweeps.model_lines(hbt=crossing["hbt"], res=crossing["res"], cap=crossing["cap"],
-                           mos=crossing["mos"]),
+        sweeps.model_lines(hbt=crossing["hbt"] + end, res=crossing["res"] + end, cap=crossing["cap"] + end,
+                           mos=crossing["mos"] + end),
+        *([f".option seed={seed}"] if seed else []),
         f".temp {crossing['temp']}",
         f".param vdd={crossing['vdd']} mode={mode}",
         schematic_text,

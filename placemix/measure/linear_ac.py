@@ -11,7 +11,6 @@ from placemix.sizing import mixer, sweeps
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 NETLIST = "micromixer_linear.spice"
-BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 ZERO_CELSIUS = 273.15
 TYPICAL = {"hbt": "typ", "res": "typ", "cap": "typ", "mos": "tt", "temp": 27, "vdd": 3.3}
 
@@ -30,7 +29,7 @@ class LinearAcError(ValueError):
 def thermal_voltage(temp):
     if not (math.isfinite(temp) and temp > -ZERO_CELSIUS):
         raise ValueError(f"{temp!r} is no temperature in degrees C")
-    return BOLTZMANN_OVER_CHARGE * (temp + ZERO_CELSIUS)
+    return mixer.thermal_voltage(temp)
 
 
 def fundamental(amplitude, temp=27):

@@ -6,9 +6,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
-from placemix.measure import ripple, twotone
+from placemix.measure import crossings, ripple, twotone
 from placemix.measure.fft import FftError, read_table
 from placemix.sizing import sweeps
 
@@ -32,10 +30,13 @@ def seconds(text):
 
 
 def corners(path=LIMITS, plan=CROSSINGS):
-    table = tomllib.loads(Path(path).read_text())
-    found = {corner["name"]: corner for corner in table["corner"]}
+    """The specification's corners and the crossings, each in the form of a crossing."""
+    found = {corner["name"]: {"hbt": corner.get("hbt", "typ"), "res": corner.get("res", "typ"),
+                              "cap": corner.get("cap", "typ"), "mos": corner["process"],
+                              "temp": corner["temp"], "vdd": corner["vdd"]}
+             for corner in tomllib.loads(Path(path).read_text())["corner"]}
     for crossing in tomllib.loads(Path(plan).read_text())["crossing"]:
-        found[crossing["name"]] = {**crossing, "process": crossing["mos"]}
+        found[crossing["name"]] = crossing
     return found
 
 
@@ -46,11 +47,7 @@ def deck(bench_text, schematic_text, corner, mode, seed=0, tran=None):
             raise FftError("the bench holds no single tran line with four fields")
         step, stop, start = tran
         body = TRAN.sub(f"tran {step:.6g} {stop:.6g} {start:.6g} {step:.6g}", body)
-    end = "_mismatch" if seed else ""
-    models = sweeps.model_lines(hbt=corner.get("hbt", "typ") + end, res=corner.get("res", "typ") + end,
-                                cap=corner.get("cap", "typ") + end, mos=corner["process"] + end)
-    return "\n".join([title, models, f".option seed={seed or 1}", f".temp {corner['temp']}",
-                      f".param vdd={corner['vdd']} mode={mode}", schematic_text, body])
+    return crossings.deck("\n".join([title, body]), schematic_text, corner, mode, seed)
 
 
 def study(bench, corner, mode, seed, step, stop, starts, folder):

@@ -327,7 +327,6 @@ def trim(targets, core_parts, dac, buffer, ohms, quad_base, folder, rounds=3):
                 "XDUT vcc 0 rfin lop lon ifp ifn en1 en2 micromixer",
                 "RLOAD ifp ifn 200",
                 ".control",
-                "set num_threads=1",
                 "op",
                 "echo $&@n.xdut.xdac.xpa1.nsg13_hv_pmos[ids] $&v(xdut.vbq) > trim.dat",
                 ".endc",

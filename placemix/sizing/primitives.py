@@ -11,7 +11,7 @@ FREQUENCY = 1e6
 
 def measure(folder, text, body, control):
     lines = ["primitive value", sweeps.model_lines(), text, *body,
-             ".control", "set num_threads=1", *control, ".endc", ".end", ""]
+             ".control", *control, ".endc", ".end", ""]
     return sweeps.run("\n".join(lines), folder, ["values.dat"])["values.dat"][0]
 
 

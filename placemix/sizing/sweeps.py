@@ -73,7 +73,6 @@ def base_sweep(title, hbt, temp, sweep, writes, folder, output):
         "VB b 0 0.8",
         device_line(),
         ".control",
-        "set num_threads=1",
         f"dc VB {sweep}",
         *writes,
         ".endc",
@@ -105,7 +104,6 @@ def ft_curve(folder, hbt="typ", temp=27, points=None):
         "VB b 0 dc 0.8 ac 1",
         device_line(),
         ".control",
-        "set num_threads=1",
         "echo > ft.dat",
         "echo > ic.dat",
     ]
@@ -145,7 +143,6 @@ def rppd_resistance(width, length, res, temp, folder):
         "V1 a 0 0.1",
         f"XR a 0 0 rppd w={width:.4g} l={length:.4g} b=0",
         ".control",
-        "set num_threads=1",
         "op",
         "echo $&i(V1) > r.dat",
         ".endc",
