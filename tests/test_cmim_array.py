@@ -1,21 +1,21 @@
 import klayout.db as db
 import pytest
 
-from placemix import pdk
+from placemix import cells, pdk
 from placemix.checks import layout as layout_check
 from placemix.checks.connectivity import Nets
 from placemix.primitives import cmim_array
 
 
-@pytest.fixture(scope="module", params=sorted(cmim_array.CELLS))
+@pytest.fixture(scope="module", params=sorted(cells.CMIM_ARRAY))
 def built(request):
     name = request.param
-    params = cmim_array.CELLS[name]
+    params = cells.CMIM_ARRAY[name]
     layout = pdk.new_layout()
     top = cmim_array.build(layout, name, **params)
     nets = Nets(layout, top)
     mims = sorted(
-        (polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(layout.layer(*cmim_array.MIM))).each()),
+        (polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(layout.layer(*pdk.LAYERS["MIM"]))).each()),
         key=lambda box: (box.center().y, box.center().x),
     )
     units = [(box, nets.name_at("TopMetal1", box.center()), nets.name_at("Metal5", box.center())) for box in mims]
@@ -83,7 +83,7 @@ def test_every_port_is_labelled_once(built):
 
 
 def test_schematic_lists_every_unit():
-    text = cmim_array.schematic("cmim_array_coupling", **cmim_array.CELLS["cmim_array_coupling"])
+    text = cmim_array.schematic("cmim_array_coupling", **cells.CMIM_ARRAY["cmim_array_coupling"])
     lines = text.splitlines()
     assert ".subckt cmim_array_coupling PLUSA MINUSA PLUSB MINUSB VSS" in lines
     devices = [line.split() for line in lines if line.startswith("X")]

@@ -1,14 +1,14 @@
 import klayout.db as db
 import pytest
 
-from placemix import pdk
+from placemix import cells, pdk
 from placemix.primitives import diff_route
 
 REACH = 1.0
 
 
 def drawn(name, **changes):
-    params = dict(diff_route.CELLS[name], **changes)
+    params = dict(cells.DIFF_ROUTE[name], **changes)
     layout = pdk.new_layout()
     cell = diff_route.build(layout, name, **params)
 
@@ -28,13 +28,13 @@ def drawn(name, **changes):
             "plane": shapes("Metal2"), "vias": shapes("Via2"), "metal": metal}
 
 
-@pytest.fixture(scope="module", params=sorted(diff_route.CELLS))
+@pytest.fixture(scope="module", params=sorted(cells.DIFF_ROUTE))
 def route(request):
     return drawn(request.param)
 
 
 def test_cell_and_ports(route):
-    assert route["cell"].name in diff_route.CELLS
+    assert route["cell"].name in cells.DIFF_ROUTE
     assert {name: len(points) for name, points in route["texts"].items()} == {"P": 2, "N": 2, "VSS": 4}
     assert len(route["lines"]["P"]) == 1 and len(route["lines"]["N"]) == 1
     assert len(route["lines"]["VSS"]) == 2

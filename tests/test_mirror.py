@@ -1,20 +1,20 @@
 import klayout.db as db
 import pytest
 
-from placemix import pdk
+from placemix import cells, pdk
 from placemix.checks import layout as layout_check
 from placemix.checks.connectivity import Nets
 from placemix.primitives import mirror
-from placemix.primitives.hbt_quad import npn_geometry
+from placemix.primitives.draw import npn_geometry
 
 # NWell space to a substrate tie outside ThickGateOx, um
 NW_F = 0.24
 
 
-@pytest.fixture(scope="module", params=sorted(mirror.CELLS))
+@pytest.fixture(scope="module", params=sorted(cells.MIRROR))
 def built(request):
     name = request.param
-    params = mirror.CELLS[name]
+    params = cells.MIRROR[name]
     layout = pdk.new_layout()
     top = mirror.build(layout, name, **params)
     units = sorted(top.each_inst(), key=lambda instance: instance.trans.disp.x)

@@ -4,15 +4,14 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from placemix import build, pdk
+from placemix import build, cells, pdk
 from placemix.checks import layout as check
 from placemix.checks.connectivity import read
 from placemix.sizing.mixer import RECORD, load_record
 
 ROOT = Path(__file__).resolve().parents[1]
 ROUTES = check.load_routes(ROOT / "design" / "routes.toml")
-CELLS = [name for module in build.PRIMITIVES
-         for name in build.primitive_module(module).CELLS]
+CELLS = [name for name, (module, params) in cells.CELLS.items() if module != "hbt_quad"]
 
 
 @pytest.fixture(scope="module")
@@ -20,8 +19,9 @@ def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     for folder in ("gds", "netlist"):
         (out / folder).mkdir()
-    paths = {name: build.build_primitive(out, build.primitive(name), name) for name in CELLS}
-    paths["hbt_quad"] = build.build_hbt_quad(out, load_record(RECORD))
+    record = load_record(RECORD)
+    paths = {name: build.build_primitive(out, module, name, params, record)
+             for name, (module, params) in cells.cells(record).items()}
     return paths
 
 

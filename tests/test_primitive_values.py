@@ -1,6 +1,6 @@
 import pytest
 
-from placemix.primitives import cmim_array, mirror, rppd_pair
+from placemix import cells
 from placemix.sizing import primitives
 
 # cap_cmim, typical: fF per um2 of plate and per um of edge
@@ -11,22 +11,22 @@ EDGE_FF = 0.04
 @pytest.mark.parametrize("name, part", [("rppd_pair_load", "load"), ("rppd_pair_bias", "quad_bias")])
 def test_pair_resistance_matches_the_record(tmp_path, name, part):
     first, second = primitives.pair_resistance(name, tmp_path)
-    assert first == pytest.approx(rppd_pair.RESISTORS[part]["ohm_typ"], rel=0.01)
+    assert first == pytest.approx(cells.RECORD_VALUES["resistors"][part]["ohm_typ"], rel=0.01)
     assert second == pytest.approx(first, rel=1e-6)
 
 
-@pytest.mark.parametrize("name", sorted(cmim_array.CELLS))
+@pytest.mark.parametrize("name", sorted(cells.CMIM_ARRAY))
 def test_array_capacitance_matches_the_plates(tmp_path, name):
-    params = cmim_array.CELLS[name]
+    params = cells.CMIM_ARRAY[name]
     side = params["unit"]
     units = "".join(params["arrangement"]).count("A")
     expected = units * (AREA_FF * side * side + EDGE_FF * 4 * side) * 1e-15
     assert primitives.array_capacitance(name, tmp_path) == pytest.approx(expected, rel=0.02)
 
 
-@pytest.mark.parametrize("name", sorted(mirror.CELLS))
+@pytest.mark.parametrize("name", sorted(cells.MIRROR))
 def test_mirror_ratio_by_hand(tmp_path, name):
-    params = mirror.CELLS[name]
+    params = cells.MIRROR[name]
     ratio = params["output_units"] / params["input_units"]
     measured = primitives.mirror_ratio(name, tmp_path)
     if params["device"] == "npn":

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from placemix import pdk
+from placemix import cells, pdk
 from placemix.checks.connectivity import Nets
 from placemix.primitives import rppd_pair
 from placemix.sizing.mixer import load_record
@@ -9,11 +9,11 @@ from placemix.sizing.mixer import load_record
 RECORD_PARTS = {"rppd_pair_load": "load", "rppd_pair_bias": "quad_bias"}
 
 
-@pytest.fixture(scope="module", params=sorted(rppd_pair.CELLS))
+@pytest.fixture(scope="module", params=sorted(cells.RPPD_PAIR))
 def built(request):
     name = request.param
     layout = pdk.new_layout()
-    top = rppd_pair.build(layout, name, **rppd_pair.CELLS[name])
+    top = rppd_pair.build(layout, name, **cells.RPPD_PAIR[name])
     return name, layout, top
 
 
@@ -33,7 +33,7 @@ def segments(layout, top):
 
 def test_cell_is_named_and_sized(built):
     name, layout, top = built
-    params = rppd_pair.CELLS[name]
+    params = cells.RPPD_PAIR[name]
     assert top.name == name
     variants = {instance.cell_index for instance in top.each_inst()}
     assert len(variants) == 1
@@ -45,9 +45,9 @@ def test_cell_is_named_and_sized(built):
     assert (params["bends"] > 0) == (name == "rppd_pair_bias")
 
 
-@pytest.mark.parametrize("name", sorted(rppd_pair.CELLS))
+@pytest.mark.parametrize("name", sorted(cells.RPPD_PAIR))
 def test_total_matches_record(name):
-    params = rppd_pair.CELLS[name]
+    params = cells.RPPD_PAIR[name]
     part = load_record()["resistors"][RECORD_PARTS[name]]
     assert params["width"] == part["w_um"]
     total = rppd_pair.resistance(params["length"], params["width"], params["bends"], params["segments"])
@@ -82,9 +82,9 @@ def test_row_alternates_with_dummies(built):
             chain.append(column)
             net = next(other for other in row[column] if other != net)
         assert labels.get(net) == resistor + "2"
-        assert len(chain) == rppd_pair.CELLS[name]["segments"]
+        assert len(chain) == cells.RPPD_PAIR[name]["segments"]
         owner.update(dict.fromkeys(chain, resistor))
-    assert "".join(owner[column] for column in range(1, len(row) - 1)) == "AB" * rppd_pair.CELLS[name]["segments"]
+    assert "".join(owner[column] for column in range(1, len(row) - 1)) == "AB" * cells.RPPD_PAIR[name]["segments"]
 
 
 def test_half_turn_maps_a_onto_b(built):
@@ -122,7 +122,7 @@ def test_every_port_is_labelled(built):
 
 def test_schematic_has_every_segment(built):
     name, layout, top = built
-    params = rppd_pair.CELLS[name]
+    params = cells.RPPD_PAIR[name]
     text = rppd_pair.schematic(name, **params)
     assert f".subckt {name} A1 A2 B1 B2 VSS" in text
     lines = [line for line in text.splitlines() if line.startswith("X")]
@@ -141,7 +141,7 @@ def test_schematic_has_every_segment(built):
     {"segments": 2.0},
 ])
 def test_bad_parameters_are_refused(change):
-    params = {**rppd_pair.CELLS["rppd_pair_load"], **change}
+    params = {**cells.RPPD_PAIR["rppd_pair_load"], **change}
     with pytest.raises(ValueError):
         rppd_pair.build(pdk.new_layout(), "rppd_pair_bad", **params)
     with pytest.raises(ValueError):

@@ -2,14 +2,8 @@ import klayout.db as db
 
 from placemix import netlist, pdk
 from placemix.primitives import guard_ring
-from placemix.primitives.hbt_quad import label
+from placemix.primitives.draw import cmim_geometry, label, via_pair, via_row
 
-CELLS = {
-    "cmim_array_filter": {"arrangement": ("AAAA", "AAAA", "AAAA", "AAAA"), "unit": 5.0},
-    "cmim_array_coupling": {"arrangement": ("ABBA", "BAAB"), "unit": 5.0},
-}
-
-MIM = pdk.LAYERS["MIM"]
 UNIT_MIN = 5.0
 UNIT_MAX = 30.0
 
@@ -75,22 +69,6 @@ def ports(letters):
     return names + ["VSS"]
 
 
-def unit_geometry(device):
-    layout = device.layout()
-
-    def box(index, name):
-        boxes = [shape.box for shape in device.each_shape(index) if shape.is_box()]
-        if len(boxes) != 1:
-            raise RuntimeError(f"cmim PCell has {len(boxes)} {name} boxes, not one")
-        return boxes[0]
-
-    return {
-        "mim": box(layout.layer(*MIM), "MIM"),
-        "plate": box(pdk.layer(layout, "Metal5"), "Metal5"),
-        "top": box(pdk.layer(layout, "TopMetal1"), "TopMetal1"),
-    }
-
-
 def unit_frame(geometry):
     """Tab, islands and via sites of one unit in its own frame, tab side up.
 
@@ -141,35 +119,11 @@ def placed(rotation, target, local):
     return db.Trans(rotation, target.left - turned.left, target.bottom - turned.bottom)
 
 
-def via_row(cell, via, box, horizontal=True):
-    """Fill box with a centred row of vias at minimum pitch."""
-    layout = cell.layout()
-    size = pdk.um(pdk.via_size(via))
-    pitch = size + pdk.um(pdk.via_space(via))
-    length = box.width() if horizontal else box.height()
-    count = max(1, (length - size) // pitch + 1)
-    start = pdk.snap((box.left if horizontal else box.bottom) + (length - (count - 1) * pitch - size) // 2)
-    shapes = cell.shapes(pdk.layer(layout, via))
-    for index in range(count):
-        if horizontal:
-            x, y = start + index * pitch, pdk.snap(box.center().y - size // 2)
-        else:
-            x, y = pdk.snap(box.center().x - size // 2), start + index * pitch
-        shapes.insert(db.Box(x, y, x + size, y + size))
-
-
-def via_pair(cell, via, centre):
-    size = pdk.um(pdk.via_size(via))
-    width = pdk.um(pdk.via_pair_width(via) - 2 * pdk.via_endcap(via))
-    x, y = pdk.snap(centre.x), pdk.snap(centre.y)
-    via_row(cell, via, db.Box(x - width // 2, y - size // 2, x + width // 2, y + size // 2))
-
-
 def build(layout, name, arrangement, unit):
     letters = capacitors(arrangement, unit)
     cell = layout.create_cell(name)
     device = pdk.pcell(layout, "cmim", w=f"{unit:g}u", l=f"{unit:g}u")
-    geometry = unit_geometry(device)
+    geometry = cmim_geometry(device)
     frame = unit_frame(geometry)
     mim = geometry["mim"]
     side = mim.width()

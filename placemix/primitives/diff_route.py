@@ -1,14 +1,7 @@
 import klayout.db as db
 
 from placemix import netlist, pdk
-from placemix.primitives import guard_ring
-from placemix.primitives.hbt_quad import label
-
-CELLS = {
-    "diff_route_straight": {"path": ((0, 0), (40, 0)), "width": 0.5, "spacing": 0.5, "shield_gap": 0.5},
-    "diff_route_bent": {"path": ((0, 0), (20, 0), (20, 20), (40, 20)), "width": 0.5, "spacing": 0.5,
-                        "shield_gap": 0.5},
-}
+from placemix.primitives.draw import contact_row, label
 
 LAYER = "Metal3"
 PLANE = "Metal2"
@@ -161,7 +154,7 @@ def end_boxes(points, low, high):
     return boxes
 
 
-def via_row(cell, points, low, high):
+def shield_vias(cell, points, low, high):
     """Vias along the centre of a shield line, kept clear of its ends and corners."""
     layout = cell.layout()
     size = pdk.um(pdk.via_size(VIA))
@@ -172,11 +165,11 @@ def via_row(cell, points, low, high):
     for start, end in zip(centre, centre[1:]):
         if start.y == end.y:
             y = pdk.snap(start.y - size // 2)
-            for x in guard_ring.contact_row(min(start.x, end.x), max(start.x, end.x), pitch, size, margin):
+            for x in contact_row(min(start.x, end.x), max(start.x, end.x), pitch, size, margin):
                 shapes.insert(db.Box(x, y, x + size, y + size))
         else:
             x = pdk.snap(start.x - size // 2)
-            for y in guard_ring.contact_row(min(start.y, end.y), max(start.y, end.y), pitch, size, margin):
+            for y in contact_row(min(start.y, end.y), max(start.y, end.y), pitch, size, margin):
                 shapes.insert(db.Box(x, y, x + size, y + size))
 
 
@@ -197,7 +190,7 @@ def build(layout, name, path, width=0.5, spacing=0.5, shield_gap=0.5, shield_wid
     cell.shapes(pdk.layer(layout, PLANE)).insert(band(points, -outer, outer))
 
     for line in ("shield_left", "shield_right"):
-        via_row(cell, points, *section[line])
+        shield_vias(cell, points, *section[line])
 
     # ports at both ends
     for net in ("P", "N"):

@@ -1,34 +1,7 @@
 import klayout.db as db
 
 from placemix import pdk
-
-
-def contact_row(start, end, pitch, size, margin):
-    step = pdk.um(pdk.GRID)
-    length = end - start - 2 * margin - 2 * step
-    if length < size:
-        return []
-    count = (length - size) // pitch + 1
-    used = (count - 1) * pitch + size
-    first = start + (end - start - used) // 2
-    first -= first % step
-    return [first + index * pitch for index in range(count)]
-
-
-def contact_band(cell, band):
-    layout = cell.layout()
-    size = pdk.um(pdk.rule("Cnt.a"))
-    pitch = size + pdk.um(pdk.rule("Cnt.b"))
-    margin = pdk.um(pdk.rule("Cnt.c"))
-    contacts = cell.shapes(pdk.layer(layout, "Cont"))
-    if band.width() >= band.height():
-        y = pdk.snap(band.center().y - size // 2)
-        for x in contact_row(band.left, band.right, pitch, size, margin):
-            contacts.insert(db.Box(x, y, x + size, y + size))
-    else:
-        x = pdk.snap(band.center().x - size // 2)
-        for y in contact_row(band.bottom, band.top, pitch, size, margin):
-            contacts.insert(db.Box(x, y, x + size, y + size))
+from placemix.primitives.draw import contact_row
 
 
 def draw(cell, box, width=0.42, space=0.0, fill_implant=True):

@@ -2,6 +2,7 @@ import klayout.db as db
 
 from placemix import pdk
 from placemix.primitives import guard_ring
+from placemix.primitives.draw import contact_band, label, npn_geometry, tie_dummy, tie_sides, via_pair
 
 # collector, base, emitter of each quad device
 DEVICES = {
@@ -30,79 +31,7 @@ TIE_BAR = 0.3
 STRAP_ORDER = {"left": ["RFP", "LOP", "LON", "RFN"], "right": ["RFP", "LON", "LOP", "RFN"]}
 
 
-def npn_geometry(device):
-    """Pins and rings of one npn13G2 PCell variant, in its own frame (dbu).
-
-    The kit's npn13G2 has its collector strip above the emitters and its base
-    strip below, both on Metal1, and the emitters on a Metal2 plate.
-    """
-    layout = device.layout()
-
-    def boxes(name, purpose="drawing"):
-        return [shape.box for shape in device.each_shape(pdk.layer(layout, name, purpose)) if shape.is_box()]
-
-    metal1_pins = boxes("Metal1", "pin")
-    collector = [box for box in metal1_pins if box.center().y > 0]
-    base = [box for box in metal1_pins if box.center().y < 0]
-    plate = boxes("Metal2")
-    emitters = boxes("EmWind")
-    if len(collector) != 1 or len(base) != 1 or len(plate) != 1 or not emitters:
-        raise RuntimeError("npn13G2 PCell pins are not as expected")
-    emitter_strips = [box for box in boxes("Metal1") if any(box.contains(e.center()) for e in emitters)]
-    space = pdk.um(pdk.rule("Mn.b"))
-    if collector[0].bottom - plate[0].top < space or plate[0].bottom - base[0].top < space:
-        raise RuntimeError("npn13G2 pins leave no Metal2 space for the stubs beside the emitter plate")
-
-    activ = db.Region(device.begin_shapes_rec(pdk.layer(layout, "Activ"))).merged()
-    ring = max(activ.each(), key=lambda polygon: polygon.area())
-    if ring.holes() != 1:
-        raise RuntimeError("npn13G2 substrate tie is not one ring")
-    outer = ring.bbox()
-    hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
-    width = outer.right - hole.right
-    if {outer.top - hole.top, hole.left - outer.left, hole.bottom - outer.bottom} != {width}:
-        raise RuntimeError("npn13G2 substrate tie has unequal sides")
-    return {
-        "collector": collector[0],
-        "base": base[0],
-        "plate": plate[0],
-        "emitter_strips": emitter_strips,
-        "outer": outer,
-        "hole": hole,
-        "ring": width,
-    }
-
-
-def via_pair(cell, via, centre, horizontal=True):
-    layout = cell.layout()
-    size = pdk.um(pdk.via_size(via))
-    pitch = size + pdk.um(pdk.via_space(via))
-    shapes = cell.shapes(pdk.layer(layout, via))
-    for step in (-1, 1):
-        dx, dy = (step * pitch // 2, 0) if horizontal else (0, step * pitch // 2)
-        x, y = pdk.snap(centre.x) + dx, pdk.snap(centre.y) + dy
-        shapes.insert(db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
-
-
-def label(cell, metal, name, box):
-    layout = cell.layout()
-    cell.shapes(pdk.layer(layout, metal, "pin")).insert(box)
-    cell.shapes(pdk.layer(layout, metal, "text")).insert(db.Text(name, db.Trans(box.center().x, box.center().y)))
-
-
-def tie_sides(geometry, trans):
-    """The four sides of one device's substrate tie, corners left out."""
-    outer, hole = geometry["outer"], geometry["hole"]
-    sides = [
-        db.Box(outer.left, hole.bottom, hole.left, hole.top),
-        db.Box(hole.right, hole.bottom, outer.right, hole.top),
-        db.Box(hole.left, outer.bottom, hole.right, hole.bottom),
-        db.Box(hole.left, hole.top, hole.right, outer.top),
-    ]
-    return [trans * side for side in sides]
-
-
-def build(layout, nx=2, arrangement=ARRANGEMENT, name="hbt_quad"):
+def build(layout, name="hbt_quad", nx=2, arrangement=ARRANGEMENT):
     if nx % 2 or not 2 <= nx <= 20:
         raise ValueError(f"Nx of a quad device must be even, from 2 to 20, not {nx}")
     if len(arrangement) != 2 or any(len(row) != len(arrangement[0]) for row in arrangement):
@@ -149,7 +78,7 @@ def build(layout, nx=2, arrangement=ARRANGEMENT, name="hbt_quad"):
                 inner.add((side.left, side.bottom, side.right, side.top))
     metal1.insert(ties.merged())
     for left, bottom, right, top in sorted(inner):
-        guard_ring.contact_band(cell, db.Box(left, bottom, right, top))
+        contact_band(cell, db.Box(left, bottom, right, top))
 
     # tracks, physical coordinates
     row0 = sites[0]["trans"]
@@ -235,7 +164,7 @@ def build(layout, nx=2, arrangement=ARRANGEMENT, name="hbt_quad"):
     for site in sites:
         trans = site["trans"]
         if site["letter"] is None:
-            tie_dummy(cell, geometry, trans, array_hole)
+            tie_dummy(cell, geometry, trans, array_hole, pdk.um(TIE_BAR))
             continue
         collector_net, base_net, emitter_net = DEVICES[LETTERS[site["letter"]]]
         row = site["row"]
@@ -254,22 +183,3 @@ def build(layout, nx=2, arrangement=ARRANGEMENT, name="hbt_quad"):
 
     label(cell, "Metal1", "VSS", db.Box(array_outer.left, array_hole.bottom, array_hole.left, array_hole.bottom + ring))
     return cell
-
-
-def tie_dummy(cell, geometry, trans, array_hole):
-    """Join a dummy's collector, base and emitter to the guard ring on Metal1."""
-    metal1 = cell.shapes(pdk.layer(cell.layout(), "Metal1"))
-    bar = pdk.um(TIE_BAR)
-    strips = [trans * geometry["collector"], trans * geometry["base"]]
-    emitters = [trans * box for box in geometry["emitter_strips"]]
-    span = db.Box()
-    for box in emitters:
-        span += box
-    middle = pdk.snap(span.center().y)
-    strips.append(db.Box(span.left, middle - bar // 2, span.right, middle + bar // 2))
-    for strip in strips:
-        if strip.center().x < array_hole.center().x:
-            metal1.insert(db.Box(array_hole.left, strip.bottom, strip.left, strip.top))
-        else:
-            metal1.insert(db.Box(strip.right, strip.bottom, array_hole.right, strip.top))
-        metal1.insert(strip)

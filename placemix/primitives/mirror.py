@@ -2,7 +2,8 @@ import klayout.db as db
 
 from placemix import netlist, pdk
 from placemix.primitives import guard_ring
-from placemix.primitives.hbt_quad import label, npn_geometry, tie_dummy, tie_sides, via_pair
+from placemix.primitives.draw import (contact_band, contact_row, label, mos_geometry, npn_geometry, tie_dummy,
+                                      tie_sides, via, via_pair)
 
 PCELLS = {"npn": "npn13G2", "nmos": "nmosHV", "pmos": "pmosHV"}
 PORTS = {"npn": ["IN", "OUT", "VSS"], "nmos": ["IN", "OUT", "VSS"], "pmos": ["IN", "OUT", "VCC", "VSS"]}
@@ -23,26 +24,12 @@ RING = 0.42
 RING_SPACE = 0.45
 PAD_IMPLANT = 0.05
 
-# kit rules not in pdk.RULES, um
-TGO_B = 0.27
-NW_E = 0.24
-CNT_D = 0.07
-V1_C = 0.01
-
 # npn wiring, um
+TIE_BAR = 0.3
 EMITTER_LINE = 0.7
 NPN_TRACK = 0.8
 NPN_TRACK_GAP = 0.6
 NPN_TRACK_CLEAR = 0.5
-
-CELLS = {
-    "mirror_npn_1to1": {"device": "npn", "input_units": 2, "output_units": 2},
-    "mirror_npn_1to4": {"device": "npn", "input_units": 1, "output_units": 4},
-    "mirror_nmos_1to1": {"device": "nmos", "input_units": 2, "output_units": 2, "w": WIDTH, "l": LENGTH},
-    "mirror_nmos_1to4": {"device": "nmos", "input_units": 1, "output_units": 4, "w": WIDTH, "l": LENGTH},
-    "mirror_pmos_1to1": {"device": "pmos", "input_units": 2, "output_units": 2, "w": WIDTH, "l": LENGTH},
-    "mirror_pmos_1to4": {"device": "pmos", "input_units": 1, "output_units": 4, "w": WIDTH, "l": LENGTH},
-}
 
 
 def arrangement(input_units, output_units):
@@ -136,7 +123,7 @@ def build_npn(cell, order):
     metal1 = cell.shapes(pdk.layer(layout, "Metal1"))
     metal1.insert(ties.merged())
     for box in sorted(inner):
-        guard_ring.contact_band(cell, db.Box(*box))
+        contact_band(cell, db.Box(*box))
 
     # emitter plates joined to every tie band on Metal2
     metal2 = cell.shapes(pdk.layer(layout, "Metal2"))
@@ -161,7 +148,7 @@ def build_npn(cell, order):
     active = []
     for letter, trans in sites:
         if letter == "D":
-            tie_dummy(cell, geometry, trans, array_hole)
+            tie_dummy(cell, geometry, trans, array_hole, pdk.um(TIE_BAR))
             continue
         x = (trans * db.Point(centre_x, 0)).x
         active.append(x)
@@ -187,41 +174,19 @@ def build_npn(cell, order):
     label(cell, "Metal1", "VSS", db.Box(array_outer.left, array_hole.bottom, array_hole.left, array_hole.bottom + ring))
 
 
-def mos_geometry(device):
-    """Activ, gate, source and drain strips and layer extents of one MOS PCell variant (dbu)."""
-    layout = device.layout()
-
-    def region(name, purpose="drawing"):
-        return db.Region(device.begin_shapes_rec(pdk.layer(layout, name, purpose))).merged()
-
-    activ = region("Activ")
-    gate = region("GatPoly")
-    strips = sorted((polygon.bbox() for polygon in region("Metal1").each()), key=lambda box: box.left)
-    if activ.count() != 1 or gate.count() != 1 or len(strips) != 2:
-        raise RuntimeError("MOS PCell is not one gate between two strips")
-    return {
-        "activ": activ.bbox(),
-        "gate": gate.bbox(),
-        "source": strips[0],
-        "drain": strips[1],
-        "oxide": region("ThickGateOx").bbox(),
-        "psd": region("pSD").bbox(),
-    }
-
-
 def gate_pad(cell, geometry, trans, bottom, top):
     """GatPoly extended to a contacted pad whose contacts lie centred between bottom and top."""
     layout = cell.layout()
     gate = geometry["gate"]
     size = pdk.um(pdk.rule("Cnt.a"))
-    enclosure = pdk.um(CNT_D)
+    enclosure = pdk.um(pdk.rule("Cnt.d"))
     y = pdk.snap((bottom + top - size) // 2)
     end = gate.top if y > gate.center().y else gate.bottom
     low, high = min(y - enclosure, end), max(y + size + enclosure, end)
     cell.shapes(pdk.layer(layout, "GatPoly")).insert(trans * db.Box(gate.left, low, gate.right, high))
     pitch = size + pdk.um(pdk.rule("Cnt.b"))
     contacts = cell.shapes(pdk.layer(layout, "Cont"))
-    for x in guard_ring.contact_row(gate.left, gate.right, pitch, size, enclosure):
+    for x in contact_row(gate.left, gate.right, pitch, size, enclosure):
         contacts.insert(trans * db.Box(x, y, x + size, y + size))
 
 
@@ -253,12 +218,12 @@ def build_mos(cell, device_kind, order, w, l):
     for letter, trans in sites:
         row += trans * device.bbox()
     if device_kind == "pmos":
-        tie_top = geometry["oxide"].bottom - pdk.um(TGO_B)
+        tie_top = geometry["oxide"].bottom - pdk.um(pdk.rule("TGO.b"))
         first, last = sites[0][1], sites[-1][1]
         rail = db.Box((first * activ).left, tie_top - pdk.um(TIE), (last * activ).right, tie_top)
         shapes["Activ"].insert(rail)
-        guard_ring.contact_band(cell, rail)
-        well = row + rail.enlarged(pdk.um(NW_E), pdk.um(NW_E))
+        contact_band(cell, rail)
+        well = row + rail.enlarged(pdk.um(pdk.rule("NW.e")), pdk.um(pdk.rule("NW.e")))
         shapes["NWell"].insert(well)
         row += well
 
@@ -272,7 +237,7 @@ def build_mos(cell, device_kind, order, w, l):
     shapes["Metal1"].insert(rail)
 
     # units: sources to the rail, drains up to a Via1, dummies shorted to the rail
-    pad = pdk.um(pdk.via_size("Via1") + 2 * V1_C)
+    pad = pdk.um(pdk.via_size("Via1") + 2 * pdk.rule("V1.c"))
     for letter, trans in sites:
         if letter == "D":
             gate_pad(cell, geometry, trans, below[0], below[1])
@@ -282,9 +247,9 @@ def build_mos(cell, device_kind, order, w, l):
         shapes["Metal1"].insert(trans * db.Box(source.left, rail.bottom, source.right, activ.bottom))
         shapes["Metal1"].insert(trans * db.Box(drain_x - pad // 2, drain.bottom, drain_x + pad // 2, drain.top))
         y = in_y if letter == "A" else out_y
-        via_box(cell, trans * db.Point(drain_x, y))
+        via(cell, "Via1", trans * db.Point(drain_x, y))
         if letter == "A":
-            via_box(cell, trans * db.Point(drain_x, (bus[0] + bus[1]) // 2))
+            via(cell, "Via1", trans * db.Point(drain_x, (bus[0] + bus[1]) // 2))
 
     # gate bus and drain tracks over the active units
     left = active[0].disp.x + source.left
@@ -303,9 +268,3 @@ def build_mos(cell, device_kind, order, w, l):
     label(cell, "Metal1", "VSS", db.Box(outer.left, hole.bottom, outer.left + width, hole.bottom + width))
     if device_kind == "pmos":
         label(cell, "Metal1", "VCC", db.Box(rail.left, rail.bottom, rail.left + rail.height(), rail.top))
-
-
-def via_box(cell, centre):
-    size = pdk.um(pdk.via_size("Via1"))
-    x, y = pdk.snap(centre.x), pdk.snap(centre.y)
-    cell.shapes(pdk.layer(cell.layout(), "Via1")).insert(db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))

@@ -1,11 +1,8 @@
-from pathlib import Path
-
 import klayout.db as db
 
 from placemix import netlist, pdk
 from placemix.primitives import guard_ring
-from placemix.primitives.hbt_quad import label
-from placemix.sizing.mixer import RECORD, load_record
+from placemix.primitives.draw import label, rppd_geometry, via_row
 
 PORTS = ["A1", "A2", "B1", "B2", "VSS"]
 
@@ -51,13 +48,6 @@ def sized(part, bends, segments):
     }
 
 
-RESISTORS = load_record(Path(__file__).resolve().parents[2] / RECORD)["resistors"]
-CELLS = {
-    "rppd_pair_load": sized(RESISTORS["load"], bends=0, segments=2),
-    "rppd_pair_bias": sized(RESISTORS["quad_bias"], bends=1, segments=2),
-}
-
-
 def check(width, length, bends, segments):
     for name, value in (("width", width), ("length", length)):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -70,30 +60,6 @@ def check(width, length, bends, segments):
         raise ValueError(f"a segment may have 0 or 1 bend, not {bends!r}")
     if isinstance(segments, bool) or not isinstance(segments, int) or segments < 2:
         raise ValueError(f"each resistor needs at least two segments, not {segments!r}")
-
-
-def via_row(cell, box):
-    layout = cell.layout()
-    size = pdk.um(pdk.via_size("Via1"))
-    pitch = size + pdk.um(pdk.via_space("Via1"))
-    endcap = pdk.um(pdk.via_endcap("Via1"))
-    count = max(1, (box.width() - 2 * endcap - size) // pitch + 1)
-    used = (count - 1) * pitch + size
-    left = pdk.snap(box.center().x - used // 2)
-    bottom = pdk.snap(box.center().y - size // 2)
-    shapes = cell.shapes(pdk.layer(layout, "Via1"))
-    for index in range(count):
-        x = left + index * pitch
-        shapes.insert(db.Box(x, bottom, x + size, bottom + size))
-
-
-def device_geometry(device):
-    layout = device.layout()
-    body = db.Region(device.begin_shapes_rec(pdk.layer(layout, "PolyRes"))).bbox()
-    pads = [shape.box for shape in device.each_shape(pdk.layer(layout, "Metal1", "pin")) if shape.is_box()]
-    if len(pads) != 2 or body.empty():
-        raise RuntimeError("rppd PCell pins are not as expected")
-    return body, sorted(pads, key=lambda box: (box.bottom, box.left))
 
 
 class Row:
@@ -174,7 +140,7 @@ def build(layout, name, width, length, bends, segments):
     check(width, length, bends, segments)
     cell = layout.create_cell(name)
     device = pdk.pcell(layout, "rppd", w=width * 1e-6, l=length * 1e-6, b=bends, ps=BEND_SPACE * 1e-6)
-    body, pads = device_geometry(device)
+    body, pads = rppd_geometry(device)
     row = Row(body, 2 * segments + 2)
     height = pads[0].height()
 
@@ -218,8 +184,9 @@ def build(layout, name, width, length, bends, segments):
     vias += [row.image * box for box in vias]
     cell.shapes(pdk.layer(layout, "Metal1")).insert(metal1.merged())
     cell.shapes(pdk.layer(layout, "Metal2")).insert(metal2.merged())
+    endcap = pdk.um(pdk.via_endcap("Via1"))
     for box in vias:
-        via_row(cell, box)
+        via_row(cell, "Via1", box.enlarged(-endcap, 0))
 
     # guard ring
     content = cell.bbox() + metal1.bbox() + metal2.bbox()

@@ -1,6 +1,7 @@
 import argparse
 from pathlib import Path
 
+from placemix import cells
 from placemix.primitives import cmim_array, mirror, rppd_pair
 from placemix.sizing import sweeps
 
@@ -17,7 +18,7 @@ def measure(folder, text, body, control):
 
 def mirror_ratio(name, folder):
     """Output over input current at tt, 27 C, with OUT held at the voltage of IN."""
-    params = mirror.CELLS[name]
+    params = cells.MIRROR[name]
     device = params["device"]
     current = REFERENCE[device]
     if device == "pmos":
@@ -31,14 +32,14 @@ def mirror_ratio(name, folder):
 def pair_resistance(name, folder):
     """Resistance of A and of B in ohm at tt, 27 C, each with PROBE_V across it."""
     body = [f"VA A1 0 {PROBE_V}", f"VB B1 0 {PROBE_V}", f"XDUT A1 0 B1 0 0 {name}"]
-    text = rppd_pair.schematic(name, **rppd_pair.CELLS[name])
+    text = rppd_pair.schematic(name, **cells.RPPD_PAIR[name])
     values = measure(folder, text, body, ["op", "echo $&i(VA) $&i(VB) > values.dat"])
     return PROBE_V / -values[0], PROBE_V / -values[1]
 
 
 def array_capacitance(name, folder):
     """Capacitance of the first capacitor of the array in F at tt, from an .ac run."""
-    params = cmim_array.CELLS[name]
+    params = cells.CMIM_ARRAY[name]
     text = cmim_array.schematic(name, **params)
     ports = text.split(".subckt", 1)[1].split("\n", 1)[0].split()[1:]
     nodes = " ".join(["PLUS"] + ["0"] * (len(ports) - 1))
@@ -55,12 +56,12 @@ def main(argv=None):
     folder = arguments.folder or Path(sweeps.scratch())
     print("| cell | figure | value |")
     print("| --- | --- | --- |")
-    for name in sorted(mirror.CELLS):
+    for name in sorted(cells.MIRROR):
         print(f"| {name} | current ratio | {mirror_ratio(name, folder / name):.4f} |")
-    for name in sorted(rppd_pair.CELLS):
+    for name in sorted(cells.RPPD_PAIR):
         first, second = pair_resistance(name, folder / name)
         print(f"| {name} | A, B ohm | {first:.2f}, {second:.2f} |")
-    for name in sorted(cmim_array.CELLS):
+    for name in sorted(cells.CMIM_ARRAY):
         print(f"| {name} | capacitance fF | {array_capacitance(name, folder / name) * 1e15:.2f} |")
 
 

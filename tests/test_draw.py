@@ -1,0 +1,56 @@
+import ast
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from placemix import cells, pdk
+from placemix.primitives import draw, rppd_pair
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def imports(path):
+    tree = ast.parse(path.read_text())
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            yield from (alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom):
+            yield from (f"{node.module}.{alias.name}" for alias in node.names)
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "placemix" / "primitives").glob("*.py")), ids=lambda path: path.name)
+def test_primitive_does_not_read_the_sizing(path):
+    assert not [name for name in imports(path) if name.startswith("placemix.sizing")]
+
+
+def test_pins_read_back_by_name():
+    layout = pdk.new_layout()
+    cell = rppd_pair.build(layout, "rppd_pair_load", **cells.RPPD_PAIR["rppd_pair_load"])
+    found = draw.pins(cell)
+    assert sorted(found) == ["A1", "A2", "B1", "B2", "VSS"]
+    assert [metal for metal, box in found["A1"]] == ["Metal2"]
+    assert [metal for metal, box in found["VSS"]] == ["Metal1"]
+
+
+def test_placed_pins_follow_the_instance():
+    layout = pdk.new_layout()
+    child = rppd_pair.build(layout, "rppd_pair_load", **cells.RPPD_PAIR["rppd_pair_load"])
+    parent = layout.create_cell("parent")
+    trans = db.Trans(db.Trans.R90, 10000, -2000)
+    placed = draw.place(parent, child, trans)
+    metal, box = placed.pin("B2")
+    assert metal == "Metal2"
+    assert box == trans * draw.pin(child, "B2")[1]
+    assert box != draw.pin(child, "B2")[1]
+
+
+def test_missing_and_stray_labels_fail():
+    layout = pdk.new_layout()
+    cell = layout.create_cell("stray")
+    draw.label(cell, "Metal1", "A", db.Box(0, 0, 500, 500))
+    with pytest.raises(RuntimeError):
+        draw.pin(cell, "B")
+    cell.shapes(pdk.layer(layout, "Metal1", "text")).insert(db.Text("C", db.Trans(2000, 2000)))
+    with pytest.raises(RuntimeError):
+        draw.pins(cell)
