@@ -129,7 +129,7 @@ VBQ is referenced to ground and holds one value in each mode. It is chosen per m
 Current budget
 --------------
 
-The block total adds the two branches, the LO buffer tail and the bias DAC's own current, each a whole number of reference units (0.85 mA and 0.269 mA in the demanding mode, bias DAC manual). Every current follows rppd's spread through the reference. Ngspice runs of the reference's R1 over the corners and crossings give a current factor of at most 1.120, where rppd's own temperature coefficient is included. With 2.5 % left for drift, base currents and the class-AB rise, the typical demanding total must stay below 5.0 / (1.120 x 1.025) = 4.36 mA. The typical total of 4.22 mA holds it. The highest totals over the corners and crossings are 4.84 mA (demanding, fast and cold) and 2.25 mA (relaxed), against the specification's 5.0 mA and 2.5 mA.
+The block total adds the two branches, the LO buffer tail and the bias DAC's own current, each a whole number of reference units (0.85 mA and 0.269 mA in the demanding mode, bias DAC manual). Every current follows rppd's spread through the reference. Ngspice runs of R1 at its hand value, before the trim, over the corners and crossings give a current factor of at most 1.120, where rppd's own temperature coefficient is included. With 2.5 % left for drift, base currents and the class-AB rise, the typical demanding total must stay below 5.0 / (1.120 x 1.025) = 4.36 mA. The typical total of 4.22 mA holds it. The highest totals over the corners and crossings are 4.84 mA (demanding, fast and cold) and 2.25 mA (relaxed), against the specification's 5.0 mA and 2.5 mA.
 
 Headroom by hand
 ----------------

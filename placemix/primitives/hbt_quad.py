@@ -111,15 +111,16 @@ def build(layout, name="hbt_quad", nx=2, arrangement=ARRANGEMENT):
         box = trans * db.Box(0, local[0], 1, local[1])
         return box.bottom, box.top
 
-    # every device reaches a near track with one half and a far one with the other
+    # every device reaches a near track with one half and a far one with the other, and RFP and RFN
+    # take turns beside the LO tracks, so both couple equally to them
     track_of = {}
     for row in (0, 1):
         track_of[(row, "IFP")] = collector_tracks["low"]
         track_of[(row, "IFN")] = collector_tracks["high"]
         track_of[(row, "LOP")] = row_band(row, near if row == 0 else far)
         track_of[(row, "LON")] = row_band(row, far if row == 0 else near)
-        track_of[(row, "RFP")] = row_band(row, upper)
-        track_of[(row, "RFN")] = row_band(row, lower)
+        track_of[(row, "RFP")] = row_band(row, upper if row == 0 else lower)
+        track_of[(row, "RFN")] = row_band(row, lower if row == 0 else upper)
 
     # straps over the dummies join the rows
     left_dummy = sites[0]["trans"] * hole

@@ -476,8 +476,9 @@ def size(targets, folder):
     return {
         "sweep": sweep_record(folder, junctions),
         "core": {key: core[key] for key in ("input_nx", "input_units", "bias_nx", "quad_nx")},
+        # the hand r1 only sets the corner current factor; the trimmed r1 is dac.resistors.ptat
         "resistors": {name: {**part, "ohm_typ": round(values["tt"][name], 2)}
-                      for name, part in resistors.items()},
+                      for name, part in resistors.items() if name != "reference"},
         "modes": record_modes,
         "lo_buffer": buffer,
         "dac": dac,

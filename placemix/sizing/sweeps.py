@@ -26,7 +26,7 @@ def model_lines(hbt="typ", res="typ", cap="typ", mos="tt"):
     ])
 
 
-def simulate(deck, folder):
+def simulate(deck, folder, timeout=300):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # ngspice 45 starts two threads for the kit's osdi devices unless told otherwise
@@ -36,7 +36,7 @@ def simulate(deck, folder):
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.out"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=300)
+                                capture_output=True, text=True, timeout=timeout)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise SweepError(f"ngspice did not run in {folder}: {error}") from error
     log = (folder / "run.out").read_text() if (folder / "run.out").exists() else ""

@@ -1,0 +1,121 @@
+import argparse
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from placemix.measure import crossings, windows
+from placemix.measure.fft import FftError, read_table
+from placemix.sizing import sweeps
+
+SCHEMATIC = Path("build/netlist/micromixer.spice")
+EXTRACTED = Path("build/extracted")
+LO_FIGURES = ("lo_quad_vpk", "lo_buffer_vpk")
+TIMEOUT = 3600
+RUNS = [("twotone", "tt", mode) for mode in (1, 2, 3)] + [("ripple", "tt", mode) for mode in (1, 2, 3)] \
+    + [("lo_drive", "tt", mode) for mode in (1, 2, 3)] + [("twotone", "slow_cold", 3), ("twotone", "fast_hot", 3)]
+
+
+class ExtractedError(ValueError):
+    pass
+
+
+def subcircuit(text, name):
+    """Span of the .subckt NAME ... .ends block in text, and its port list."""
+    pattern = re.compile(rf"^\.subckt\s+{name}\b(.*?)$.*?^\.ends\b[^\n]*\n?", re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    found = list(pattern.finditer(text))
+    if len(found) != 1:
+        raise ExtractedError(f"{len(found)} definitions of {name}, not one")
+    return found[0].span(), found[0][1].split()
+
+
+def without_capacitance(text, net):
+    """The netlist with every capacitor on net, or on a node of it, left out."""
+    node = re.compile(rf"^{re.escape(net)}(\.\w+|$)", re.IGNORECASE)
+    kept, dropped = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "cC" and any(node.match(field) for field in fields[1:3]):
+            dropped += 1
+            continue
+        kept.append(line)
+    if not dropped:
+        raise ExtractedError(f"no capacitor on net {net}")
+    return "\n".join(kept) + "\n", dropped
+
+
+def substitute(block, cells, folder=EXTRACTED, bare=None):
+    """The block netlist with each cell's schematic replaced by its extracted netlist."""
+    for cell in cells:
+        path = Path(folder) / f"{cell}.spice"
+        try:
+            extracted = path.read_text()
+        except OSError as error:
+            raise ExtractedError(f"cannot read {path}: {error.strerror}") from None
+        (start, end), ports = subcircuit(block, cell)
+        _, extracted_ports = subcircuit(extracted, cell)
+        if [port.upper() for port in ports] != [port.upper() for port in extracted_ports]:
+            raise ExtractedError(f"{cell}: extracted ports {' '.join(extracted_ports)} differ from {' '.join(ports)}")
+        if bare and bare[0] == cell:
+            extracted, _ = without_capacitance(extracted, bare[1])
+        block = block[:start] + extracted.rstrip("\n") + "\n" + block[end:]
+    return block
+
+
+def measure(bench, folder, log):
+    if bench == "lo_drive":
+        found = crossings.figures(log)
+        missing = [name for name in LO_FIGURES if name not in found]
+        if missing:
+            raise ExtractedError(f"lo_drive printed no {' '.join(missing)}")
+        return {name: found[name] for name in LO_FIGURES}
+    name, columns, figures = windows.POSTS[bench]
+    return figures(read_table(Path(folder) / name, columns))
+
+
+def run(job, netlists, work):
+    bench, corner, mode, view = job
+    folder = Path(work) / f"{view}_{bench}_{corner}_{mode}"
+    deck = windows.deck(Path(f"benches/{bench}.sp").read_text(), netlists[view], windows.corners()[corner], mode)
+    began = time.monotonic()
+    log = sweeps.simulate(deck, folder, timeout=TIMEOUT)
+    return measure(bench, folder, log), time.monotonic() - began
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the block's benches with extracted cells in place of schematics")
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--without", nargs=2, metavar=("CELL", "NET"),
+                        help="leave out every capacitor of one net of one extracted cell")
+    parser.add_argument("--runs", nargs="+", help="bench:corner:mode, the default list when not given")
+    parser.add_argument("--schematic", action="store_true", help="run the schematic too")
+    parser.add_argument("--work", type=Path, default=Path("build/extracted_block"))
+    parser.add_argument("--jobs", type=int, default=1)
+    arguments = parser.parse_args(argv)
+
+    try:
+        runs = RUNS
+        if arguments.runs:
+            runs = [(bench, corner, int(mode)) for bench, corner, mode in (run.split(":") for run in arguments.runs)]
+        block = SCHEMATIC.read_text()
+        netlists = {"extracted": substitute(block, arguments.cells, bare=arguments.without)}
+        views = ["extracted"]
+        if arguments.schematic:
+            netlists["schematic"] = block
+            views.insert(0, "schematic")
+        jobs = [(bench, corner, mode, view) for bench, corner, mode in runs for view in views]
+        with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
+            results = list(pool.map(lambda job: run(job, netlists, arguments.work), jobs))
+    except (ExtractedError, FftError, sweeps.SweepError, KeyError, ValueError, OSError) as error:
+        print(f"extracted: {error}", file=sys.stderr)
+        return 2
+
+    for (bench, corner, mode, view), (figures, took) in zip(jobs, results):
+        shown = " ".join(f"{key}={value:.4f}" for key, value in figures.items())
+        print(f"{bench} {corner} mode {mode} {view}: {shown} ({took:.0f} s)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+from pathlib import Path
+
+import pytest
+
+from placemix.measure import extracted
+from placemix.measure.extracted import ExtractedError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def block():
+    return (CASES / "block_small.spice").read_text()
+
+
+def test_extracted_cell_takes_the_schematic_place(tmp_path):
+    (tmp_path / "core.spice").write_text((CASES / "core_extracted.spice").read_text())
+    text = extracted.substitute(block(), ["core"], tmp_path)
+    assert "Rw1 B.n1 B 2.5" in text
+    assert "R1 A B 100" not in text
+    assert text.count(".subckt core") == 1
+    assert "XCORE IN OUT VSS core" in text
+
+
+def test_capacitors_of_one_net_and_its_nodes_go(tmp_path):
+    (tmp_path / "core.spice").write_text((CASES / "core_extracted.spice").read_text())
+    text = extracted.substitute(block(), ["core"], tmp_path, bare=("core", "B"))
+    assert "Cw0 A VSS" in text
+    assert "Cw1" not in text and "Cw2" not in text
+    with pytest.raises(ExtractedError):
+        extracted.substitute(block(), ["core"], tmp_path, bare=("core", "OUT"))
+
+
+def test_other_port_order_fails(tmp_path):
+    (tmp_path / "core.spice").write_text((CASES / "core_extracted_swapped.spice").read_text())
+    with pytest.raises(ExtractedError):
+        extracted.substitute(block(), ["core"], tmp_path)
+
+
+def test_missing_or_twice_defined_cell_fails(tmp_path):
+    with pytest.raises(ExtractedError):
+        extracted.substitute(block(), ["core"], tmp_path)
+    (tmp_path / "core.spice").write_text((CASES / "core_extracted.spice").read_text())
+    with pytest.raises(ExtractedError):
+        extracted.substitute(block() + block(), ["core"], tmp_path)
+    with pytest.raises(ExtractedError):
+        extracted.substitute(block(), ["absent"], tmp_path)
+
+
+def test_lo_drive_without_its_figures_fails(tmp_path):
+    assert extracted.measure("lo_drive", tmp_path, "lo_quad_vpk = 0.3\nlo_buffer_vpk = 0.4\n") == {
+        "lo_quad_vpk": 0.3, "lo_buffer_vpk": 0.4}
+    with pytest.raises(ExtractedError):
+        extracted.measure("lo_drive", tmp_path, "lo_quad_vpk = 0.3\n")
