@@ -125,9 +125,9 @@ The test test_hand_estimate_of_hbt_quad_ifp in tests/test_balance.py repeats the
 Results
 -------
 
-hbt_quad was extracted with ``signoff extract signoff/micromixer.toml hbt_quad`` at commit 1d2c523 (``parasitics = "c"``), and the check was run as::
+hbt_quad was extracted with ``signoff extract signoff/micromixer.toml hbt_quad`` (``parasitics = "c"``), and the check was run as::
 
-    python -m placemix.checks.balance build/extracted/hbt_quad.spice --pair IFP IFN --pair LOP LON --pair RFP RFN
+    python -m placemix.checks.balance build/extracted/hbt_quad.spice --pair IFP IFN --pair RFP RFN --pair LOP LON
 
 .. list-table::
    :header-rows: 1
@@ -135,24 +135,24 @@ hbt_quad was extracted with ``signoff extract signoff/micromixer.toml hbt_quad``
    * - pair
      - C first (fF)
      - C second (fF)
-     - C diff (%)
-     - verdict
+     - C diff (%), commit 1d2c523
+     - C diff (%), commit 614f7c0
    * - IFP IFN
      - 8.943
      - 8.915
      - 0.32
-     - pass
+     - 0.32
+   * - RFP RFN
+     - 21.190
+     - 21.189
+     - 6.33 (FAIL)
+     - 0.00
    * - LOP LON
      - 23.480
      - 23.404
      - 0.32
-     - pass
-   * - RFP RFN
-     - 20.539
-     - 21.840
-     - 6.33
-     - FAIL
+     - 0.32
 
-The quad fails on RFP and RFN. RFN couples 4.07 fF to each LO net against 2.37 fF for RFP, and RFP couples 1.75 fF to each IF net against 0.82 fF for RFN, which leaves RFN 1.30 fF higher. The hand estimate finds the same side larger, by 1.67 fF of lateral coupling. The pairs of mixer_core (IFP/IFN, RFP/RFN, LOP/LON) and lo_buffer (BP/BN, QBP/QBN) will be checked once those cells have a layout.
+At 1d2c523 the quad failed on RFP and RFN. In both rows the RFN emitter track lay next to the LO base tracks, so RFN coupled 4.07 fF to each LO net against 2.37 fF for RFP. The hand estimate found the same side larger, by 1.67 fF of lateral coupling. From 614f7c0 the second row's emitter tracks are swapped, so RFP and RFN each lie next to the LO tracks in one row, and the pair matches. The capacitances in the table are those of 614f7c0.
 
 tests/test_balance.py holds the limits on hand-written netlists in tests/cases/balance_*.spice. An equal pair passes, 5.1 % fails with the larger value on either member, and 4.9 % passes, both for capacitance and for wire resistance. A missing file, a missing net, a capacitor without a value, an unreadable value, an unknown element, a netlist cut short before .ends and a netlist without capacitors each end with exit 2.

@@ -3,6 +3,8 @@ diff_route
 
 The differential route carries a signal pair (P and N) on Metal3 between two blocks, for example the LO from the buffer to the quad. The two conductors run side by side along a Manhattan centre line, P on the left of the direction of travel and N on the right. A VSS shield line runs beside the outer edge of each conductor on Metal3, and a VSS plane on Metal2 covers the whole footprint of the conductors and the shields. A row of Via2 along the centre of each shield joins it to the plane. The plane is left whole under the conductors, and the ports are taken on Metal3 at the conductor ends.
 
+The layer and the plane are arguments of the generator, Metal3 over Metal2 by default. The LO buffer carries QBP and QBN on Metal2 over a Metal1 plane (cell diff_route_lo, LO buffer manual), because its coupling array already holds those nets on Metal3 tracks without shields. The vias between the shields and the plane are then Via1.
+
 The route holds no devices, so it has no guard ring. Its schematic is an empty subcircuit with the ports P, N and VSS.
 
 Equal length

@@ -221,7 +221,176 @@ Every HBT stays below the specification's 1.5 V in every mode at the three corne
 
 At tt in the demanding mode the hand equations give 3.197 mA of core supply, 0.697 V of load drop, 0.862 V at RFIN, 1.725 V at the bases of Q1 and Q4 and 0.978 V of largest VCE. The op bench gave 3.074 mA, 0.670 V, 0.858 V, 1.717 V and 1.007 V. On the whole block, tests/test_op_bench.py now holds the supply current within 5 % of the record's typical total, the load drop within 8 % and RFIN within 30 mV of the hand figures, and tests/test_bias_dac.py holds the DAC's currents (bias DAC manual).
 
+Layout
+------
+
+The layout is drawn by placemix/blocks/mixer_core.py from the sizing record, and the sizes of its sub-cells are listed by ``mixer_core_cells`` in placemix/cells.py. Every device group is a sub-cell with its own guard ring, and the core joins the sub-cells through their named pins only.
+
+Floorplan
+~~~~~~~~~
+
+The input stage is a column on a vertical axis through the centre of the two input rows. From the bottom it holds the VSS rail, RE2 and RE3, the row of Q2 and Q3, RE1 and the row of Q1 and Q4. The quad stands over the input rows with the group of its RF and LO pins on the same axis, and RC1 and RC2 lie to its right on the IF lines. RBQ1 and RBQ2 lie under the quad, left of the RF lines and centred between the two LO lines. The translinear stack is placed right of the Q1 and Q4 row, with RB1 and RB2 over QB1 and QB2. The VCC rail runs along the top. The cell is 144.25 um wide and 63.98 um high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - sub-cell (primitive)
+     - arrangement
+   * - input pair
+     - Q1, Q4 (two halves of Nx = 8 each)
+     - npn_pair_input (npn_pair)
+     - D Q1 Q4 Q4 Q1 D
+   * - mirror pair
+     - Q2, Q3 (two halves of Nx = 8 each)
+     - npn_pair_mirror (npn_pair)
+     - D Q2 Q3 Q3 Q2 D
+   * - bias diodes
+     - QB1, QB2 (Nx = 1)
+     - npn_pair_bias (npn_pair)
+     - D QB1 QB2 D
+   * - quad
+     - Q5 to Q8
+     - hbt_quad
+     - two turned rows (hbt_quad manual)
+   * - Q1 emitter resistor
+     - RE1 (w = 6 um, l = 0.82 um)
+     - rppd_single_emitter (drawn by the core)
+     - D RE1 D
+   * - mirror emitter resistors
+     - RE2, RE3, each two parallel halves of w = 3 um, l = 0.82 um
+     - rppd_pair_emitter (rppd_pair, parallel)
+     - D A B A B D
+   * - bias resistors
+     - RB1, RB2 (w = 0.5 um, l = 1.21 um)
+     - rppd_pair_bias_emitter (rppd_pair, parallel)
+     - D RB1 RB2 D
+   * - loads
+     - RC1, RC2, each two series segments
+     - rppd_pair_load (rppd_pair)
+     - D A B A B D
+   * - quad base feed
+     - RBQ1, RBQ2, each two series segments
+     - rppd_pair_bias (rppd_pair)
+     - D A B A B D
+
+In the npn rows every dummy has its collector, base and emitter tied to the guard ring. Each net of an npn row has its own Metal3 track. Collectors use tracks above the row, bases use tracks below it, and emitters use tracks over the emitter plates. A net that is both a collector and a base, such as RFIN, is strapped on Metal4 over an end dummy. Every collector and base stub runs out to the farthest track of its side, whichever track it joins, so the two devices of a pair carry the same metal.
+
+Wiring
+~~~~~~
+
+RFP and RFN run on Metal4 from the quad's pins down to the collector tracks of Q1 and Q4. The RFN line continues past its own track to the end of the RFP line, so the two lines are mirror images about the axis. LOP and LON leave the quad's pins on Metal4, turn west on Metal3 under the RF lines and branch to RBQ1 and RBQ2. LOP turns 1.3 um lower than LON, which makes up for the extra 1.3 um that LON runs west, so both lines have the same length from pin to port. IFP and IFN leave the right end of the quad on Metal3 and run east on Metal4 to the right edge. Each has a branch to its load resistor, and the two branches are equal. VBQ joins both feed resistors round the left of their pair.
+
+The branch currents of the input stage use wider lines, all on Metal4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - route
+     - width
+   * - E1, RFIN
+     - one line on the axis through RE1
+     - 2.0 um
+   * - C3
+     - two lines, 14 um either side of the axis
+     - 1.5 um each
+   * - E2, E3
+     - one line each, 1.3 um either side of the axis
+     - 1.6 um
+   * - RFP, RFN, IFP, IFN
+     - as the quad's own straps and tracks
+     - 0.8 um
+
+The VCC and VSS rails are 4 um of Metal5. VCC reaches RC1 and RC2 through two 1.96 um Metal5 drops, and the VSS rail lies directly over the VSS bars of RE2 and RE3, which carry the whole branch current. A 0.6 um Metal1 frame joins every guard ring. It runs down both sides of the Q1 and Q4 row and over the quad, and it is stacked into the VSS rail at both feet.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - metal
+     - side
+   * - VCC
+     - Metal5
+     - top rail
+   * - VSS
+     - Metal5
+     - bottom rail
+   * - RFIN
+     - Metal4
+     - right, at the Q2 and Q3 row
+   * - LOP, LON
+     - Metal3
+     - left, under the quad
+   * - VBQ
+     - Metal4
+     - left, under the quad
+   * - IFP, IFN
+     - Metal4
+     - right, at the quad
+   * - IBIAS
+     - Metal4
+     - right, under the bias stack
+
+Schematic
+~~~~~~~~~
+
+The schematic has the structure of the layout. RC1 and RC2, RBQ1 and RBQ2, RE2 and RE3, and RB1 and RB2 are instances of the same pair subcircuits that the pair cells have, and ``core_netlist`` writes each subcircuit once after the quad's. RE1 and its two dummies are single rppd devices. The npn dummies are left out of the schematic, because LVS drops shorted devices and the op bench lists every HBT of the block. With the loads drawn as two series segments, the op bench at tt gives a load drop 0.65 % higher in the demanding mode (0.6740 V against 0.6697 V), and the twotone gain at the 2.165 GHz tone, typical and demanding, rises from 3.774 dB to 3.791 dB.
+
+Results
+~~~~~~~
+
+The results below were taken in the working tree on commit 1d2c523 with ``python -m placemix.build --out build mixer_core`` and ``signoff run CONFIG --only drc,lvs,pex``, where CONFIG holds the mixer_core entry of signoff/micromixer.toml alone. ``signoff extract CONFIG mixer_core`` wrote build/extracted/mixer_core.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - drc
+     - no violation of the kit's deck (antenna and density rules are not run)
+   * - lvs
+     - 47 devices and 9 ports match
+   * - pex
+     - 365.02 fF and 468 resistors of wiring (parasitics "rc")
+   * - area
+     - 9229.1 um²
+   * - layout check (``python -m placemix.checks.layout build/gds/mixer_core.gds``)
+     - PASS, 137 devices, 0 findings
+
+Balance is judged on the extracted netlist with ``python -m placemix.checks.balance build/extracted/mixer_core.spice --pair IFP IFN --pair RFP RFN --pair LOP LON``. Each pair must match within 5 % in capacitance to ground and in wire resistance where it is extracted. Magic extracts no resistance in the wires to an npn13G2, so RFP and RFN have none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - capacitance (fF)
+     - difference
+     - wire resistance (ohm)
+     - difference
+   * - IFP / IFN
+     - 17.781 / 17.902
+     - 0.68 %
+     - 12.34 / 12.65
+     - 2.51 %
+   * - RFP / RFN
+     - 61.071 / 61.567
+     - 0.81 %
+     - not extracted
+     -
+   * - LOP / LON
+     - 34.398 / 33.442
+     - 2.86 %
+     - 19.19 / 18.73
+     - 2.45 %
+
+The quad alone leaves RFN 1.3 fF above RFP (hbt_quad manual), and the whole core 0.50 fF.
+
 Limits of this view
 -------------------
 
-The core has no layout yet, so signoff notes it and checks no drc, lvs or pex on it. The LO is off in the op bench, so the quad's VCE at the LO peak is a hand figure only. Gain, S11 and IIP3 here are hand figures, and the twotone bench measures them on the whole block (bench manual).
+The LO is off in the op bench, so the quad's VCE at the LO peak is a hand figure only. Gain, S11 and IIP3 here are hand figures, and the twotone bench measures them on the whole block (bench manual).

@@ -1,11 +1,18 @@
 rppd_pair
 =========
 
-The rppd pair holds two matched rppd resistors, A and B. Each resistor is a chain of equal segments in series, drawn with the kit's rppd PCell. The segments stand side by side in one row at a single pitch in the order A B A B, and a dummy segment at each end of the row has both terminals on VSS. Resistor B is resistor A turned by 180 degrees about the centre of the row, so every series link, contact row and via of A has a twin of the same shape and length in B. A p+ guard ring drawn by guard_ring.draw surrounds the row and carries the VSS label.
+The rppd pair holds two matched rppd resistors, A and B. Each resistor is a chain of equal segments in series, drawn with the kit's rppd PCell, or in the parallel mode a set of equal segments side by side. The segments stand side by side in one row at a single pitch in the order A B A B, and a dummy segment at each end of the row has both terminals on VSS. Resistor B is resistor A turned by 180 degrees about the centre of the row, so every series link, contact row and via of A has a twin of the same shape and length in B. A p+ guard ring drawn by guard_ring.draw surrounds the row and carries the VSS label.
 
 A straight segment (b = 0) has a contact head at each end, and the series links of a resistor alternate between the two edges of the row. A bent segment (b = 1) is a U with both heads on one edge. The B segments are turned, so all links of A lie on the bottom edge and all links of B on the top edge. The bodies of neighbouring segments are 0.82 um apart, which keeps their SalBlock 0.42 um apart (Sal.b) and leaves pSD and EXTBlock space between them. The two legs of a bent segment are 0.18 um apart (PCell ps).
 
 Every link is a Metal2 bar on rows of Via1 over the two heads it joins. With straight segments and three or more segments per resistor, a link of A and a link of B can overlap on the same edge. The link of A on the bottom edge then moves to a second Metal2 row 0.21 um further out, reached by Metal1 stubs from the heads, and its twin in B takes the outer row on the top edge. The two ends of each resistor leave their heads on Metal1 stubs to Metal2 pads in the outermost row, and these pads carry the port labels.
+
+Parallel connection
+-------------------
+
+With ``connection="parallel"`` the segments of each resistor lie in parallel between its two ports, and one segment per resistor is allowed (row D A B D). The row, the dummies, the half turn and the ports are the same as in series. Every head of A at its first end is joined by one Metal2 bus on the pads, and every head at its second end by a bus one row further out, reached by Metal1 stubs. B is the half turn of A, so on each edge one resistor's bus lies on the pads and the other's one row out, and the two never share a row. The buses carry the port labels. The resistance of each resistor is that of one segment divided by the number of segments.
+
+Six parallel cells built apart from the library (w from 0.5 to 2 um, b = 0 and 1, one to three segments) pass drc and lvs in signoff, and tests/test_rppd_pair.py traces their nets. The termination of the LO buffer (rppd_pair_lo_term) is drawn in this mode.
 
 Ports
 -----
@@ -41,7 +48,7 @@ Both cells are sized from the [resistors] table of design/micromixer.toml. The t
 
    R = N \frac{257\,L + 70}{w}, \qquad L = (b + 1)\,l + b \left(\frac{2\,(w + 0.006)}{1.85} + ps\right)
 
-with N segments, w, l and ps in um and L the electrical length that the kit's model gives a segment with b bends. The length is rounded to 0.01 um.
+with N segments, w, l and ps in um and L the electrical length that the kit's model gives a segment with b bends. In parallel the total is (257 L + 70) / (N w). The length is rounded to 0.01 um.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +81,7 @@ with N segments, w, l and ps in um and L the electrical length that the kit's mo
 Schematic
 ---------
 
-Every segment is its own instance of the kit's rppd subcircuit (X element, bulk on VSS) with w, l, b and ps, and the inner nodes of the chains are named NA1 and NB1 onwards. The two dummies have all three terminals on VSS. A bent segment is given the PCell's l, which is the length of one leg, because the model and signoff's LVS add the bend themselves. Signoff merges the series segments of each resistor before it compares sizes.
+Every segment is its own instance of the kit's rppd subcircuit (X element, bulk on VSS) with w, l, b and ps, and the inner nodes of the chains are named NA1 and NB1 onwards. In parallel every segment of A lies between A1 and A2, and every segment of B between B1 and B2. The two dummies have all three terminals on VSS. A bent segment is given the PCell's l, which is the length of one leg, because the model and signoff's LVS add the bend themselves. Signoff merges the series or parallel segments of each resistor before it compares sizes.
 
 Parameters
 ----------
@@ -95,8 +102,11 @@ Parameters
      - bends b in each segment
      - 0 or 1
    * - segments
-     - segments in series per resistor
-     - an integer of at least 2
+     - segments per resistor
+     - an integer of at least 2 in series, at least 1 in parallel
+   * - connection
+     - how the segments of a resistor are joined
+     - ``"series"`` (default) or ``"parallel"``
 
 Other values raise ValueError. More than one bend is refused. With ps under 0.4 um the PCell then moves the contacts out of the resistor, shortens every leg and adds the difference to the last one, and with an even b and ps of 0.4 um or more it draws a broken device.
 

@@ -38,6 +38,35 @@ DIFF_ROUTE = {
 }
 
 
+def mixer_core_cells(record):
+    """Sub-cells of the mixer core, as {cell: (module, sizes)}. The core draws its single RE1 itself."""
+    core, resistors = record["core"], record["resistors"]
+    if core["input_units"] % 2:
+        raise ValueError(f"the input devices need an even number of units for a common centroid, "
+                         f"not {core['input_units']}")
+    half = ("AB" * core["input_units"])[:core["input_units"]]
+    input_order = "D" + half + half[::-1] + "D"
+    emitter, bias_emitter = resistors["emitter"], resistors["bias_emitter"]
+    return {
+        "hbt_quad": ("hbt_quad", hbt_quad_cells(record)["hbt_quad"]),
+        "npn_pair_input": ("npn_pair", {"nx": core["input_nx"], "order": input_order,
+                                        "nets": {"A": ("RFP", "IBIAS", "E1"), "B": ("RFN", "IBIAS", "C3")}}),
+        "npn_pair_mirror": ("npn_pair", {"nx": core["input_nx"], "order": input_order,
+                                         "nets": {"A": ("RFIN", "RFIN", "E2"), "B": ("C3", "RFIN", "E3")}}),
+        "npn_pair_bias": ("npn_pair", {"nx": core["bias_nx"], "order": "DABD",
+                                       "nets": {"A": ("IBIAS", "IBIAS", "EB1"), "B": ("NB", "NB", "EB2")}}),
+        "rppd_pair_emitter": ("rppd_pair", {"width": emitter["w_um"] / 2, "length": emitter["l_um"],
+                                            "bends": emitter["b"], "segments": 2, "connection": "parallel"}),
+        "rppd_pair_bias_emitter": ("rppd_pair", {"width": bias_emitter["w_um"], "length": bias_emitter["l_um"],
+                                                 "bends": bias_emitter["b"], "segments": 1,
+                                                 "connection": "parallel"}),
+        "rppd_pair_load": ("rppd_pair", rppd_pair_cells(record)["rppd_pair_load"]),
+        "rppd_pair_bias": ("rppd_pair", rppd_pair_cells(record)["rppd_pair_bias"]),
+        "rppd_single_emitter": ("mixer_core", {"width": emitter["w_um"], "length": emitter["l_um"],
+                                               "bends": emitter["b"]}),
+    }
+
+
 def primitives(record):
     """Every cell of fixed size, as {module: {cell: sizes}}."""
     return {
@@ -57,3 +86,25 @@ RECORD_VALUES = load_record(ROOT / RECORD)
 HBT_QUAD = hbt_quad_cells(RECORD_VALUES)
 RPPD_PAIR = rppd_pair_cells(RECORD_VALUES)
 CELLS = cells(RECORD_VALUES)
+
+
+def lo_buffer_cells(record):
+    """Sub-cells of the LO buffer, as {cell: (module, sizes)}; the route's path follows the floorplan."""
+    buffer = record["lo_buffer"]
+    termination = buffer["termination"]
+    half = {**termination, "w_um": termination["w_um"] / 2}
+    coupling = CMIM_ARRAY["cmim_array_coupling"]
+    units = "".join(coupling["arrangement"]).count("A")
+    if units != buffer["coupling_units"] or coupling["unit"] != buffer["cmim_um"]:
+        raise ValueError(f"the record asks for {buffer['coupling_units']} coupling units of {buffer['cmim_um']} um, "
+                         f"the coupling array holds {units} of {coupling['unit']} um")
+    return {
+        "rppd_pair_lo_term": ("rppd_pair", sized(half, bends=0, segments=2, connection="parallel")),
+        "npn_pair_lo": ("npn_pair", {"nx": buffer["nx"], "order": "DABD",
+                                     "nets": {"A": ("BN", "LOP", "TAIL"), "B": ("BP", "LON", "TAIL")}}),
+        "rppd_pair_lo_load": ("rppd_pair", sized(buffer["load"], bends=0, segments=2)),
+        "cmim_array_lo_coupling": ("cmim_array", dict(coupling)),
+        # the route passes the coupling array's VSS pads on the axis between its conductors
+        "diff_route_lo": ("diff_route", {"width": 0.5, "spacing": 1.0, "shield_gap": 0.5,
+                                         "layer": "Metal2", "plane": "Metal1"}),
+    }

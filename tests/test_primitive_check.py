@@ -30,7 +30,8 @@ def routes_of(name):
 
 
 def test_every_route_cell_is_declared():
-    assert sorted(route["cell"] for route in ROUTES) == sorted(name for name in CELLS if name.startswith("diff_route_"))
+    declared = sorted(route["cell"] for route in ROUTES if route["cell"].startswith("diff_route_"))
+    assert declared == sorted(name for name in CELLS if name.startswith("diff_route_"))
 
 
 @pytest.mark.parametrize("name", CELLS + ["hbt_quad"])

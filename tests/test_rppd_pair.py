@@ -3,7 +3,7 @@ import pytest
 
 from placemix import cells, pdk
 from placemix.checks.connectivity import Nets
-from placemix.primitives import rppd_pair
+from placemix.primitives import draw, rppd_pair
 from placemix.sizing.mixer import load_record
 
 RECORD_PARTS = {"rppd_pair_load": "load", "rppd_pair_bias": "quad_bias"}
@@ -141,6 +141,87 @@ def test_schematic_has_every_segment(built):
     {"segments": 2.0},
 ])
 def test_bad_parameters_are_refused(change):
+    params = {**cells.RPPD_PAIR["rppd_pair_load"], **change}
+    with pytest.raises(ValueError):
+        rppd_pair.build(pdk.new_layout(), "rppd_pair_bad", **params)
+    with pytest.raises(ValueError):
+        rppd_pair.schematic("rppd_pair_bad", **params)
+
+
+PARALLEL = {
+    "rppd_pair_parallel_one": {"width": 2.0, "length": 3.55, "bends": 0, "segments": 1},
+    "rppd_pair_parallel_two": {"width": 2.0, "length": 0.5, "bends": 0, "segments": 2},
+    "rppd_pair_parallel_bent": {"width": 1.0, "length": 1.18, "bends": 1, "segments": 3},
+}
+
+
+@pytest.fixture(scope="module", params=sorted(PARALLEL))
+def parallel(request):
+    name = request.param
+    layout = pdk.new_layout()
+    top = rppd_pair.build(layout, name, connection="parallel", **PARALLEL[name])
+    return name, layout, top
+
+
+def test_parallel_pins(parallel):
+    name, layout, top = parallel
+    found = draw.pins(top)
+    assert sorted(found) == sorted(rppd_pair.PORTS)
+    assert all([metal for metal, box in found[port]] == ["Metal2"] for port in ("A1", "A2", "B1", "B2"))
+    assert [metal for metal, box in found["VSS"]] == ["Metal1"]
+
+
+def test_parallel_segments_span_both_ports(parallel):
+    name, layout, top = parallel
+    nets = Nets(layout, top)
+    labels = {}
+    for metal in ("Metal1", "Metal2"):
+        for shape in top.shapes(pdk.layer(layout, metal, "text")).each():
+            labels[probe(nets, metal, shape.text.trans.disp)] = shape.text.string
+    row = [sorted(labels.get(probe(nets, "Metal1", pad.center())) or "?" for pad in pads)
+           for x, pads in segments(layout, top)]
+    assert row[0] == row[-1] == ["VSS", "VSS"]
+    owners = "".join(ends[0][0] if ends in (["A1", "A2"], ["B1", "B2"]) else "?" for ends in row[1:-1])
+    assert owners == "AB" * PARALLEL[name]["segments"]
+
+
+def test_parallel_half_turn_maps_a_onto_b(parallel):
+    name, layout, top = parallel
+    body = flat(layout, top, "PolyRes").bbox()
+    turn = db.Trans(db.Trans.R180, body.left + body.right, body.bottom + body.top)
+    for layer in ("PolyRes", "Cont", "Metal1", "Via1", "Metal2"):
+        drawn = flat(layout, top, layer)
+        assert (drawn ^ drawn.transformed(turn)).is_empty(), layer
+
+
+def test_parallel_resistance_divides(parallel):
+    name, layout, top = parallel
+    params = PARALLEL[name]
+    one = rppd_pair.resistance(params["length"], params["width"], params["bends"], 1)
+    total = rppd_pair.resistance(**params, connection="parallel")
+    assert total == pytest.approx(one / params["segments"])
+
+
+def test_parallel_sizing_meets_the_termination():
+    part = load_record()["lo_buffer"]["termination"]
+    halves = rppd_pair.sized({**part, "w_um": part["w_um"] / 2}, bends=0, segments=2, connection="parallel")
+    assert halves["length"] == part["l_um"]
+    assert rppd_pair.resistance(**halves) == pytest.approx(part["ohm_typ"], rel=0.01)
+
+
+def test_parallel_schematic(parallel):
+    name, layout, top = parallel
+    params = PARALLEL[name]
+    text = rppd_pair.schematic(name, connection="parallel", **params)
+    lines = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert len(lines) == 2 * params["segments"] + 2
+    ends = [line[1:3] for line in lines]
+    assert ends.count(["A1", "A2"]) == ends.count(["B1", "B2"]) == params["segments"]
+    assert ends.count(["VSS", "VSS"]) == 2
+
+
+@pytest.mark.parametrize("change", [{"connection": "star"}, {"connection": "parallel", "segments": 0}])
+def test_bad_connection_is_refused(change):
     params = {**cells.RPPD_PAIR["rppd_pair_load"], **change}
     with pytest.raises(ValueError):
         rppd_pair.build(pdk.new_layout(), "rppd_pair_bad", **params)

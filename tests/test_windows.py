@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from placemix import netlist
+from placemix import cells, netlist
 from placemix.measure import sensitivity, windows
 from placemix.measure.fft import FftError
 from placemix.sizing import mixer
@@ -58,10 +58,12 @@ def test_quad_nx_changes_every_quad_device():
 
 def test_load_factor_changes_rc1_alone(tmp_path):
     text, length = sensitivity.load_schematic(RECORD, 2.0, tmp_path)
-    part = RECORD["resistors"]["load"]
-    assert 1.9 * part["l_um"] < length < 2.3 * part["l_um"]
-    assert re.search(rf"^XRC1 VCC IFP VSS rppd w={part['w_um']}u l={length}u", text, re.MULTILINE)
-    assert re.search(rf"^XRC2 VCC IFN VSS rppd w={part['w_um']}u l={part['l_um']}u", text, re.MULTILINE)
+    pair = cells.RPPD_PAIR["rppd_pair_load"]
+    assert 1.9 * pair["length"] < length < 2.3 * pair["length"]
+    width = f"w={pair['width']}u"
+    assert len(re.findall(rf"^XRA\d .* {width} l={length}u", text, re.MULTILINE)) == 2
+    assert len(re.findall(rf"^XRB\d .* {width} l={pair['length']}u", text, re.MULTILINE)) == 2
+    assert re.search(r"^XRC VCC IFP IFN VCC VSS rppd_pair_load", text, re.MULTILINE)
 
 
 def test_schematic_without_rc1_is_refused(tmp_path, monkeypatch):

@@ -6,8 +6,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from placemix import netlist
-from placemix.measure import windows
+from placemix import cells, netlist
+from placemix.measure import extracted, windows
 from placemix.measure.fft import FftError, read_table
 from placemix.sizing import mixer, sweeps
 
@@ -38,14 +38,20 @@ def halves_schematic(record, count):
 
 
 def load_schematic(record, factor, folder):
-    # only RC1 is mis-sized, so the pair no longer matches
+    # only RC1, the A resistor of the load pair, is mis-sized, so the pair no longer matches
     part = record["resistors"]["load"]
-    length = mixer.rppd_length(part["ohm_typ"] * factor, part["w_um"], Path(folder) / "fit")
+    segments = cells.rppd_pair_cells(record)["rppd_pair_load"]["segments"]
+    length = mixer.rppd_length(part["ohm_typ"] * factor / segments, part["w_um"], Path(folder) / "fit")
     text = netlist.block_netlist(record)
-    pattern = re.compile(r"^(XRC1 .* l=)[0-9.]+u", re.MULTILINE)
-    if len(pattern.findall(text)) != 1:
-        raise FftError("the block schematic holds no single load resistor RC1")
-    return pattern.sub(rf"\g<1>{length}u", text), length
+    try:
+        (start, end), _ = extracted.subcircuit(text, "rppd_pair_load")
+    except extracted.ExtractedError:
+        raise FftError("the block schematic holds no single load pair with RC1") from None
+    pattern = re.compile(r"^(XRA\d+ .* l=)[0-9.]+u", re.MULTILINE)
+    body = text[start:end]
+    if len(pattern.findall(body)) != segments:
+        raise FftError(f"the load pair holds no {segments} segments of RC1")
+    return text[:start] + pattern.sub(rf"\g<1>{length}u", body) + text[end:], length
 
 
 STUDIES = {"quad_nx": {"bench": "twotone", "modes": (3,)}, "quad_halves": {"bench": "twotone", "modes": (3,)},
@@ -75,7 +81,7 @@ def main(argv=None):
         if arguments.study == "quad_halves":
             return halves_schematic(record, int(value)), f"{' '.join(QUAD[:int(value)])} one half short"
         text, length = load_schematic(record, value, folder)
-        return text, f"RC1 x {value:g} (l = {length} um)"
+        return text, f"RC1 x {value:g} (l = {length} um in each segment)"
 
     def one(job):
         value, corner, mode = job

@@ -22,13 +22,25 @@ def quad_netlist(record):
 
 
 def core_netlist(record):
+    from placemix import cells
+    from placemix.primitives import rppd_pair
+
     units = [chr(ord("A") + index) for index in range(record["core"]["input_units"])]
-    return quad_netlist(record) + render("mixer_core", core=record["core"],
-                                         resistors=record["resistors"], units=units)
+    pairs = [rppd_pair.schematic(name, **sizes) for name, (module, sizes) in cells.mixer_core_cells(record).items()
+             if module == "rppd_pair"]
+    return quad_netlist(record) + "".join(pairs) + render("mixer_core", core=record["core"],
+                                                         resistors=record["resistors"], units=units)
 
 
 def lo_buffer_netlist(record):
-    return render("lo_buffer", buffer=record["lo_buffer"])
+    # imported here because the primitives render their own schematics through this module
+    from placemix import cells
+    from placemix.primitives import cmim_array, rppd_pair
+
+    modules = {"rppd_pair": rppd_pair, "cmim_array": cmim_array}
+    parts = [modules[module].schematic(name, **params)
+             for name, (module, params) in cells.lo_buffer_cells(record).items() if module in modules]
+    return render("lo_buffer", buffer=record["lo_buffer"], parts=parts)
 
 
 def bias_dac_netlist(record):

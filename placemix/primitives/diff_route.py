@@ -5,7 +5,7 @@ from placemix.primitives.draw import contact_row, label
 
 LAYER = "Metal3"
 PLANE = "Metal2"
-VIA = "Via2"
+VIAS = {("Metal2", "Metal1"): "Via1", ("Metal3", "Metal2"): "Via2", ("Metal4", "Metal3"): "Via3"}
 
 # metal rules missing from pdk.RULES, um
 MIN_WIDTH = 0.20
@@ -79,7 +79,14 @@ def layout_points(path):
     return [db.Point(pdk.um(x), pdk.um(y)) for x, y in path]
 
 
-def cross_section(width, spacing, shield_gap, shield_width):
+def via_between(layer, plane):
+    if (layer, plane) not in VIAS:
+        pairs = ", ".join(f"{upper} over {lower}" for upper, lower in VIAS)
+        raise ValueError(f"a route on {layer} over a plane on {plane} is not one of {pairs}")
+    return VIAS[(layer, plane)]
+
+
+def cross_section(width, spacing, shield_gap, shield_width, layer=LAYER, plane=PLANE):
     """Edge offsets of each line from the centre line, dbu, P to the left of travel."""
     for name, value in (("width", width), ("spacing", spacing), ("shield_gap", shield_gap),
                         ("shield_width", shield_width)):
@@ -90,14 +97,15 @@ def cross_section(width, spacing, shield_gap, shield_width):
     if not MIN_WIDTH <= width <= MAX_WIDTH:
         raise ValueError(f"conductor width {width} um is outside {MIN_WIDTH} to {MAX_WIDTH} um")
     if spacing < min_space(width):
-        raise ValueError(f"spacing {spacing} um is below the {min_space(width)} um Metal3 rule")
+        raise ValueError(f"spacing {spacing} um is below the {min_space(width)} um {layer} rule")
     if shield_gap < min_space(width, shield_width):
-        raise ValueError(f"shield gap {shield_gap} um is below the {min_space(width, shield_width)} um Metal3 rule")
+        raise ValueError(f"shield gap {shield_gap} um is below the {min_space(width, shield_width)} um {layer} rule")
     if shield_gap > MAX_SHIELD_GAP:
         raise ValueError(f"shield gap {shield_gap} um is above {MAX_SHIELD_GAP} um")
-    held = pdk.via_size(VIA) + 2 * pdk.via_endcap(VIA)
+    via = via_between(layer, plane)
+    held = pdk.via_size(via) + 2 * pdk.via_endcap(via)
     if shield_width < held:
-        raise ValueError(f"shield width {shield_width} um cannot hold a {VIA} row ({held:.2f} um)")
+        raise ValueError(f"shield width {shield_width} um cannot hold a {via} row ({held:.2f} um)")
 
     inner = pdk.um(spacing) // 2
     conductor = inner + pdk.um(width)
@@ -154,14 +162,14 @@ def end_boxes(points, low, high):
     return boxes
 
 
-def shield_vias(cell, points, low, high):
+def shield_vias(cell, points, low, high, via):
     """Vias along the centre of a shield line, kept clear of its ends and corners."""
     layout = cell.layout()
-    size = pdk.um(pdk.via_size(VIA))
-    pitch = size + pdk.um(pdk.via_space(VIA))
+    size = pdk.um(pdk.via_size(via))
+    pitch = size + pdk.um(pdk.via_space(via))
     centre = offset(points, (low + high) // 2)
-    margin = (high - low) // 2 + pdk.um(pdk.via_space(VIA))
-    shapes = cell.shapes(pdk.layer(layout, VIA))
+    margin = (high - low) // 2 + pdk.um(pdk.via_space(via))
+    shapes = cell.shapes(pdk.layer(layout, via))
     for start, end in zip(centre, centre[1:]):
         if start.y == end.y:
             y = pdk.snap(start.y - size // 2)
@@ -173,13 +181,14 @@ def shield_vias(cell, points, low, high):
                 shapes.insert(db.Box(x, y, x + size, y + size))
 
 
-def build(layout, name, path, width=0.5, spacing=0.5, shield_gap=0.5, shield_width=SHIELD_WIDTH):
+def build(layout, name, path, width=0.5, spacing=0.5, shield_gap=0.5, shield_width=SHIELD_WIDTH,
+          layer=LAYER, plane=PLANE):
     points = layout_points(path)
-    section = cross_section(width, spacing, shield_gap, shield_width)
+    section = cross_section(width, spacing, shield_gap, shield_width, layer, plane)
     check_path(points, section)
 
     cell = layout.create_cell(name)
-    metal = cell.shapes(pdk.layer(layout, LAYER))
+    metal = cell.shapes(pdk.layer(layout, layer))
     outer = section["outer"]
 
     # conductors and shields
@@ -187,18 +196,18 @@ def build(layout, name, path, width=0.5, spacing=0.5, shield_gap=0.5, shield_wid
         metal.insert(band(points, *section[line]))
 
     # ground plane under the whole footprint
-    cell.shapes(pdk.layer(layout, PLANE)).insert(band(points, -outer, outer))
+    cell.shapes(pdk.layer(layout, plane)).insert(band(points, -outer, outer))
 
     for line in ("shield_left", "shield_right"):
-        shield_vias(cell, points, *section[line])
+        shield_vias(cell, points, *section[line], via_between(layer, plane))
 
     # ports at both ends
     for net in ("P", "N"):
         for box in end_boxes(points, *section[net]):
-            label(cell, LAYER, net, box)
+            label(cell, layer, net, box)
     for line in ("shield_left", "shield_right"):
         for box in end_boxes(points, *section[line]):
-            label(cell, LAYER, "VSS", box)
+            label(cell, layer, "VSS", box)
     return cell
 
 

@@ -5,6 +5,7 @@ from placemix.primitives import guard_ring
 from placemix.primitives.draw import label, rppd_geometry, via_row
 
 PORTS = ["A1", "A2", "B1", "B2", "VSS"]
+CONNECTIONS = ("series", "parallel")
 
 # typical rppd resistance (257 l + 70) / w, l and w in um, contacts included
 SHEET_OHM = 257.0
@@ -26,29 +27,34 @@ def effective_length(length, width, bends):
     return (bends + 1) * length + bends * (2 / KAPPA * (width + WIDTH_BIAS) + BEND_SPACE)
 
 
-def resistance(length, width, bends, segments):
+def resistance(length, width, bends, segments, connection="series"):
+    if connection == "parallel":
+        return (SHEET_OHM * effective_length(length, width, bends) + HEADS_OHM_UM) / width / segments
     return segments * (SHEET_OHM * effective_length(length, width, bends) + HEADS_OHM_UM) / width
 
 
-def segment_length(target, width, bends, segments):
-    per_segment = target * width / segments
+def segment_length(target, width, bends, segments, connection="series"):
+    per_segment = target * width * segments if connection == "parallel" else target * width / segments
     electrical = (per_segment - HEADS_OHM_UM) / SHEET_OHM
     bend_part = effective_length(0.0, width, bends)
     length = (electrical - bend_part) / (bends + 1)
     return round(round(length / LENGTH_GRID) * LENGTH_GRID, 3)
 
 
-def sized(part, bends, segments):
+def sized(part, bends, segments, connection="series"):
     width = part["w_um"]
-    return {
+    params = {
         "width": width,
-        "length": segment_length(part["ohm_typ"], width, bends, segments),
+        "length": segment_length(part["ohm_typ"], width, bends, segments, connection),
         "bends": bends,
         "segments": segments,
     }
+    if connection != "series":
+        params["connection"] = connection
+    return params
 
 
-def check(width, length, bends, segments):
+def check(width, length, bends, segments, connection="series"):
     for name, value in (("width", width), ("length", length)):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise ValueError(f"the segment {name} must be a number of um, not {value!r}")
@@ -58,8 +64,11 @@ def check(width, length, bends, segments):
             raise ValueError(f"the segment {name} {value} um is off the {pdk.GRID} um grid")
     if isinstance(bends, bool) or bends not in (0, 1):
         raise ValueError(f"a segment may have 0 or 1 bend, not {bends!r}")
-    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 2:
-        raise ValueError(f"each resistor needs at least two segments, not {segments!r}")
+    if connection not in CONNECTIONS:
+        raise ValueError(f"connection must be series or parallel, not {connection!r}")
+    fewest = 2 if connection == "series" else 1
+    if isinstance(segments, bool) or not isinstance(segments, int) or segments < fewest:
+        raise ValueError(f"each resistor needs at least {fewest} {connection} segments, not {segments!r}")
 
 
 class Row:
@@ -93,6 +102,18 @@ def chain(row, pads, segments):
             ends.append((first, second))
         else:
             ends.append((second, first))
+    return ends
+
+
+def parallel_ends(row, pads, segments):
+    """Pads of resistor A as (A1 end, A2 end) for each segment."""
+    ends = []
+    for index in range(segments):
+        trans = row.slot(2 * index + 1)
+        first, second = (trans * pad for pad in pads)
+        if row.edge(first) == row.edge(second):
+            first, second = sorted((first, second), key=lambda box: box.left)
+        ends.append((first, second))
     return ends
 
 
@@ -136,31 +157,11 @@ def port_pad(row, box):
     return db.Box(box.left, box.bottom, box.right, box.bottom + height)
 
 
-def build(layout, name, width, length, bends, segments):
-    check(width, length, bends, segments)
-    cell = layout.create_cell(name)
-    device = pdk.pcell(layout, "rppd", w=width * 1e-6, l=length * 1e-6, b=bends, ps=BEND_SPACE * 1e-6)
-    body, pads = rppd_geometry(device)
-    row = Row(body, 2 * segments + 2)
-    height = pads[0].height()
-
-    # resistor A in the odd columns, B is its half turn
-    for index in range(segments):
-        trans = row.slot(2 * index + 1)
-        for placed in (trans, row.image * trans):
-            cell.insert(db.CellInstArray(device.cell_index(), placed))
-    dummy = row.slot(0, turned=True)
-    for placed in (dummy, row.image * dummy):
-        cell.insert(db.CellInstArray(device.cell_index(), placed))
-
+def series_wiring(row, pads, segments, height, metal1, metal2, vias):
     ends = chain(row, pads, segments)
     links = [(ends[index][1], ends[index + 1][0]) for index in range(segments - 1)]
     levels = track_levels(row, links)
     port_level = max(levels) + 1
-
-    metal1 = db.Region()
-    metal2 = db.Region()
-    vias = []
 
     # series links
     for (start, end), level in zip(links, levels):
@@ -178,6 +179,50 @@ def build(layout, name, width, length, bends, segments):
         metal2.insert(port_pad(row, box))
         vias.append(box)
         ports[port] = port_pad(row, box)
+    return ports
+
+
+def parallel_wiring(row, pads, segments, height, metal1, metal2, vias):
+    """One Metal2 bus for each end of A, the A1 bus on the pads and the A2 bus one row out.
+
+    B is the half turn of A, so on every edge the bus of one resistor lies on
+    the pads and the bus of the other one row further out, and never both on one row.
+    """
+    ends = parallel_ends(row, pads, segments)
+    ports = {}
+    for port, level, heads in (("1", 0, [end[0] for end in ends]), ("2", 1, [end[1] for end in ends])):
+        boxes = [level_box(row, pad, level, height) for pad in heads]
+        for pad, box in zip(heads, boxes):
+            metal1.insert(pad + box)
+            vias.append(box)
+        bus = port_pad(row, boxes[0] + boxes[-1])
+        metal2.insert(bus)
+        ports[port] = bus
+    return ports
+
+
+def build(layout, name, width, length, bends, segments, connection="series"):
+    check(width, length, bends, segments, connection)
+    cell = layout.create_cell(name)
+    device = pdk.pcell(layout, "rppd", w=width * 1e-6, l=length * 1e-6, b=bends, ps=BEND_SPACE * 1e-6)
+    body, pads = rppd_geometry(device)
+    row = Row(body, 2 * segments + 2)
+    height = pads[0].height()
+
+    # resistor A in the odd columns, B is its half turn
+    for index in range(segments):
+        trans = row.slot(2 * index + 1)
+        for placed in (trans, row.image * trans):
+            cell.insert(db.CellInstArray(device.cell_index(), placed))
+    dummy = row.slot(0, turned=True)
+    for placed in (dummy, row.image * dummy):
+        cell.insert(db.CellInstArray(device.cell_index(), placed))
+
+    metal1 = db.Region()
+    metal2 = db.Region()
+    vias = []
+    wiring = series_wiring if connection == "series" else parallel_wiring
+    ports = wiring(row, pads, segments, height, metal1, metal2, vias)
 
     for region in (metal1, metal2):
         region.insert(region.transformed(row.image))
@@ -212,7 +257,7 @@ def build(layout, name, width, length, bends, segments):
     return cell
 
 
-def schematic(name, width, length, bends, segments):
-    check(width, length, bends, segments)
+def schematic(name, width, length, bends, segments, connection="series"):
+    check(width, length, bends, segments, connection)
     return netlist.render("rppd_pair", cell=name, width=width, length=length, bends=bends,
-                          space=BEND_SPACE, segments=segments)
+                          space=BEND_SPACE, segments=segments, connection=connection)

@@ -466,8 +466,10 @@ def size(targets, folder):
     # bias dac and lo buffer
     quad_base = {mode: settings["quad_base_v"] for mode, settings in record_modes.items()}
     dac, buffer, ohms = bias_dac(targets, ref, quad_base, folder / "dac")
+    recorded = {name: {**part, "ohm_typ": round(values["tt"][name], 2)}
+                for name, part in resistors.items() if name != "reference"}
     core_parts = {"core": {key: core[key] for key in ("input_nx", "input_units", "bias_nx", "quad_nx")},
-                  "resistors": resistors}
+                  "resistors": recorded}
     dac["trim"] = trim(targets, core_parts, dac, buffer, ohms, quad_base, folder / "dac")
 
     # current budget
@@ -477,8 +479,7 @@ def size(targets, folder):
         "sweep": sweep_record(folder, junctions),
         "core": {key: core[key] for key in ("input_nx", "input_units", "bias_nx", "quad_nx")},
         # the hand r1 only sets the corner current factor; the trimmed r1 is dac.resistors.ptat
-        "resistors": {name: {**part, "ohm_typ": round(values["tt"][name], 2)}
-                      for name, part in resistors.items() if name != "reference"},
+        "resistors": recorded,
         "modes": record_modes,
         "lo_buffer": buffer,
         "dac": dac,

@@ -5,6 +5,7 @@ X{{ name }} {{ a }} {{ b }} VSS rppd w={{ part.w_um }}u l={{ part.l_um }}u b={{ 
 X{{ name }} {{ c }} {{ b }} {{ e }} VSS npn13G2 Nx={{ nx }} le=0.9u we=0.07u
 {%- endmacro %}
 * mixer_core: micromixer input stage, class-AB bias loop, quad and loads
+* resistors in the pair cells of the layout; npn row dummies are shorted and left out
 .subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
 XQUAD IFP IFN LOP LON RFP RFN VSS hbt_quad
 * common-base half
@@ -12,27 +13,26 @@ XQUAD IFP IFN LOP LON RFP RFN VSS hbt_quad
 {{ hbt("Q1" ~ unit, "RFP", "IBIAS", "E1", core.input_nx) }}
 {% endfor %}
 {{ rppd("RE1", "E1", "RFIN", resistors.emitter) }}
+{{ rppd("RED1", "VSS", "VSS", resistors.emitter) }}
+{{ rppd("RED2", "VSS", "VSS", resistors.emitter) }}
 * mirror half, cascoded by Q4
 {% for unit in units %}
 {{ hbt("Q2" ~ unit, "RFIN", "RFIN", "E2", core.input_nx) }}
 {% endfor %}
-{{ rppd("RE2", "E2", "VSS", resistors.emitter) }}
 {% for unit in units %}
 {{ hbt("Q3" ~ unit, "C3", "RFIN", "E3", core.input_nx) }}
 {% endfor %}
-{{ rppd("RE3", "E3", "VSS", resistors.emitter) }}
+* RE2 from E2 and RE3 from E3 to VSS
+XRE E2 VSS E3 VSS VSS rppd_pair_emitter
 {% for unit in units %}
 {{ hbt("Q4" ~ unit, "RFN", "IBIAS", "C3", core.input_nx) }}
 {% endfor %}
-* translinear bias stack
+* translinear bias stack, RB1 from EB1 to NB and RB2 from EB2 to VSS
 {{ hbt("QB1", "IBIAS", "IBIAS", "EB1", core.bias_nx) }}
-{{ rppd("RB1", "EB1", "NB", resistors.bias_emitter) }}
 {{ hbt("QB2", "NB", "NB", "EB2", core.bias_nx) }}
-{{ rppd("RB2", "EB2", "VSS", resistors.bias_emitter) }}
-* loads
-{{ rppd("RC1", "VCC", "IFP", resistors.load) }}
-{{ rppd("RC2", "VCC", "IFN", resistors.load) }}
-* quad base feed
-{{ rppd("RBQ1", "VBQ", "LOP", resistors.quad_bias) }}
-{{ rppd("RBQ2", "VBQ", "LON", resistors.quad_bias) }}
+XRB EB1 NB EB2 VSS VSS rppd_pair_bias_emitter
+* loads RC1 to IFP and RC2 to IFN
+XRC VCC IFP IFN VCC VSS rppd_pair_load
+* quad base feed RBQ1 to LOP and RBQ2 to LON
+XRBQ VBQ LOP LON VBQ VSS rppd_pair_bias
 .ends mixer_core

@@ -1,0 +1,406 @@
+import importlib
+
+import klayout.db as db
+
+from placemix import cells, pdk
+from placemix.primitives import guard_ring, rppd_pair
+from placemix.primitives.draw import label, pin, place, rppd_geometry, via_row, via_stack
+
+NAME = "mixer_core"
+PORTS = ["VCC", "VSS", "RFIN", "LOP", "LON", "IFP", "IFN", "IBIAS", "VBQ"]
+
+# placement, um
+GAP = 1.0
+SIDE_GAP = 3.5
+FEED_CLEAR = 4.5
+
+# signal wiring, um
+RF_WIDTH = 0.8
+LO_WIDTH = 0.8
+LO_PITCH = 1.3
+IF_WIDTH = 0.8
+BRANCH_WIDTH = 1.5
+PORT_WIDTH = 1.5
+EMITTER_DROP = 2.0
+SPLIT_DROP = 1.6
+SPLIT_OFFSET = 1.3
+C3_DROP = 1.5
+C3_OFFSET = 14.0
+BIAS_WIDTH = 0.6
+LANDING = 0.8
+DETOUR = 0.8
+
+# supplies, um
+RAIL = 4.0
+RAIL_GAP = 1.5
+FRAME = 0.6
+FRAME_GAP = 0.65
+
+
+def um(value):
+    return pdk.um(value)
+
+
+def shapes(cell, metal):
+    return cell.shapes(pdk.layer(cell.layout(), metal))
+
+
+def wire(cell, metal, points, width):
+    """Manhattan path of the given width through points (dbu); returns its length.
+
+    Corners are filled, and the path stops exactly at its first and last point.
+    """
+    half = width // 2
+    length = 0
+    points = [db.Point(pdk.snap(point.x), pdk.snap(point.y)) for point in points]
+    legs = list(zip(points, points[1:]))
+    for index, (start, end) in enumerate(legs):
+        box = db.Box(start, end)
+        before = half if index > 0 else 0
+        after = half if index < len(legs) - 1 else 0
+        if start.x == end.x:
+            low, high = (before, after) if start.y < end.y else (after, before)
+            box = db.Box(box.left - half, box.bottom - low, box.right + half, box.top + high)
+        else:
+            low, high = (before, after) if start.x < end.x else (after, before)
+            box = db.Box(box.left - low, box.bottom - half, box.right + high, box.top + half)
+        shapes(cell, metal).insert(box)
+        length += start.distance(end)
+    return length
+
+
+def stack(cell, box, low, high):
+    """Metals low to high over box, joined by every via level between them."""
+    for metal in (low, high):
+        shapes(cell, metal).insert(box)
+    via_stack(cell, box, low, high)
+
+
+def square(x, y, size=LANDING):
+    half = um(size) // 2
+    x, y = pdk.snap(x), pdk.snap(y)
+    return db.Box(x - half, y - half, x + half, y + half)
+
+
+def across(box, x, width):
+    """The part of a horizontal bar or track under a vertical wire of that width (dbu) at x."""
+    half = width // 2
+    return db.Box(x - half, box.bottom, x + half, box.top)
+
+
+def single_resistor(layout, name, width, length, bends):
+    """One rppd between two dummies, its pads brought up as Metal2 pins A1 (low) and A2 (high)."""
+    cell = layout.create_cell(name)
+    device = pdk.pcell(layout, "rppd", w=width * 1e-6, l=length * 1e-6, b=bends,
+                       ps=rppd_pair.BEND_SPACE * 1e-6)
+    body, pads = rppd_geometry(device)
+    pitch = body.width() + um(rppd_pair.SEGMENT_GAP)
+    sites = [db.Trans(column * pitch - body.left, 0) for column in range(3)]
+    for trans in sites:
+        cell.insert(db.CellInstArray(device.cell_index(), trans))
+
+    bars = [sites[1] * pad for pad in pads]
+    endcap = um(pdk.via_endcap("Via1"))
+    for bar in bars:
+        shapes(cell, "Metal2").insert(bar)
+        via_row(cell, "Via1", bar.enlarged(-endcap, 0))
+
+    hole = cell.bbox().enlarged(um(rppd_pair.RING_MARGIN), um(rppd_pair.RING_MARGIN))
+    outer = guard_ring.draw(cell, hole, fill_implant=False)
+
+    # dummies tied to the ring
+    for trans in (sites[0], sites[2]):
+        low, high = (trans * pad for pad in pads)
+        shapes(cell, "Metal1").insert(db.Box(low.left, hole.bottom, low.right, low.top))
+        shapes(cell, "Metal1").insert(db.Box(high.left, high.bottom, high.right, hole.top))
+
+    label(cell, "Metal2", "A1", bars[0])
+    label(cell, "Metal2", "A2", bars[1])
+    ring = (outer.width() - hole.width()) // 2
+    label(cell, "Metal1", "VSS", db.Box(outer.left, hole.bottom, hole.left, hole.bottom + ring))
+    return cell
+
+
+def sub_cells(layout, record):
+    built = {}
+    for name, (module, sizes) in cells.mixer_core_cells(record).items():
+        if module == NAME:
+            built[name] = single_resistor(layout, name, **sizes)
+        else:
+            built[name] = importlib.import_module(f"placemix.primitives.{module}").build(layout, name, **sizes)
+    return built
+
+
+def moved(child, trans=db.Trans(), **where):
+    """trans, shifted so that the child's box lands where asked (left, right, centre_x, bottom, top)."""
+    box = trans * child.bbox()
+    dx = dy = 0
+    if "left" in where:
+        dx = where["left"] - box.left
+    if "right" in where:
+        dx = where["right"] - box.right
+    if "centre_x" in where:
+        dx = where["centre_x"] - box.center().x
+    if "bottom" in where:
+        dy = where["bottom"] - box.bottom
+    if "top" in where:
+        dy = where["top"] - box.top
+    return db.Trans(dx, dy) * trans
+
+
+def local(child, name):
+    return pin(child, name)[1]
+
+
+def build(layout, record):
+    cell = layout.create_cell(NAME)
+    sub = sub_cells(layout, record)
+    gap = um(GAP)
+    placed = {}
+
+    # centre column
+    placed["upper"] = upper = place(cell, sub["npn_pair_input"])
+    axis = upper.box("RFP").center().x
+    child = sub["rppd_single_emitter"]
+    placed["re1"] = re1 = place(cell, child, moved(child, centre_x=axis, top=upper.bbox().bottom - gap))
+    child = sub["npn_pair_mirror"]
+    placed["lower"] = lower = place(cell, child, moved(child, left=upper.bbox().left, top=re1.bbox().bottom - gap))
+    child = sub["rppd_pair_emitter"]
+    turned = db.Trans(db.Trans.R180, 0, 0)
+    placed["emitters"] = place(cell, child, moved(child, turned, centre_x=axis, top=lower.bbox().bottom - gap))
+
+    # bias stack beside the input row
+    child = sub["npn_pair_bias"]
+    trans = moved(child, left=upper.bbox().right + um(SIDE_GAP), bottom=upper.bbox().bottom)
+    placed["bias"] = bias = place(cell, child, trans)
+    child = sub["rppd_pair_bias_emitter"]
+    offset = (local(child, "A1").center().x + local(child, "B1").center().x) // 2
+    shift = db.Trans(bias.box("EB1").center().x - offset, 0)
+    placed["bias_resistors"] = place(cell, child, moved(child, shift, bottom=bias.bbox().top + gap))
+
+    # quad base feed
+    child = sub["rppd_pair_bias"]
+    trans = moved(child, right=axis - um(FEED_CLEAR), bottom=upper.bbox().top + gap)
+    placed["feed"] = feed = place(cell, child, trans)
+    middle = (feed.box("A2").center().y + feed.box("B1").center().y) // 2
+    lo_y = {"LOP": middle - um(LO_PITCH) // 2, "LON": middle + um(LO_PITCH) // 2}
+
+    # quad on the axis
+    child = sub["hbt_quad"]
+    pins_x = (local(child, "RFP").center().x + local(child, "RFN").center().x) // 2
+    lift = max(lo_y["LON"] + um(LO_WIDTH) // 2 + gap - local(child, "LOP").bottom,
+               feed.bbox().top + gap - local(child, "VSS").bottom)
+    placed["quad"] = quad = place(cell, child, db.Trans(axis - pins_x, lift))
+
+    # loads beside the quad
+    child = sub["rppd_pair_load"]
+    centre = (quad.box("IFP").center().y + quad.box("IFN").center().y) // 2
+    own = (local(child, "A2").center().y + local(child, "B1").center().y) // 2
+    placed["loads"] = place(cell, child, moved(child, db.Trans(0, centre - own), left=quad.bbox().right + gap))
+
+    right = max(placed[name].bbox().right for name in ("bias", "bias_resistors", "loads", "upper")) + gap
+    left = upper.bbox().left - um(FRAME_GAP) - um(FRAME) - gap
+
+    ports = {}
+    ports.update(draw_input_stage(cell, placed, axis, right))
+    ports.update(draw_bias(cell, placed, right))
+    ports.update(draw_rf_and_lo(cell, placed, lo_y, left))
+    ports.update(draw_if(cell, placed, right))
+    ports.update(draw_supplies(cell, placed, left, right))
+    for name in PORTS:
+        metal, box = ports[name]
+        label(cell, metal, name, box)
+    return cell
+
+
+def draw_input_stage(cell, placed, axis, right):
+    upper, re1, lower, emitters = (placed[name] for name in ("upper", "re1", "lower", "emitters"))
+
+    # E1 and RFIN through RE1
+    for track, bar in ((upper.box("E1"), re1.box("A2")), (lower.box("RFIN"), re1.box("A1"))):
+        stack(cell, across(track, axis, um(EMITTER_DROP)), "Metal3", "Metal4")
+        stack(cell, bar, "Metal2", "Metal4")
+        wire(cell, "Metal4", [db.Point(axis, track.center().y), db.Point(axis, bar.center().y)], um(EMITTER_DROP))
+
+    # C3 between the rows
+    top, bottom = upper.box("C3"), lower.box("C3")
+    for side in (-1, 1):
+        x = axis + side * um(C3_OFFSET)
+        stack(cell, across(top, x, um(C3_DROP)), "Metal3", "Metal4")
+        stack(cell, across(bottom, x, um(C3_DROP)), "Metal3", "Metal4")
+        wire(cell, "Metal4", [db.Point(x, bottom.center().y), db.Point(x, top.center().y)], um(C3_DROP))
+
+    # E2 and E3 to RE2 and RE3
+    for net, bar, side in (("E2", "A1", 1), ("E3", "B1", -1)):
+        x = axis + side * um(SPLIT_OFFSET)
+        track, end = lower.box(net), emitters.box(bar)
+        stack(cell, across(track, x, um(SPLIT_DROP)), "Metal3", "Metal4")
+        stack(cell, across(end, x, um(SPLIT_DROP)), "Metal2", "Metal4")
+        wire(cell, "Metal4", [db.Point(x, track.center().y), db.Point(x, end.center().y)], um(SPLIT_DROP))
+
+    # RFIN port
+    track = lower.box("RFIN")
+    width = um(PORT_WIDTH)
+    x, y = track.right - um(LANDING), track.center().y
+    stack(cell, square(x, y), "Metal3", "Metal4")
+    wire(cell, "Metal4", [db.Point(x, y), db.Point(right, y)], width)
+    return {"RFIN": ("Metal4", db.Box(right - width, y - width // 2, right, y + width // 2))}
+
+
+def draw_bias(cell, placed, right):
+    upper, bias, resistors = placed["upper"], placed["bias"], placed["bias_resistors"]
+    width = um(BIAS_WIDTH)
+    landing = um(LANDING)
+
+    # IBIAS round the row end
+    start, end = upper.box("IBIAS"), bias.box("IBIAS")
+    first = db.Point(start.right - landing, start.center().y)
+    last = db.Point(end.left + landing, end.center().y)
+    x = (upper.bbox().right + bias.bbox().left) // 2 + um(FRAME)
+    stack(cell, square(first.x, first.y), "Metal3", "Metal4")
+    stack(cell, square(last.x, last.y), "Metal3", "Metal4")
+    wire(cell, "Metal4", [first, db.Point(x, first.y), db.Point(x, last.y), last], width)
+    y = bias.bbox().bottom - um(GAP) - um(PORT_WIDTH) // 2
+    wire(cell, "Metal4", [db.Point(x, first.y), db.Point(x, y), db.Point(right, y)], width)
+    port = db.Box(right - um(PORT_WIDTH), y - width // 2, right, y + width // 2)
+
+    # EB1 and EB2
+    for net, bar in (("EB1", "A1"), ("EB2", "B1")):
+        track, end = bias.box(net), resistors.box(bar)
+        x = end.center().x
+        stack(cell, across(track, x, end.width()), "Metal3", "Metal4")
+        stack(cell, end, "Metal2", "Metal4")
+        wire(cell, "Metal4", [db.Point(x, track.center().y), db.Point(x, end.center().y)], end.width())
+
+    # NB back to QB2
+    bar, track = resistors.box("A2"), bias.box("NB")
+    stack(cell, bar, "Metal2", "Metal4")
+    top = resistors.bbox().top + um(DETOUR)
+    x = resistors.bbox().left - um(DETOUR)
+    stack(cell, square(x, track.center().y), "Metal3", "Metal4")
+    wire(cell, "Metal4", [bar.center(), db.Point(bar.center().x, top), db.Point(x, top),
+                          db.Point(x, track.center().y)], width)
+    return {"IBIAS": ("Metal4", port)}
+
+
+def draw_rf_and_lo(cell, placed, lo_y, left):
+    upper, quad, feed = placed["upper"], placed["quad"], placed["feed"]
+
+    # RFN runs on past its own track to the end of RFP, so the two lines mirror each other
+    bottom = upper.box("RFP").bottom
+    for net in ("RFP", "RFN"):
+        start = quad.box(net)
+        x = start.center().x
+        wire(cell, "Metal4", [db.Point(x, start.center().y), db.Point(x, bottom)], um(RF_WIDTH))
+        stack(cell, across(upper.box(net), x, um(RF_WIDTH)), "Metal3", "Metal4")
+
+    # LOP turns west one pitch lower than LON, which makes up for the longer LON run
+    width = um(LO_WIDTH)
+    ports = {}
+    for net, bar in (("LOP", "A2"), ("LON", "B1")):
+        start = quad.box(net)
+        x, y = start.center().x, lo_y[net]
+        wire(cell, "Metal4", [db.Point(x, start.center().y), db.Point(x, y)], width)
+        stack(cell, square(x, y), "Metal3", "Metal4")
+        wire(cell, "Metal3", [db.Point(x, y), db.Point(left, y)], width)
+        end = feed.box(bar)
+        stack(cell, end, "Metal2", "Metal3")
+        wire(cell, "Metal3", [db.Point(end.center().x, y), end.center()], width)
+        ports[net] = ("Metal3", db.Box(left, y - width // 2, left + um(PORT_WIDTH), y + width // 2))
+
+    # VBQ round the feed pair
+    width = um(BIAS_WIDTH)
+    low, high = feed.box("A1"), feed.box("B2")
+    for bar in (low, high):
+        stack(cell, bar, "Metal2", "Metal4")
+    top = feed.bbox().top + um(DETOUR) // 2
+    x = feed.bbox().left - um(DETOUR)
+    wire(cell, "Metal4", [high.center(), db.Point(high.center().x, top), db.Point(x, top),
+                          db.Point(x, low.center().y), low.center()], width)
+    y = low.center().y
+    wire(cell, "Metal4", [db.Point(x, y), db.Point(left, y)], width)
+    ports["VBQ"] = ("Metal4", db.Box(left, y - width // 2, left + um(PORT_WIDTH), y + width // 2))
+    return ports
+
+
+def draw_if(cell, placed, right):
+    quad, loads = placed["quad"], placed["loads"]
+    width = um(IF_WIDTH)
+    x = quad.bbox().right + um(GAP) // 2
+    ports = {}
+    for net, bar in (("IFP", "A2"), ("IFN", "B1")):
+        start = quad.box(net)
+        y = start.center().y
+        wire(cell, "Metal3", [db.Point(start.center().x, y), db.Point(x, y)], width)
+        stack(cell, square(x, y), "Metal3", "Metal4")
+        wire(cell, "Metal4", [db.Point(x, y), db.Point(right, y)], width)
+        end = loads.box(bar)
+        stack(cell, end, "Metal2", "Metal4")
+        wire(cell, "Metal4", [db.Point(end.center().x, y), end.center()], um(BRANCH_WIDTH))
+        ports[net] = ("Metal4", db.Box(right - um(PORT_WIDTH), y - width // 2, right, y + width // 2))
+    return ports
+
+
+def draw_supplies(cell, placed, left, right):
+    upper, lower, emitters, loads = (placed[name] for name in ("upper", "lower", "emitters", "loads"))
+    resistors = placed["bias_resistors"]
+    frame = um(FRAME)
+
+    # VSS rail
+    bars = emitters.box("A2") + emitters.box("B2")
+    shapes(cell, "Metal3").insert(bars)
+    endcap = um(pdk.via_endcap("Via2"))
+    for name in ("A2", "B2"):
+        bar = emitters.box(name)
+        shapes(cell, "Metal2").insert(bar)
+        via_row(cell, "Via2", bar.enlarged(-endcap, 0))
+    via_stack(cell, bars, "Metal3", "Metal5")
+    vss = db.Box(left, bars.top - um(RAIL), right, bars.top)
+    shapes(cell, "Metal5").insert(vss)
+
+    # VCC rail and load feeds
+    top = max(placed[name].bbox().top for name in placed) + um(RAIL_GAP) + frame
+    vcc = db.Box(left, top, right, top + um(RAIL))
+    shapes(cell, "Metal5").insert(vcc)
+    for name in ("A1", "B2"):
+        bar = loads.box(name)
+        stack(cell, bar, "Metal2", "Metal5")
+        shapes(cell, "Metal5").insert(db.Box(bar.left, bar.bottom, bar.right, vcc.top))
+
+    # Metal1 frame joining the rings
+    west_x = upper.bbox().left - um(FRAME_GAP)
+    west = db.Box(west_x - frame, vss.center().y, west_x, top - frame)
+    east_x = upper.bbox().right + um(FRAME_GAP)
+    east = db.Box(east_x, vss.center().y, east_x + frame, resistors.box("VSS").top)
+    ceiling = db.Box(west.left, top - um(RAIL_GAP), loads.box("VSS").right, top - um(RAIL_GAP) + frame)
+    for box in (west, east, ceiling):
+        shapes(cell, "Metal1").insert(box)
+    for box in (west, east):
+        foot = db.Box(box.left, vss.center().y - frame, box.right, vss.center().y + frame)
+        stack(cell, foot, "Metal1", "Metal5")
+
+    for name in ("upper", "lower", "re1", "feed", "quad"):
+        ring = placed[name].box("VSS")
+        shapes(cell, "Metal1").insert(db.Box(west.left, ring.bottom, ring.right, ring.top))
+    for name in ("bias", "bias_resistors"):
+        ring = placed[name].box("VSS")
+        shapes(cell, "Metal1").insert(db.Box(east.left, ring.bottom, ring.right, ring.top))
+    ring = loads.box("VSS")
+    shapes(cell, "Metal1").insert(db.Box(ring.left, ring.bottom, ring.right, ceiling.top))
+
+    # RB2 to VSS
+    ring = resistors.box("VSS")
+    bar = resistors.box("B2")
+    over = resistors.bbox().top + um(DETOUR) // 2
+    side = resistors.bbox().left - um(DETOUR) // 2
+    wire(cell, "Metal1", [ring.center(), db.Point(side, ring.center().y), db.Point(side, over),
+                          db.Point(bar.center().x, over)], frame)
+    pad = square(bar.center().x, over, FRAME)
+    stack(cell, pad, "Metal1", "Metal2")
+    shapes(cell, "Metal2").insert(db.Box(bar.left, bar.bottom, bar.right, pad.top))
+
+    # emitter pair ring
+    ring = emitters.box("VSS")
+    stack(cell, ring, "Metal1", "Metal5")
+    shapes(cell, "Metal5").insert(db.Box(ring.left, vss.bottom, ring.right, ring.top))
+    return {"VCC": ("Metal5", vcc), "VSS": ("Metal5", vss)}

@@ -1,0 +1,194 @@
+import re
+
+import klayout.db as db
+
+from placemix import netlist, pdk
+from placemix.primitives import guard_ring
+from placemix.primitives.draw import contact_band, label, npn_geometry, tie_dummy, tie_sides, via_row
+
+MAX_DEVICES = 16
+NX_RANGE = (1, 10)
+NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+GROUND = "VSS"
+
+# wiring, um
+TRACK = 1.0
+TRACK_GAP = 0.5
+TRACK_CLEAR = 0.5
+EMITTER_TRACK = 1.2
+EMITTER_GAP = 0.4
+STRAP = 0.8
+TIE_BAR = 0.3
+
+
+def check(nx, order, nets):
+    if isinstance(nx, bool) or not isinstance(nx, int) or not NX_RANGE[0] <= nx <= NX_RANGE[1]:
+        raise ValueError(f"Nx must be a whole number from {NX_RANGE[0]} to {NX_RANGE[1]}, not {nx!r}")
+    if not isinstance(order, str) or set(order) - set("ABD"):
+        raise ValueError(f"the order is a string of A, B and D, not {order!r}")
+    if len(order) > MAX_DEVICES:
+        raise ValueError(f"{len(order)} devices exceed the limit of {MAX_DEVICES}")
+    if len(order) < 4 or order[0] != "D" or order[-1] != "D" or "D" in order[1:-1]:
+        raise ValueError(f"the order {order!r} needs one dummy at each end and none between")
+    if not isinstance(nets, dict) or set(nets) != {"A", "B"}:
+        raise ValueError("nets must give the collector, base and emitter nets of A and of B")
+    for letter in "AB":
+        terminals = nets[letter]
+        if not isinstance(terminals, (tuple, list)) or len(terminals) != 3:
+            raise ValueError(f"nets of {letter} must be (collector, base, emitter), not {terminals!r}")
+        for net in terminals:
+            if not isinstance(net, str) or not NET_NAME.fullmatch(net):
+                raise ValueError(f"{net!r} is not a net name")
+            if net.upper() == GROUND:
+                raise ValueError(f"{GROUND} is the guard ring's net and can't be a terminal of {letter}")
+    emitters = {nets[letter][2] for letter in "AB"}
+    others = {net for letter in "AB" for net in nets[letter][:2]}
+    if emitters & others:
+        raise ValueError(f"an emitter net is also a collector or base net: {', '.join(sorted(emitters & others))}")
+
+
+def ports(nets):
+    found = []
+    for letter in "AB":
+        for net in nets[letter]:
+            if net not in found:
+                found.append(net)
+    return found + [GROUND]
+
+
+def distinct(letters, nets, terminal):
+    found = []
+    for letter in letters:
+        net = nets[letter][terminal]
+        if net not in found:
+            found.append(net)
+    return found
+
+
+def build(layout, name, nx, order, nets):
+    check(nx, order, nets)
+    nets = {letter: tuple(terminals) for letter, terminals in nets.items()}
+    cell = layout.create_cell(name)
+    device = pdk.pcell(layout, "npn13G2", Nx=nx)
+    geometry = npn_geometry(device)
+    outer, hole, ring = geometry["outer"], geometry["hole"], geometry["ring"]
+    pitch = outer.width() - ring
+
+    # one row, ties shared
+    sites = []
+    for column, letter in enumerate(order):
+        trans = db.Trans(column * pitch, 0)
+        cell.insert(db.CellInstArray(device.cell_index(), trans))
+        sites.append((letter, trans))
+
+    # guard ring and inner ties
+    array_outer = db.Box()
+    for letter, trans in sites:
+        array_outer += trans * outer
+    array_hole = array_outer.enlarged(-ring, -ring)
+    guard_ring.draw(cell, array_hole, width=pdk.dbu_to_um(ring), fill_implant=False)
+    ties = db.Region()
+    inner = set()
+    for letter, trans in sites:
+        ties += db.Region(trans * outer) - db.Region(trans * hole)
+        for side in tie_sides(geometry, trans):
+            if array_hole.contains(side.center()):
+                inner.add((side.left, side.bottom, side.right, side.top))
+    metal1 = cell.shapes(pdk.layer(layout, "Metal1"))
+    metal1.insert(ties.merged())
+    for box in sorted(inner):
+        contact_band(cell, db.Box(*box))
+
+    # collector and base tracks
+    track, gap, clear = pdk.um(TRACK), pdk.um(TRACK_GAP), pdk.um(TRACK_CLEAR)
+    above = {}
+    for level, net in enumerate(distinct("AB", nets, 0)):
+        bottom = array_outer.top + clear + level * (track + gap)
+        above[net] = db.Box(array_hole.left, bottom, array_hole.right, bottom + track)
+    below = {}
+    for level, net in enumerate(distinct("AB", nets, 1)):
+        top = array_outer.bottom - clear - level * (track + gap)
+        below[net] = db.Box(array_hole.left, top - track, array_hole.right, top)
+
+    # emitter tracks over the plates
+    plate = geometry["plate"]
+    middle = pdk.snap(plate.center().y)
+    emitter, emitter_gap = pdk.um(EMITTER_TRACK), pdk.um(EMITTER_GAP)
+    active = [trans for letter, trans in sites if letter != "D"]
+    left = (active[0] * hole).left
+    right = (active[-1] * hole).right
+    if nets["A"][2] == nets["B"][2]:
+        half = emitter + emitter_gap // 2
+        emitters = {nets["A"][2]: db.Box(left, middle - half, right, middle + half)}
+    else:
+        emitters = {
+            nets["A"][2]: db.Box(left, middle + emitter_gap // 2, right, middle + emitter_gap // 2 + emitter),
+            nets["B"][2]: db.Box(left, middle - emitter_gap // 2 - emitter, right, middle - emitter_gap // 2),
+        }
+
+    metal2 = cell.shapes(pdk.layer(layout, "Metal2"))
+    metal3 = cell.shapes(pdk.layer(layout, "Metal3"))
+    metal4 = cell.shapes(pdk.layer(layout, "Metal4"))
+    for box in list(above.values()) + list(below.values()) + list(emitters.values()):
+        metal3.insert(box)
+
+    # device stubs
+    # every stub runs out to the farthest track, whichever track it joins, so A and B carry equal metal
+    endcap1 = pdk.um(pdk.via_endcap("Via1"))
+    endcap2 = pdk.um(pdk.via_endcap("Via2"))
+    stub = pdk.um(max(pdk.via_pair_width("Via1"), pdk.via_pair_width("Via2")))
+    centre_x = plate.center().x
+    highest = max(box.top for box in above.values())
+    lowest = min(box.bottom for box in below.values())
+    for letter, trans in sites:
+        if letter == "D":
+            tie_dummy(cell, geometry, trans, array_hole, pdk.um(TIE_BAR))
+            continue
+        collector, base, emitter_net = nets[letter]
+
+        strip = trans * geometry["collector"]
+        target = above[collector]
+        metal2.insert(db.Box(strip.left, strip.bottom, strip.right, highest))
+        via_row(cell, "Via1", strip.enlarged(-endcap1, 0))
+        via_row(cell, "Via2", db.Box(strip.left + endcap2, target.bottom, strip.right - endcap2, target.top))
+
+        strip = trans * geometry["base"]
+        target = below[base]
+        x = (trans * db.Point(centre_x, 0)).x
+        metal2.insert(db.Box(x - stub // 2, lowest, x + stub // 2, strip.top))
+        via_row(cell, "Via1", db.Box(x - stub // 2 + endcap1, strip.bottom, x + stub // 2 - endcap1, strip.top))
+        via_row(cell, "Via2", db.Box(x - stub // 2 + endcap2, target.bottom, x + stub // 2 - endcap2, target.top))
+
+        over = (trans * plate) & emitters[emitter_net]
+        via_row(cell, "Via2", over.enlarged(-endcap2, -endcap2))
+
+    # nets above and below
+    joined = [net for net in above if net in below]
+    strap = pdk.um(STRAP)
+    endcap3 = pdk.um(pdk.via_endcap("Via3"))
+    ends = [sites[0][1] * hole, sites[-1][1] * hole]
+    for net, dummy in zip(joined, ends):
+        x = dummy.center().x
+        box = db.Box(x - strap // 2, below[net].bottom, x + strap // 2, above[net].top)
+        metal4.insert(box)
+        for target in (above[net], below[net]):
+            via_row(cell, "Via3", (box & target).enlarged(-endcap3, -endcap3))
+
+    # pins
+    for net in ports(nets)[:-1]:
+        box = above.get(net) or below.get(net) or emitters[net]
+        label(cell, "Metal3", net, box)
+    ring_pin = db.Box(array_outer.left, array_hole.bottom, array_hole.left, array_hole.bottom + ring)
+    label(cell, "Metal1", GROUND, ring_pin)
+    return cell
+
+
+def schematic(name, nx, order, nets):
+    check(nx, order, nets)
+    devices = []
+    counts = {}
+    for letter in order:
+        counts[letter] = counts.get(letter, 0) + 1
+        terminals = (GROUND, GROUND, GROUND) if letter == "D" else tuple(nets[letter])
+        devices.append((f"{letter}{counts[letter]}",) + terminals)
+    return netlist.render("npn_pair", cell=name, ports=" ".join(ports(nets)), nx=nx, order=order, devices=devices)
