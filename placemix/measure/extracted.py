@@ -32,7 +32,7 @@ def subcircuit(text, name):
 
 def without_capacitance(text, net):
     """The netlist with every capacitor on net, or on a node of it, left out."""
-    node = re.compile(rf"^{re.escape(net)}(\.\w+|$)", re.IGNORECASE)
+    node = re.compile(rf"^{re.escape(net)}(__\w+|\.\w+|$)", re.IGNORECASE)
     kept, dropped = [], 0
     for line in text.splitlines():
         fields = line.split()
@@ -58,7 +58,8 @@ def substitute(block, cells, folder=EXTRACTED, bare=None):
         if [port.upper() for port in ports] != [port.upper() for port in extracted_ports]:
             raise ExtractedError(f"{cell}: extracted ports {' '.join(extracted_ports)} differ from {' '.join(ports)}")
         if bare and bare[0] == cell:
-            extracted, _ = without_capacitance(extracted, bare[1])
+            for net in bare[1:]:
+                extracted, _ = without_capacitance(extracted, net)
         block = block[:start] + extracted.rstrip("\n") + "\n" + block[end:]
     return block
 
@@ -86,8 +87,8 @@ def run(job, netlists, work):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the block's benches with extracted cells in place of schematics")
     parser.add_argument("--cells", nargs="+", required=True)
-    parser.add_argument("--without", nargs=2, metavar=("CELL", "NET"),
-                        help="leave out every capacitor of one net of one extracted cell")
+    parser.add_argument("--without", nargs="+", metavar="CELL NET",
+                        help="leave out every capacitor of these nets of one extracted cell")
     parser.add_argument("--runs", nargs="+", help="bench:corner:mode, the default list when not given")
     parser.add_argument("--schematic", action="store_true", help="run the schematic too")
     parser.add_argument("--work", type=Path, default=Path("build/extracted_block"))
@@ -98,6 +99,8 @@ def main(argv=None):
         runs = RUNS
         if arguments.runs:
             runs = [(bench, corner, int(mode)) for bench, corner, mode in (run.split(":") for run in arguments.runs)]
+        if arguments.without is not None and len(arguments.without) < 2:
+            raise ExtractedError("--without takes a cell and at least one net")
         block = SCHEMATIC.read_text()
         netlists = {"extracted": substitute(block, arguments.cells, bare=arguments.without)}
         views = ["extracted"]
