@@ -51,6 +51,6 @@ longest edge taken as an end or corner  2.0 um
 Results
 -------
 
-``make check`` at commit 4d6b2f1 (run by .ci/run on a clean clone) printed ``layout check PASS: 13 layouts, 123 devices, 2 routes, 0 findings`` for the HBT quad and the twelve primitive cells. The device count is of device shapes, one for each emitter window, gate, resistor body or MIM plate. In the same ``signoff run``, the faults guard_ring_removed (the MOS mirrors drawn without their ring) and shield_removed (the route drawn without one shield line) failed this check with the expected finding, and cut_spacing failed drc.
+``make check`` at commit 4d6b2f1 (run by .ci/run on a clean clone) printed ``layout check PASS: 13 layouts, 123 devices, 2 routes, 0 findings`` for the HBT quad and the twelve primitive cells. At commit 65cba5b, ``make`` printed ``layout check PASS: 15 layouts, 300 devices, 3 routes, 0 findings`` with the mixer core and the LO buffer added, the third route being the LO buffer's QBP and QBN on Metal2 over a Metal1 plane. The device count is of device shapes, one for each emitter window, gate, resistor body or MIM plate. In the same ``signoff run``, the faults guard_ring_removed (the MOS mirrors drawn without their ring) and shield_removed (the route drawn without one shield line) failed this check with the expected finding, and cut_spacing failed drc.
 
 tests/test_layout_check.py holds the limits on hand-drawn cases: a contact gap of 2.0 um passes and 2.01 um fails, a shield gap of 1.0 um passes and 1.01 um fails. tests/test_primitive_check.py plants a removed ring, a cut ring and a renamed ground on copies of six built cells, and a removed shield line and a removed plane on copies of both routes. Each copy fails.

@@ -112,6 +112,10 @@ Layout
 
 The layout is drawn by ``build(layout, record)`` in placemix/blocks/lo_buffer.py. It places four matched groups and one shielded route along a horizontal axis and wires them in the top cell. The signal runs from left to right, and every group is centred on the axis, so the P and N halves of the wiring lie on either side of it. From the left edge the groups are the termination pair, the limiting pair, the load pair and the coupling array, and the route for the quad bases ends on the right edge, where the mixer core is placed. Each group brings its own p+ guard ring. A Metal1 frame on VSS surrounds the cell, and each ring is tied to the frame by a Metal1 strap from its VSS pin, so VSS is one piece in metal.
 
+.. figure:: pictures/lo_buffer.png
+
+   The LO buffer, 73.58 um by 34.08 um, rendered with the kit's layer properties by ``make pictures`` (placemix/picture.py) from build/gds/lo_buffer.gds.
+
 The cell is 73.58 um wide and 34.08 um tall (2507.6 um²). The coupling array takes about half of that area.
 
 .. list-table::

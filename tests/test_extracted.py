@@ -23,12 +23,12 @@ def test_extracted_cell_takes_the_schematic_place(tmp_path):
 
 def test_capacitors_of_one_net_and_its_nodes_go(tmp_path):
     (tmp_path / "core.spice").write_text((CASES / "core_extracted.spice").read_text())
-    text = extracted.substitute(block(), ["core"], tmp_path, bare=("core", "B"))
+    text = extracted.substitute(block(), ["core"], tmp_path, bare=[("core", "B")])
     assert "Cw0 A VSS" in text
     assert "Cw1" not in text and "Cw2" not in text and "Cw3" not in text
     assert "Cw4 BB VSS" in text
     with pytest.raises(ExtractedError):
-        extracted.substitute(block(), ["core"], tmp_path, bare=("core", "OUT"))
+        extracted.substitute(block(), ["core"], tmp_path, bare=[("core", "OUT")])
 
 
 def test_other_port_order_fails(tmp_path):

@@ -45,8 +45,11 @@ def without_capacitance(text, net):
     return "\n".join(kept) + "\n", dropped
 
 
-def substitute(block, cells, folder=EXTRACTED, bare=None):
-    """The block netlist with each cell's schematic replaced by its extracted netlist."""
+def substitute(block, cells, folder=EXTRACTED, bare=()):
+    """The block netlist with each cell's schematic replaced by its extracted netlist.
+
+    bare lists (cell, net, ...) groups whose capacitors are left out.
+    """
     for cell in cells:
         path = Path(folder) / f"{cell}.spice"
         try:
@@ -57,9 +60,10 @@ def substitute(block, cells, folder=EXTRACTED, bare=None):
         _, extracted_ports = subcircuit(extracted, cell)
         if [port.upper() for port in ports] != [port.upper() for port in extracted_ports]:
             raise ExtractedError(f"{cell}: extracted ports {' '.join(extracted_ports)} differ from {' '.join(ports)}")
-        if bare and bare[0] == cell:
-            for net in bare[1:]:
-                extracted, _ = without_capacitance(extracted, net)
+        for group in bare:
+            if group[0] == cell:
+                for net in group[1:]:
+                    extracted, _ = without_capacitance(extracted, net)
         block = block[:start] + extracted.rstrip("\n") + "\n" + block[end:]
     return block
 
@@ -87,10 +91,11 @@ def run(job, netlists, work):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the block's benches with extracted cells in place of schematics")
     parser.add_argument("--cells", nargs="+", required=True)
-    parser.add_argument("--without", nargs="+", metavar="CELL NET",
-                        help="leave out every capacitor of these nets of one extracted cell")
+    parser.add_argument("--without", nargs="+", action="append", default=[], metavar="CELL NET",
+                        help="leave out every capacitor of these nets of one extracted cell (repeatable)")
     parser.add_argument("--runs", nargs="+", help="bench:corner:mode, the default list when not given")
     parser.add_argument("--schematic", action="store_true", help="run the schematic too")
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED, help="folder of the extracted netlists")
     parser.add_argument("--work", type=Path, default=Path("build/extracted_block"))
     parser.add_argument("--jobs", type=int, default=1)
     arguments = parser.parse_args(argv)
@@ -99,10 +104,13 @@ def main(argv=None):
         runs = RUNS
         if arguments.runs:
             runs = [(bench, corner, int(mode)) for bench, corner, mode in (run.split(":") for run in arguments.runs)]
-        if arguments.without is not None and len(arguments.without) < 2:
+        if any(len(group) < 2 for group in arguments.without):
             raise ExtractedError("--without takes a cell and at least one net")
+        unknown = sorted({group[0] for group in arguments.without} - set(arguments.cells))
+        if unknown:
+            raise ExtractedError(f"--without names cells not substituted: {' '.join(unknown)}")
         block = SCHEMATIC.read_text()
-        netlists = {"extracted": substitute(block, arguments.cells, bare=arguments.without)}
+        netlists = {"extracted": substitute(block, arguments.cells, arguments.extracted, arguments.without)}
         views = ["extracted"]
         if arguments.schematic:
             netlists["schematic"] = block
