@@ -224,12 +224,12 @@ At tt in the demanding mode the hand equations give 3.197 mA of core supply, 0.6
 Layout
 ------
 
-The layout is drawn by placemix/blocks/mixer_core.py from the sizing record, and the sizes of its sub-cells are listed by ``mixer_core_cells`` in placemix/cells.py. Every device group is a sub-cell with its own guard ring, and the core joins the sub-cells through their named pins only.
+The layout is drawn by placemix/blocks/mixer_core.py from the sizing record, and the sizes of its sub-cells are listed by ``mixer_core_cells`` in placemix/cells.py. Every device group is a sub-cell with its own guard ring. The core joins the sub-cells through their named pins, and where a branch current needs more vias than a pin offers, it also draws over the plates and resistor pads that the pin serves.
 
 Floorplan
 ~~~~~~~~~
 
-The input stage is a column on a vertical axis through the centre of the two input rows. From the bottom it holds the VSS rail, RE2 and RE3, the row of Q2 and Q3, RE1 and the row of Q1 and Q4. The quad stands over the input rows with the group of its RF and LO pins on the same axis, and RC1 and RC2 lie to its right on the IF lines. RBQ1 and RBQ2 lie under the quad, left of the RF lines and centred between the two LO lines. The translinear stack is placed right of the Q1 and Q4 row, with RB1 and RB2 over QB1 and QB2. The VCC rail runs along the top. The cell is 144.25 um wide and 63.98 um high.
+The input stage is a column on a vertical axis through the centre of the two input rows. From the bottom it holds the VSS rail, RE2 and RE3, the row of Q2 and Q3, RE1 and the row of Q1 and Q4. RE1 and the RE2 and RE3 pair stand 2 um clear of the rows beside them, which leaves room for the via arrays of the emitter landings. The quad stands over the input rows with the group of its RF and LO pins on the same axis, and RC1 and RC2 lie to its right on the IF lines. RBQ1 and RBQ2 lie under the quad, left of the RF lines and centred between the two LO lines. The translinear stack is placed right of the Q1 and Q4 row, with RB1 and RB2 over QB1 and QB2. The VCC rail runs along the top. The cell is 144.25 um wide and 70.62 um high.
 
 .. list-table::
    :header-rows: 1
@@ -275,35 +275,42 @@ The input stage is a column on a vertical axis through the centre of the two inp
      - rppd_pair_bias (rppd_pair)
      - D A B A B D
 
-In the npn rows every dummy has its collector, base and emitter tied to the guard ring. Each net of an npn row has its own Metal3 track. Collectors use tracks above the row, bases use tracks below it, and emitters use tracks over the emitter plates. A net that is both a collector and a base, such as RFIN, is strapped on Metal4 over an end dummy. Every collector and base stub runs out to the farthest track of its side, whichever track it joins, so the two devices of a pair carry the same metal.
+In the npn rows every dummy has its collector, base and emitter tied to the guard ring. Each collector and base net has its own Metal3 track, collectors above the row and bases below it. A net that is both a collector and a base, such as RFIN, is strapped on Metal4 over an end dummy. Every collector and base stub runs out to the farthest track of its side, whichever track it joins, so the two devices of a pair carry the same metal.
+
+Each emitter net covers the whole Metal2 plate of its own devices with Metal3, joined by four rows of Via2, and passes the other net's plates beside them in a track that reaches the outer edge of the ring. A shared emitter, such as the LO buffer's tail, covers the whole row. The emitter fingers of every device are also joined on Metal1, with two columns of Via1 in each gap. The extraction ties every npn of a net to a single emitter finger, and without the join that finger's own eight Via1 carried the whole branch current, about 1.1 ohm.
+
+RE1 is drawn by the core, and its pads reach 2 um outward on Metal1 and Metal2, so that five rows of Via1 meet each one.
 
 Wiring
 ~~~~~~
 
 RFP and RFN run on Metal4 from the quad's pins down to the collector tracks of Q1 and Q4. The RFN line continues past its own track to the end of the RFP line, so the two lines are mirror images about the axis. LOP and LON leave the quad's pins on Metal4, turn west on Metal3 under the RF lines and branch to RBQ1 and RBQ2. LOP turns 1.3 um lower than LON, which makes up for the extra 1.3 um that LON runs west, so both lines have the same length from pin to port. IFP and IFN leave the right end of the quad on Metal3 and run east on Metal4 to the right edge. Each has a branch to its load resistor, and the two branches are equal. VBQ joins both feed resistors round the left of their pair.
 
-The branch currents of the input stage use wider lines, all on Metal4.
+The branch currents of the input stage and of the translinear loop leave each row at its middle and run on wide metal, and every level change on their way is an array of vias. The columns of these arrays are 0.29 um apart. That spacing is needed in arrays of more than three rows (Vn.b1), and it also keeps every column a contact of its own in Magic, which joins a cluster of cuts at minimum space at the cluster's centre only.
 
 .. list-table::
    :header-rows: 1
 
    * - net
      - route
-     - width
-   * - E1, RFIN
-     - one line on the axis through RE1
-     - 2.0 um
+   * - E1
+     - Metal4 over the Q1 track and plates, Metal5 over both emitter tracks of the row, and one drop on the axis as wide as RE1 (5.96 um) on Metal4 and Metal5 across the C3 and IBIAS tracks, onto a landing of Metal2 to Metal5 over RE1's upper pad
+   * - RFIN
+     - RE1's lower pad straight down on Metal4 and Metal5 to the Q2 collector track, with Via3 over the track where they meet
+   * - E2
+     - Metal4 over the Q2 track and plates, Metal5 over both emitter tracks of the row, and a 9.8 um drop on Metal5 over E3 onto the half of the space above the RE2 and RE3 buses that lies over E2's outer end
+   * - E3
+     - Metal4 over the Q3 track and plates, and a drop on Metal4 onto the other half of that space and the end of E3's bus that runs beyond E2's
+   * - EB1, EB2
+     - Metal4 (EB1) and Metal4 and Metal5 (EB2) over the emitter tracks, and straight up onto landings beside RB1's and RB2's pads, EB2 on Metal5 over EB1
    * - C3
-     - two lines, 14 um either side of the axis
-     - 1.5 um each
-   * - E2, E3
-     - one line each, 1.3 um either side of the axis
-     - 1.6 um
+     - two Metal4 lines, 14 um either side of the axis, 1.5 um each
    * - RFP, RFN, IFP, IFN
-     - as the quad's own straps and tracks
-     - 0.8 um
+     - the quad's own straps and tracks, 0.8 um
 
-The VCC and VSS rails are 4 um of Metal5. VCC reaches RC1 and RC2 through two 1.96 um Metal5 drops, and the VSS rail lies directly over the VSS bars of RE2 and RE3, which carry the whole branch current. A 0.6 um Metal1 frame joins every guard ring. It runs down both sides of the Q1 and Q4 row and over the quad, and it is stacked into the VSS rail at both feet.
+The buses of RE2 and RE3 lie 0.21 um apart, under the 0.24 um that wide metal needs (Mn.e), so the wide Metal2 and Metal3 of either net keeps off the stretch where the other bus runs beside its own. A pad of RE2, RE3, RB1 or RB2 that has room beside its bus gets one more row of Via1 over its column, and every pad of RE2 and RE3 on VSS has three rows.
+
+The VCC and VSS rails are 4 um of Metal5. VCC reaches RC1 and RC2 through two 1.96 um Metal5 drops. The VSS rail lies directly over the VSS buses of RE2 and RE3, which carry the whole branch current, and a Metal2 to Metal5 stack joins them. Beside the E2 drop the VSS Metal5 widens up to the Q2 and Q3 row. RB2's VSS end goes up to Metal5 and down a 3 um Metal5 spine on the right edge to the rail. A 0.6 um Metal1 frame joins every guard ring. It runs down both sides of the Q1 and Q4 row and over the quad, and it is stacked into the VSS rail at both feet.
 
 Ports
 ~~~~~
@@ -321,8 +328,8 @@ Ports
      - Metal5
      - bottom rail
    * - RFIN
-     - Metal4
-     - right, at the Q2 and Q3 row
+     - Metal5
+     - inside, on the axis between RE1 and the Q2 and Q3 row, reached from above
    * - LOP, LON
      - Metal3
      - left, under the quad
@@ -336,6 +343,8 @@ Ports
      - Metal4
      - right, under the bias stack
 
+RFIN is placed where the Q2 collectors meet RE1, so that the input route from the block reaches the input junction directly. The extraction takes a port's label as the point where the npn terminals of its net meet. With the port at the right edge, as before, the 85 um from the edge to the junction was counted in series with RE1 alone.
+
 Schematic
 ~~~~~~~~~
 
@@ -344,7 +353,7 @@ The schematic has the structure of the layout. RC1 and RC2, RBQ1 and RBQ2, RE2 a
 Results
 ~~~~~~~
 
-The results below were taken in the working tree on commit 1d2c523 with ``python -m placemix.build --out build mixer_core`` and ``signoff run CONFIG --only drc,lvs,pex``, where CONFIG holds the mixer_core entry of signoff/micromixer.toml alone. ``signoff extract CONFIG mixer_core`` wrote build/extracted/mixer_core.spice.
+The results below were taken in the working tree on commit af4762a with ``python -m placemix.build --out build mixer_core lo_buffer micromixer`` and ``signoff run CONFIG --only drc,lvs,pex``, where CONFIG holds the mixer_core and lo_buffer entries of signoff/micromixer.toml. ``signoff extract CONFIG mixer_core`` wrote build/extracted/mixer_core.spice.
 
 .. list-table::
    :header-rows: 1
@@ -356,9 +365,9 @@ The results below were taken in the working tree on commit 1d2c523 with ``python
    * - lvs
      - 47 devices and 9 ports match
    * - pex
-     - 365.02 fF and 468 resistors of wiring (parasitics "rc")
+     - 498 fF and 518 resistors of wiring (parasitics "rc")
    * - area
-     - 9229.1 um²
+     - 10186.9 um²
    * - layout check (``python -m placemix.checks.layout build/gds/mixer_core.gds``)
      - PASS, 137 devices, 0 findings
 
@@ -373,22 +382,97 @@ Balance is judged on the extracted netlist with ``python -m placemix.checks.bala
      - wire resistance (ohm)
      - difference
    * - IFP / IFN
-     - 17.781 / 17.902
-     - 0.68 %
+     - 17.783 / 17.908
+     - 0.70 %
      - 12.34 / 12.65
      - 2.51 %
    * - RFP / RFN
-     - 61.071 / 61.567
-     - 0.81 %
+     - 69.133 / 66.820
+     - 3.46 %
      - not extracted
      -
    * - LOP / LON
-     - 34.398 / 33.442
-     - 2.86 %
+     - 34.429 / 33.441
+     - 2.95 %
      - 19.19 / 18.73
      - 2.45 %
 
-The quad alone leaves RFN 1.3 fF above RFP (hbt_quad manual), and the whole core 0.50 fF.
+RFP lies next to the Q1 row's E1 track and its straps, and so ends 2.3 fF above RFN.
+
+Branch resistance
+~~~~~~~~~~~~~~~~~
+
+The wire resistance of a branch net is taken from build/extracted/mixer_core.spice as the resistance between the node that holds the net's npn terminals and the resistor terminals of the net, with the halves of a parallel pair together. It includes the resistor's own contact row, which the kit's Magic rules charge at 15 ohm per cut, and the model leaves out 4.5 ohm um / w at each end of an extracted rppd. The earlier layout is that of commit e6c0e81.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - earlier layout (ohm)
+     - this layout (ohm)
+     - of which the contact row
+   * - E1 (to RE1)
+     - 7.57
+     - 1.80
+     - 0.9
+   * - RFIN (to RE1)
+     - 12.74
+     - 1.24
+     - 0.9
+   * - E2 (to RE2)
+     - 11.43
+     - 2.42
+     - 0.9
+   * - E3 (to RE3)
+     - 10.07
+     - 2.29
+     - 0.9
+   * - VSS (to RE2, RE3)
+     - 3.25, 3.24
+     - 1.38, 1.38
+     - 0.9
+   * - EB1 (to RB1)
+     - 50.22
+     - 21.92
+     - 15
+   * - EB2 (to RB2)
+     - 50.55
+     - 22.10
+     - 15
+   * - VSS (to RB2)
+     - 53.57
+     - 22.59
+     - 15
+
+VCC (10.8 ohm to each load), IFP, IFN, LOP and LON are as before. Net of what the model leaves out, the wire adds 4.1 % to the emitter side of the translinear loop (E1, RFIN, E2 and VSS against RE1 and RE2) and 2.6 % to the bias side (EB1, EB2 and VSS against RB1 and RB2), against 34 % and 8.4 % before. Apart from the contact rows, most of what remains on E1, E2 and E3 lies in the device whose emitter finger the extraction takes for the whole net (about 0.3 ohm) and in the run along the row to the axis (about 0.2 ohm).
+
+``python -m placemix.measure.extracted --cells mixer_core --runs twotone:tt:3 --schematic`` puts the extracted core in the block netlist in place of its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - twotone, tt, demanding
+     - gain
+     - IIP3
+     - supply current
+     - S11
+   * - schematic
+     - 3.79 dB
+     - 8.97 dBm
+     - 4.128 mA
+     - -14.13 dB
+   * - extracted core, earlier layout
+     - 1.79 dB
+     - 6.56 dBm
+     - 3.736 mA
+     - -21.3 dB
+   * - extracted core, this layout
+     - 3.53 dB
+     - 7.32 dBm
+     - 4.106 mA
+     - -14.58 dB
+
+The IIP3 stays 1.7 dB under the schematic's. It was 7.69 dBm with the earlier layout's branch wires set to 1 mOhm, so the cause lies outside these wires.
 
 Limits of this view
 -------------------

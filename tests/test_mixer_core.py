@@ -92,6 +92,66 @@ def test_rf_lines_mirror_each_other(built):
     assert (shapes[0].transformed(mirror) ^ shapes[1]).is_empty()
 
 
+def net_at(layout, nets, metal, box):
+    return nets.l2n.probe_net(nets.layers[metal], db.DPoint(box.center().x * layout.dbu, box.center().y * layout.dbu))
+
+
+def own_shapes(layout, top, nets, net, layer):
+    return nets.l2n.shapes_of_net(net, nets.layers[layer], True) & db.Region(top.shapes(pdk.layer(layout, layer)))
+
+
+@pytest.mark.parametrize("cell, name, straps", [
+    ("npn_pair_input", "E1", ["Metal4", "Metal5"]),
+    ("npn_pair_mirror", "E2", ["Metal4", "Metal5"]),
+    ("npn_pair_mirror", "E3", ["Metal4"]),
+])
+def test_emitter_tracks_strapped(built, cell, name, straps):
+    layout, top, nets = built
+    row = instance(top, cell)
+    metal, track = pin(row.cell, name, trans=row.trans)
+    net = net_at(layout, nets, metal, track)
+    for layer in straps:
+        assert (db.Region(track) - own_shapes(layout, top, nets, net, layer)).is_empty()
+
+
+@pytest.mark.parametrize("cell, name", [("npn_pair_input", "E1"), ("npn_pair_mirror", "E2"),
+                                        ("npn_pair_mirror", "E3"), ("npn_pair_mirror", "RFIN")])
+def test_branch_vias_in_arrays(built, cell, name):
+    layout, top, nets = built
+    row = instance(top, cell)
+    metal, track = pin(row.cell, name, trans=row.trans)
+    net = net_at(layout, nets, metal, track)
+    for via in ("Via2", "Via3"):
+        assert own_shapes(layout, top, nets, net, via).count() >= 50
+
+
+def test_rfin_pin_over_junction(built):
+    layout, top, nets = built
+    [(metal, box)] = pins(top)["RFIN"]
+    assert metal == "Metal5"
+    row, resistor = instance(top, "npn_pair_mirror"), instance(top, "rppd_single_emitter")
+    collector = pin(row.cell, "RFIN", trans=row.trans)[1]
+    bar = pin(resistor.cell, "A1", trans=resistor.trans)[1]
+    assert box.left == bar.left and box.right == bar.right
+    assert box.bottom == collector.bottom and box.top < bar.bottom
+
+
+def test_via_array_keeps_columns_apart():
+    layout = pdk.new_layout()
+    cell = layout.create_cell("arrays")
+    mixer_core.via_array(cell, "Via3", db.Box(0, 0, 5000, 3000))
+    cuts = sorted((shape.box for shape in cell.shapes(pdk.layer(layout, "Via3")).each()),
+                  key=lambda box: (box.left, box.bottom))
+    xs = sorted({box.left for box in cuts})
+    ys = sorted({box.bottom for box in cuts})
+    size = pdk.um(pdk.via_size("Via3"))
+    assert len(xs) > 3 and len(ys) > 3
+    assert min(b - a for a, b in zip(xs, xs[1:])) - size >= pdk.um(mixer_core.ARRAY_SPACE)
+    assert min(b - a for a, b in zip(ys, ys[1:])) - size >= pdk.um(pdk.via_space("Via3"))
+    endcap = pdk.um(pdk.via_endcap("Via3"))
+    assert all(db.Box(0, 0, 5000, 3000).enlarged(-endcap, -endcap).contains(box.p1) for box in cuts)
+
+
 def test_layout_check_passes(built):
     layout, top, nets = built
     count, faults = layout_check.guard_faults(layout, top, nets)

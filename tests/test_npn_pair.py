@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from placemix import pdk
@@ -66,6 +67,35 @@ def test_terminals_traced(built):
         assert found == tuple(expected)
     for net in npn_pair.ports(params["nets"]):
         assert nets.pieces(net) == 1
+
+
+def test_emitter_covers_own_plates(built):
+    name, params, layout, top, units = built
+    nets = Nets(layout, top)
+    geometry = npn_geometry(units[0].cell)
+    plate = geometry["plate"]
+    for letter, unit in zip(params["order"], units):
+        if letter == "D":
+            continue
+        for corner in (plate.p1, plate.p2):
+            point = unit.trans * db.Point((corner.x + plate.center().x) // 2, (corner.y + plate.center().y) // 2)
+            assert nets.name_at("Metal3", point) == params["nets"][letter][2]
+        cuts = db.Region(top.shapes(pdk.layer(layout, "Via2"))) & db.Region(unit.trans * plate)
+        assert cuts.count() >= 3 * params["nx"]
+
+
+def test_emitter_fingers_joined(built):
+    name, params, layout, top, units = built
+    nets = Nets(layout, top)
+    fingers = sorted(npn_geometry(units[0].cell)["emitter_strips"], key=lambda box: box.left)
+    for letter, unit in zip(params["order"], units):
+        if letter == "D":
+            continue
+        for first, second in zip(fingers, fingers[1:]):
+            gap = unit.trans * db.Box(first.right, first.bottom, second.left, first.top)
+            assert nets.name_at("Metal1", gap.center()) == params["nets"][letter][2]
+            cuts = db.Region(top.shapes(pdk.layer(layout, "Via1"))) & db.Region(gap)
+            assert cuts.count() >= 4
 
 
 def test_guard_ring(built):

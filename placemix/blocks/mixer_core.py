@@ -4,7 +4,7 @@ import klayout.db as db
 
 from placemix import cells, pdk
 from placemix.primitives import guard_ring, rppd_pair
-from placemix.primitives.draw import label, pin, place, rppd_geometry, via_row, via_stack
+from placemix.primitives.draw import label, pin, place, rppd_geometry, via_row
 
 NAME = "mixer_core"
 PORTS = ["VCC", "VSS", "RFIN", "LOP", "LON", "IFP", "IFN", "IBIAS", "VBQ"]
@@ -21,20 +21,28 @@ LO_PITCH = 1.3
 IF_WIDTH = 0.8
 BRANCH_WIDTH = 1.5
 PORT_WIDTH = 1.5
-EMITTER_DROP = 2.0
-SPLIT_DROP = 1.6
-SPLIT_OFFSET = 1.3
 C3_DROP = 1.5
 C3_OFFSET = 14.0
 BIAS_WIDTH = 0.6
 LANDING = 0.8
 DETOUR = 0.8
 
+# input stage and bias loop, um
+PAD_REACH = 2.0
+LANDING_GAP = 2.0
+WIDE_SPACE = 0.25
+PLANE = 9.8
+ARRAY_SPACE = 0.29
+
 # supplies, um
 RAIL = 4.0
 RAIL_GAP = 1.5
 FRAME = 0.6
 FRAME_GAP = 0.65
+SPINE = 3.0
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
 
 
 def um(value):
@@ -69,11 +77,37 @@ def wire(cell, metal, points, width):
     return length
 
 
+def via_array(cell, name, box, spread=False):
+    """Fill box with one level of vias, inside the endcap enclosure on every side.
+
+    An array of more than three rows keeps its columns ARRAY_SPACE apart (Vn.b1), and so does
+    a spread row. Magic reads each such column as a contact of its own, so the extraction
+    spreads the current over the array instead of joining it at the array's centre.
+    """
+    size = um(pdk.via_size(name))
+    inner = box.enlarged(-um(pdk.via_endcap(name)), -um(pdk.via_endcap(name)))
+    if inner.width() < size or inner.height() < size:
+        return
+    row_pitch = size + um(pdk.via_space(name))
+    rows = (inner.height() - size) // row_pitch + 1
+    column_pitch = size + um(ARRAY_SPACE if spread or rows > 3 else pdk.via_space(name))
+    columns = (inner.width() - size) // column_pitch + 1
+    left = pdk.snap(inner.left + (inner.width() - (columns - 1) * column_pitch - size) // 2)
+    bottom = pdk.snap(inner.bottom + (inner.height() - (rows - 1) * row_pitch - size) // 2)
+    cuts = shapes(cell, name)
+    for row in range(rows):
+        for column in range(columns):
+            x, y = left + column * column_pitch, bottom + row * row_pitch
+            cuts.insert(db.Box(x, y, x + size, y + size))
+
+
 def stack(cell, box, low, high):
-    """Metals low to high over box, joined by every via level between them."""
-    for metal in (low, high):
+    """Metals low to high over box, with a via array at every level between them."""
+    first, last = METALS.index(low), METALS.index(high)
+    for metal in METALS[first:last + 1]:
         shapes(cell, metal).insert(box)
-    via_stack(cell, box, low, high)
+    for cut in CUTS[first:last]:
+        via_array(cell, cut, box)
 
 
 def square(x, y, size=LANDING):
@@ -99,11 +133,17 @@ def single_resistor(layout, name, width, length, bends):
     for trans in sites:
         cell.insert(db.CellInstArray(device.cell_index(), trans))
 
-    bars = [sites[1] * pad for pad in pads]
-    endcap = um(pdk.via_endcap("Via1"))
-    for bar in bars:
-        shapes(cell, "Metal2").insert(bar)
-        via_row(cell, "Via1", bar.enlarged(-endcap, 0))
+    # pads widened outward for more rows of Via1
+    centre = (sites[1] * body).center().y
+    reach = um(PAD_REACH)
+    bars = []
+    for pad in (sites[1] * pad for pad in pads):
+        if pad.center().y < centre:
+            bar = db.Box(pad.left, pad.bottom - reach, pad.right, pad.top)
+        else:
+            bar = db.Box(pad.left, pad.bottom, pad.right, pad.top + reach)
+        stack(cell, bar, "Metal1", "Metal2")
+        bars.append(bar)
 
     hole = cell.bbox().enlarged(um(rppd_pair.RING_MARGIN), um(rppd_pair.RING_MARGIN))
     outer = guard_ring.draw(cell, hole, fill_implant=False)
@@ -162,12 +202,13 @@ def build(layout, record):
     placed["upper"] = upper = place(cell, sub["npn_pair_input"])
     axis = upper.box("RFP").center().x
     child = sub["rppd_single_emitter"]
-    placed["re1"] = re1 = place(cell, child, moved(child, centre_x=axis, top=upper.bbox().bottom - gap))
+    room = um(LANDING_GAP)
+    placed["re1"] = re1 = place(cell, child, moved(child, centre_x=axis, top=upper.bbox().bottom - room))
     child = sub["npn_pair_mirror"]
-    placed["lower"] = lower = place(cell, child, moved(child, left=upper.bbox().left, top=re1.bbox().bottom - gap))
+    placed["lower"] = lower = place(cell, child, moved(child, left=upper.bbox().left, top=re1.bbox().bottom - room))
     child = sub["rppd_pair_emitter"]
     turned = db.Trans(db.Trans.R180, 0, 0)
-    placed["emitters"] = place(cell, child, moved(child, turned, centre_x=axis, top=lower.bbox().bottom - gap))
+    placed["emitters"] = place(cell, child, moved(child, turned, centre_x=axis, top=lower.bbox().bottom - room))
 
     # bias stack beside the input row
     child = sub["npn_pair_bias"]
@@ -202,7 +243,7 @@ def build(layout, record):
     left = upper.bbox().left - um(FRAME_GAP) - um(FRAME) - gap
 
     ports = {}
-    ports.update(draw_input_stage(cell, placed, axis, right))
+    ports.update(draw_input_stage(cell, placed, axis))
     ports.update(draw_bias(cell, placed, right))
     ports.update(draw_rf_and_lo(cell, placed, lo_y, left))
     ports.update(draw_if(cell, placed, right))
@@ -213,14 +254,86 @@ def build(layout, record):
     return cell
 
 
-def draw_input_stage(cell, placed, axis, right):
-    upper, re1, lower, emitters = (placed[name] for name in ("upper", "re1", "lower", "emitters"))
+def resistor_pads(placed):
+    """Metal1 pads of every rppd in a placed resistor cell, in the core frame, as (pad, outward step)."""
+    found = []
+    for instance in placed.cell.each_inst():
+        body, pads = rppd_geometry(instance.cell)
+        trans = placed.trans * instance.trans
+        centre = (trans * body).center().y
+        step = pads[0].height() + um(rppd_pair.TRACK_SPACE)
+        found += [(pad, step if pad.center().y > centre else -step) for pad in (trans * box for box in pads)]
+    return found
 
-    # E1 and RFIN through RE1
-    for track, bar in ((upper.box("E1"), re1.box("A2")), (lower.box("RFIN"), re1.box("A1"))):
-        stack(cell, across(track, axis, um(EMITTER_DROP)), "Metal3", "Metal4")
-        stack(cell, bar, "Metal2", "Metal4")
-        wire(cell, "Metal4", [db.Point(axis, track.center().y), db.Point(axis, bar.center().y)], um(EMITTER_DROP))
+
+def pads_under(pads, bar):
+    """Pads that a bus joins: a bus runs from the outer edge of its first pad to that of its last."""
+    near = um(1.0)
+    return [(pad, step) for pad, step in pads
+            if abs(pad.center().y - bar.center().y) < near and (pad.left == bar.left or pad.right == bar.right)]
+
+
+def via1_row(cell, pad, level):
+    """One more row of Via1 over a pad's column, the given number of bus levels out from the pad."""
+    box, step = pad
+    row = box.moved(0, level * step)
+    endcap = um(pdk.via_endcap("Via1"))
+    via_row(cell, "Via1", row.enlarged(-endcap, 0))
+    shapes(cell, "Metal1").insert(box + row)
+
+
+def plates_of(placed, net):
+    """Where an emitter net of a placed npn pair covers its own plates beside its pin track, as boxes."""
+    layout = placed.cell.layout()
+    track = db.Region(local(placed.cell, net))
+    metal3 = db.Region(placed.cell.shapes(pdk.layer(layout, "Metal3"))).merged()
+    return [placed.trans * polygon.bbox() for polygon in (metal3.interacting(track) - track).each()]
+
+
+def emitter_straps(cell, placed, net, cover=None):
+    """Metal4 over an emitter net's track and plates, and Metal5 over cover when given, with via arrays.
+
+    Arrays on a plate stop short of the track, so that they keep clear of the track's own.
+    """
+    track = placed.box(net)
+    seam = um(ARRAY_SPACE) + um(pdk.via_size("Via3"))
+    boxes = [(track, track)]
+    for plate in plates_of(placed, net):
+        if plate.top <= track.bottom:
+            boxes.append((plate, db.Box(plate.left, plate.bottom, plate.right, plate.top - seam)))
+        else:
+            boxes.append((plate, db.Box(plate.left, plate.bottom + seam, plate.right, plate.top)))
+    for box, cuts in boxes:
+        shapes(cell, "Metal4").insert(box)
+        via_array(cell, "Via3", cuts)
+        if cover:
+            via_array(cell, "Via4", cuts)
+    if cover:
+        shapes(cell, "Metal5").insert(cover)
+
+
+def draw_input_stage(cell, placed, axis):
+    upper, re1, lower, emitters = (placed[name] for name in ("upper", "re1", "lower", "emitters"))
+    space = um(WIDE_SPACE)
+
+    # E1 straps and drop onto RE1
+    track = upper.box("E1")
+    emitter_straps(cell, upper, "E1", track + upper.box("C3"))
+    bar = re1.box("A2")
+    landing = db.Box(bar.left, bar.bottom, bar.right, upper.box("IBIAS").bottom - space)
+    stack(cell, landing, "Metal2", "Metal5")
+    drop = db.Box(bar.left, landing.top, bar.right, track.bottom)
+    stack(cell, drop, "Metal4", "Metal5")
+
+    # RFIN junction under RE1
+    bar = re1.box("A1")
+    landing = db.Box(bar.left, lower.bbox().top + space, bar.right, bar.top)
+    stack(cell, landing, "Metal2", "Metal5")
+    collector = lower.box("RFIN")
+    junction = db.Box(bar.left, collector.bottom, bar.right, landing.bottom)
+    for metal in ("Metal4", "Metal5"):
+        shapes(cell, metal).insert(junction)
+    via_array(cell, "Via3", db.Box(bar.left, collector.bottom, bar.right, collector.top))
 
     # C3 between the rows
     top, bottom = upper.box("C3"), lower.box("C3")
@@ -230,21 +343,45 @@ def draw_input_stage(cell, placed, axis, right):
         stack(cell, across(bottom, x, um(C3_DROP)), "Metal3", "Metal4")
         wire(cell, "Metal4", [db.Point(x, bottom.center().y), db.Point(x, top.center().y)], um(C3_DROP))
 
-    # E2 and E3 to RE2 and RE3
-    for net, bar, side in (("E2", "A1", 1), ("E3", "B1", -1)):
-        x = axis + side * um(SPLIT_OFFSET)
-        track, end = lower.box(net), emitters.box(bar)
-        stack(cell, across(track, x, um(SPLIT_DROP)), "Metal3", "Metal4")
-        stack(cell, across(end, x, um(SPLIT_DROP)), "Metal2", "Metal4")
-        wire(cell, "Metal4", [db.Point(x, track.center().y), db.Point(x, end.center().y)], um(SPLIT_DROP))
+    # E2 and E3 onto RE2 and RE3, E2 on Metal5 over E3
+    # The two buses lie 0.21 um apart, under the wide-metal space, so wide metal of either net
+    # keeps off the stretch where the other bus runs beside its own. Above the buses E3 takes
+    # the half over its outer end and E2 the other.
+    inner, outer = emitters.box("A1"), emitters.box("B1")
+    pads = resistor_pads(emitters)
+    ceiling = lower.bbox().bottom - space
+    split = pdk.snap((inner.left + outer.right) // 2)
 
-    # RFIN port
-    track = lower.box("RFIN")
-    width = um(PORT_WIDTH)
-    x, y = track.right - um(LANDING), track.center().y
-    stack(cell, square(x, y), "Metal3", "Metal4")
-    wire(cell, "Metal4", [db.Point(x, y), db.Point(right, y)], width)
-    return {"RFIN": ("Metal4", db.Box(right - width, y - width // 2, right, y + width // 2))}
+    track = lower.box("E3")
+    emitter_straps(cell, lower, "E3")
+    side = db.Box(outer.left, inner.bottom, inner.left - space, ceiling)
+    stack(cell, side, "Metal2", "Metal3")
+    body = db.Box(outer.left, inner.top + space, split, ceiling)
+    stack(cell, body, "Metal3", "Metal4")
+    via_array(cell, "Via2", db.Box(inner.left, outer.bottom, split - space, outer.top), spread=True)
+    shapes(cell, "Metal4").insert(db.Box(outer.left, ceiling, split, track.bottom))
+    for pad in pads_under(pads, outer):
+        if pad[0].right <= side.right:
+            via1_row(cell, pad, 0)
+
+    track = lower.box("E2")
+    emitter_straps(cell, lower, "E2", track + lower.box("E3"))
+    side = db.Box(outer.right + space, inner.bottom, inner.right, ceiling)
+    shapes(cell, "Metal2").insert(side)
+    body = db.Box(split + space, inner.bottom, inner.right, ceiling)
+    stack(cell, body, "Metal3", "Metal5")
+    shapes(cell, "Metal3").insert(inner)
+    via_array(cell, "Via2", db.Box(inner.left, inner.bottom, outer.right, inner.top), spread=True)
+    via_array(cell, "Via2", db.Box(side.left, outer.top + space, side.right, ceiling))
+    # under 10 um wide, so that the neighbours need only the wide-metal space (Mn.f)
+    drop = db.Box(max(outer.left, inner.right - um(PLANE)), inner.bottom, inner.right, track.bottom)
+    shapes(cell, "Metal5").insert(drop)
+    for pad in pads_under(pads, inner):
+        if pad[0].left >= side.left:
+            via1_row(cell, pad, 1)
+
+    # The input route reaches RFIN from above at the junction, so none of it lies in series with RE1.
+    return {"RFIN": ("Metal5", junction)}
 
 
 def draw_bias(cell, placed, right):
@@ -264,22 +401,35 @@ def draw_bias(cell, placed, right):
     wire(cell, "Metal4", [db.Point(x, first.y), db.Point(x, y), db.Point(right, y)], width)
     port = db.Box(right - um(PORT_WIDTH), y - width // 2, right, y + width // 2)
 
-    # EB1 and EB2
-    for net, bar in (("EB1", "A1"), ("EB2", "B1")):
-        track, end = bias.box(net), resistors.box(bar)
-        x = end.center().x
-        stack(cell, across(track, x, end.width()), "Metal3", "Metal4")
-        stack(cell, end, "Metal2", "Metal4")
-        wire(cell, "Metal4", [db.Point(x, track.center().y), db.Point(x, end.center().y)], end.width())
+    # EB1 and EB2 up to RB1 and RB2
+    space = um(WIDE_SPACE)
+    pads = resistor_pads(resistors)
+    inner, outer = resistors.box("A1"), resistors.box("B1")
+    floor = bias.bbox().top + space
+    corner = db.Point(resistors.bbox().left - um(DETOUR), bias.box("NB").center().y)
+
+    track = bias.box("EB1")
+    stack(cell, track, "Metal3", "Metal4")
+    landing = db.Box(corner.x + um(LANDING) // 2 + space, floor, outer.left - space, inner.top)
+    stack(cell, landing, "Metal2", "Metal4")
+    shapes(cell, "Metal4").insert(db.Box(landing.left, track.top, landing.right, floor))
+    for pad in pads_under(pads, inner):
+        via1_row(cell, pad, 1)
+
+    track = bias.box("EB2")
+    stack(cell, track, "Metal3", "Metal5")
+    landing = db.Box(outer.left, floor, track.right, inner.top)
+    stack(cell, landing, "Metal2", "Metal5")
+    shapes(cell, "Metal5").insert(db.Box(landing.left, track.top, landing.right, floor))
+    for pad in pads_under(pads, outer):
+        via1_row(cell, pad, 0)
 
     # NB back to QB2
-    bar, track = resistors.box("A2"), bias.box("NB")
+    bar = resistors.box("A2")
     stack(cell, bar, "Metal2", "Metal4")
     top = resistors.bbox().top + um(DETOUR)
-    x = resistors.bbox().left - um(DETOUR)
-    stack(cell, square(x, track.center().y), "Metal3", "Metal4")
-    wire(cell, "Metal4", [bar.center(), db.Point(bar.center().x, top), db.Point(x, top),
-                          db.Point(x, track.center().y)], width)
+    stack(cell, square(corner.x, corner.y), "Metal3", "Metal4")
+    wire(cell, "Metal4", [bar.center(), db.Point(bar.center().x, top), db.Point(corner.x, top), corner], width)
     return {"IBIAS": ("Metal4", port)}
 
 
@@ -346,17 +496,33 @@ def draw_supplies(cell, placed, left, right):
     resistors = placed["bias_resistors"]
     frame = um(FRAME)
 
-    # VSS rail
-    bars = emitters.box("A2") + emitters.box("B2")
-    shapes(cell, "Metal3").insert(bars)
-    endcap = um(pdk.via_endcap("Via2"))
-    for name in ("A2", "B2"):
-        bar = emitters.box(name)
-        shapes(cell, "Metal2").insert(bar)
-        via_row(cell, "Via2", bar.enlarged(-endcap, 0))
-    via_stack(cell, bars, "Metal3", "Metal5")
+    # VSS rail over RE2 and RE3
+    space = um(WIDE_SPACE)
+    outer, inner = emitters.box("A2"), emitters.box("B2")
+    bars = outer + inner
     vss = db.Box(left, bars.top - um(RAIL), right, bars.top)
     shapes(cell, "Metal5").insert(vss)
+    pads = resistor_pads(emitters)
+    step = abs(pads[0][1])
+    stack(cell, db.Box(bars.left, vss.bottom, bars.right, bars.top + step), "Metal2", "Metal5")
+    for pad in pads_under(pads, outer):
+        for level in (-1, 0):
+            via1_row(cell, pad, level)
+    for pad in pads_under(pads, inner):
+        for level in (-1, 1):
+            via1_row(cell, pad, level)
+    ceiling = lower.bbox().bottom - space
+    shapes(cell, "Metal5").insert(db.Box(left, vss.top, emitters.box("B1").left - space, ceiling))
+    shapes(cell, "Metal5").insert(db.Box(emitters.box("A1").right + space, vss.top, right, ceiling))
+
+    # RB2 down the east edge to the rail
+    bar = resistors.box("B2")
+    landing = db.Box(bar.left, bar.bottom, resistors.bbox().right, resistors.bbox().top)
+    stack(cell, landing, "Metal2", "Metal5")
+    for pad in pads_under(resistor_pads(resistors), bar):
+        via1_row(cell, pad, 1)
+    shapes(cell, "Metal5").insert(db.Box(landing.left, landing.bottom, right, landing.top))
+    shapes(cell, "Metal5").insert(db.Box(right - um(SPINE), vss.bottom, right, landing.top))
 
     # VCC rail and load feeds
     top = max(placed[name].bbox().top for name in placed) + um(RAIL_GAP) + frame
@@ -387,17 +553,6 @@ def draw_supplies(cell, placed, left, right):
         shapes(cell, "Metal1").insert(db.Box(east.left, ring.bottom, ring.right, ring.top))
     ring = loads.box("VSS")
     shapes(cell, "Metal1").insert(db.Box(ring.left, ring.bottom, ring.right, ceiling.top))
-
-    # RB2 to VSS
-    ring = resistors.box("VSS")
-    bar = resistors.box("B2")
-    over = resistors.bbox().top + um(DETOUR) // 2
-    side = resistors.bbox().left - um(DETOUR) // 2
-    wire(cell, "Metal1", [ring.center(), db.Point(side, ring.center().y), db.Point(side, over),
-                          db.Point(bar.center().x, over)], frame)
-    pad = square(bar.center().x, over, FRAME)
-    stack(cell, pad, "Metal1", "Metal2")
-    shapes(cell, "Metal2").insert(db.Box(bar.left, bar.bottom, bar.right, pad.top))
 
     # emitter pair ring
     ring = emitters.box("VSS")

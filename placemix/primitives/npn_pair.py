@@ -15,10 +15,12 @@ GROUND = "VSS"
 TRACK = 1.0
 TRACK_GAP = 0.5
 TRACK_CLEAR = 0.5
-EMITTER_TRACK = 1.2
-EMITTER_GAP = 0.4
+EMITTER_SPACE = 0.25
 STRAP = 0.8
 TIE_BAR = 0.3
+# Magic reads cuts at the minimum space as one contact and joins the metals at its centre only.
+# Columns this far apart stay contacts of their own, so the extraction feeds a plate along its length.
+SPACED_CUTS = 0.29
 
 
 def check(nx, order, nets):
@@ -63,6 +65,41 @@ def distinct(letters, nets, terminal):
         if net not in found:
             found.append(net)
     return found
+
+
+def plate_cuts(cell, box):
+    """Via2 over an emitter plate, rows at the minimum pitch and columns SPACED_CUTS apart."""
+    size = pdk.um(pdk.via_size("Via2"))
+    rows = (box.height() - size) // (size + pdk.um(pdk.via_space("Via2"))) + 1
+    pitch = size + pdk.um(SPACED_CUTS)
+    columns = (box.width() - size) // pitch + 1
+    left = pdk.snap(box.left + (box.width() - (columns - 1) * pitch - size) // 2)
+    row_pitch = size + pdk.um(pdk.via_space("Via2"))
+    bottom = pdk.snap(box.center().y - ((rows - 1) * row_pitch + size) // 2)
+    shapes = cell.shapes(pdk.layer(cell.layout(), "Via2"))
+    for row in range(rows):
+        for column in range(columns):
+            x, y = left + column * pitch, bottom + row * row_pitch
+            shapes.insert(db.Box(x, y, x + size, y + size))
+
+
+def join_fingers(cell, geometry, trans):
+    """Metal1 across the gaps between a device's emitter fingers, with two columns of Via1 in each.
+
+    The extraction ties every npn of a net to one emitter finger. Joined, that finger's current
+    spreads over the whole device as it does in silicon, instead of through its own Via1 alone.
+    """
+    metal1 = cell.shapes(pdk.layer(cell.layout(), "Metal1"))
+    size = pdk.um(pdk.via_size("Via1"))
+    endcap = pdk.um(pdk.via_endcap("Via1"))
+    pair = 2 * size + pdk.um(pdk.via_space("Via1"))
+    fingers = sorted((trans * box for box in geometry["emitter_strips"]), key=lambda box: box.left)
+    for first, second in zip(fingers, fingers[1:]):
+        gap = db.Box(first.right, first.bottom, second.left, first.top)
+        metal1.insert(gap)
+        left = pdk.snap(gap.center().x - pair // 2)
+        for x in (left, left + pair - size):
+            via_row(cell, "Via1", db.Box(x, gap.bottom + endcap, x + size, gap.top - endcap), horizontal=False)
 
 
 def build(layout, name, nx, order, nets):
@@ -110,27 +147,37 @@ def build(layout, name, nx, order, nets):
         top = array_outer.bottom - clear - level * (track + gap)
         below[net] = db.Box(array_hole.left, top - track, array_hole.right, top)
 
-    # emitter tracks over the plates
+    # emitter tracks
+    # Each net covers the whole plate of its own devices and passes the other net's plates
+    # beside them, out to the ring's outer edge on both sides.
     plate = geometry["plate"]
     middle = pdk.snap(plate.center().y)
-    emitter, emitter_gap = pdk.um(EMITTER_TRACK), pdk.um(EMITTER_GAP)
-    active = [trans for letter, trans in sites if letter != "D"]
-    left = (active[0] * hole).left
-    right = (active[-1] * hole).right
+    reach = min(array_outer.top - middle, middle - array_outer.bottom)
+    space = pdk.um(EMITTER_SPACE)
+    active = [(letter, trans) for letter, trans in sites if letter != "D"]
+    left = (active[0][1] * hole).left
+    right = (active[-1][1] * hole).right
     if nets["A"][2] == nets["B"][2]:
-        half = emitter + emitter_gap // 2
-        emitters = {nets["A"][2]: db.Box(left, middle - half, right, middle + half)}
+        emitters = {nets["A"][2]: db.Box(left, middle - reach, right, middle + reach)}
     else:
         emitters = {
-            nets["A"][2]: db.Box(left, middle + emitter_gap // 2, right, middle + emitter_gap // 2 + emitter),
-            nets["B"][2]: db.Box(left, middle - emitter_gap // 2 - emitter, right, middle - emitter_gap // 2),
+            nets["A"][2]: db.Box(left, plate.top + space, right, middle + reach),
+            nets["B"][2]: db.Box(left, middle - reach, right, plate.bottom - space),
         }
+    tracks = {net: db.Region(box) for net, box in emitters.items()}
+    for letter, trans in active:
+        net = nets[letter][2]
+        own = trans * plate
+        tracks[net].insert(db.Box(own.left, min(own.bottom, emitters[net].bottom), own.right,
+                                  max(own.top, emitters[net].top)))
 
     metal2 = cell.shapes(pdk.layer(layout, "Metal2"))
     metal3 = cell.shapes(pdk.layer(layout, "Metal3"))
     metal4 = cell.shapes(pdk.layer(layout, "Metal4"))
-    for box in list(above.values()) + list(below.values()) + list(emitters.values()):
+    for box in list(above.values()) + list(below.values()):
         metal3.insert(box)
+    for region in tracks.values():
+        metal3.insert(region.merged())
 
     # device stubs
     # every stub runs out to the farthest track, whichever track it joins, so A and B carry equal metal
@@ -144,7 +191,7 @@ def build(layout, name, nx, order, nets):
         if letter == "D":
             tie_dummy(cell, geometry, trans, array_hole, pdk.um(TIE_BAR))
             continue
-        collector, base, emitter_net = nets[letter]
+        collector, base = nets[letter][:2]
 
         strip = trans * geometry["collector"]
         target = above[collector]
@@ -159,8 +206,8 @@ def build(layout, name, nx, order, nets):
         via_row(cell, "Via1", db.Box(x - stub // 2 + endcap1, strip.bottom, x + stub // 2 - endcap1, strip.top))
         via_row(cell, "Via2", db.Box(x - stub // 2 + endcap2, target.bottom, x + stub // 2 - endcap2, target.top))
 
-        over = (trans * plate) & emitters[emitter_net]
-        via_row(cell, "Via2", over.enlarged(-endcap2, -endcap2))
+        plate_cuts(cell, (trans * plate).enlarged(-endcap2, -endcap2))
+        join_fingers(cell, geometry, trans)
 
     # nets above and below
     joined = [net for net in above if net in below]
