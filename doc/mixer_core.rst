@@ -229,7 +229,7 @@ The layout is drawn by placemix/blocks/mixer_core.py from the sizing record, and
 Floorplan
 ~~~~~~~~~
 
-The input stage is a column on a vertical axis through the centre of the two input rows. From the bottom it holds the VSS rail, RE2 and RE3, the row of Q2 and Q3, RE1 and the row of Q1 and Q4. RE1 and the RE2 and RE3 pair stand 2 um clear of the rows beside them, which leaves room for the via arrays of the emitter landings. The quad stands over the input rows with the group of its RF and LO pins on the same axis, and RC1 and RC2 lie to its right on the IF lines. RBQ1 and RBQ2 lie under the quad, left of the RF lines and centred between the two LO lines. The translinear stack is placed right of the Q1 and Q4 row, with RB1 and RB2 over QB1 and QB2. The VCC rail runs along the top. The cell is 144.25 um wide and 70.62 um high.
+The input stage is a column on a vertical axis through the centre of the two input rows. From the bottom it holds the VSS rail, RE2 and RE3, the row of Q2 and Q3, RE1 and the row of Q1 and Q4. RE1 and the RE2 and RE3 pair stand 2 um clear of the rows beside them, which leaves room for the via arrays of the emitter landings. The quad stands over the input rows with the group of its RF and LO pins on the same axis, and RC1 and RC2 lie to its right on the IF lines. RBQ1 and RBQ2 lie under the quad, left of the RF lines and centred between the two LO lines. The translinear stack is placed right of the Q1 and Q4 row, with RB1 and RB2 over QB1 and QB2. The VCC rail runs along the top. The cell is 144.25 um wide and 73.22 um high.
 
 .. list-table::
    :header-rows: 1
@@ -275,9 +275,33 @@ The input stage is a column on a vertical axis through the centre of the two inp
      - rppd_pair_bias (rppd_pair)
      - D A B A B D
 
-In the npn rows every dummy has its collector, base and emitter tied to the guard ring. Each collector and base net has its own Metal3 track, collectors above the row and bases below it. A net that is both a collector and a base, such as RFIN, is strapped on Metal4 over an end dummy. Every collector and base stub runs out to the farthest track of its side, whichever track it joins, so the two devices of a pair carry the same metal.
+In the npn rows every dummy has its collector, base and emitter tied to the guard ring. Each collector and base net has its own Metal3 track, collectors above the row and bases below it. The tracks run the length of the guard ring, except in the Q1 and Q4 row (below). A net that is both a collector and a base, such as RFIN, is strapped on Metal4 over an end dummy. Every collector and base stub runs out to the farthest track of its side, whichever track it joins, so the two devices of a pair carry the same metal.
 
 Each emitter net covers the whole Metal2 plate of its own devices with Metal3, joined by four rows of Via2, and passes the other net's plates beside them in a track that reaches the outer edge of the ring. A shared emitter, such as the LO buffer's tail, covers the whole row. The emitter fingers of every device are also joined on Metal1, with two columns of Via1 in each gap. The extraction ties every npn of a net to a single emitter finger, and without the join that finger's own eight Via1 carried the whole branch current, about 1.1 ohm.
+
+The collectors of Q1 and Q4 carry RFP and RFN, where capacitance costs linearity, so that row is drawn with less metal on them. Metal2 covers each collector strip for its Via1 row, and one narrow riser leaves the middle of the strip for the farther track. The tracks end at the outer risers instead of running over the dummies. Every riser still crosses the E1 track, because the collector strip lies under it. A riser carries at most 0.9 mA and a track 1.8 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - collector wiring of Q1 and Q4
+     - commit 11a51e7
+     - this layout
+   * - stub or riser on Metal2
+     - 14.8 um, the strip's width
+     - 1 um
+   * - track width
+     - 1 um
+     - 0.8 um
+   * - space between the tracks
+     - 0.5 um
+     - 2 um
+   * - space to the guard ring
+     - 0.5 um
+     - 2 um
+   * - track length
+     - 112 um
+     - 57.25 um
 
 RE1 is drawn by the core, and its pads reach 2 um outward on Metal1 and Metal2, so that five rows of Via1 meet each one.
 
@@ -353,7 +377,7 @@ The schematic has the structure of the layout. RC1 and RC2, RBQ1 and RBQ2, RE2 a
 Results
 ~~~~~~~
 
-The results below were taken in the working tree on commit af4762a with ``python -m placemix.build --out build mixer_core lo_buffer micromixer`` and ``signoff run CONFIG --only drc,lvs,pex``, where CONFIG holds the mixer_core and lo_buffer entries of signoff/micromixer.toml. ``signoff extract CONFIG mixer_core`` wrote build/extracted/mixer_core.spice.
+The results below were taken in the working tree on commit 11a51e7 with this change, using ``python -m placemix.build --out build mixer_core lo_buffer micromixer`` and ``signoff run CONFIG --only drc,lvs,pex``, where CONFIG holds the mixer_core and lo_buffer entries of signoff/micromixer.toml. ``signoff extract CONFIG mixer_core lo_buffer`` wrote build/extracted/mixer_core.spice.
 
 .. list-table::
    :header-rows: 1
@@ -365,9 +389,9 @@ The results below were taken in the working tree on commit af4762a with ``python
    * - lvs
      - 47 devices and 9 ports match
    * - pex
-     - 498 fF and 518 resistors of wiring (parasitics "rc")
+     - 469 fF and 522 resistors of wiring (parasitics "rc")
    * - area
-     - 10186.9 um²
+     - 10562.0 um²
    * - layout check (``python -m placemix.checks.layout build/gds/mixer_core.gds``)
      - PASS, 137 devices, 0 findings
 
@@ -382,27 +406,83 @@ Balance is judged on the extracted netlist with ``python -m placemix.checks.bala
      - wire resistance (ohm)
      - difference
    * - IFP / IFN
-     - 17.783 / 17.908
-     - 0.70 %
+     - 17.760 / 17.899
+     - 0.78 %
      - 12.34 / 12.65
      - 2.51 %
    * - RFP / RFN
-     - 69.133 / 66.820
-     - 3.46 %
+     - 44.183 / 43.719
+     - 1.06 %
      - not extracted
      -
    * - LOP / LON
-     - 34.429 / 33.441
-     - 2.95 %
+     - 34.546 / 33.428
+     - 3.35 %
      - 19.19 / 18.73
      - 2.45 %
 
-RFP lies next to the Q1 row's E1 track and its straps, and so ends 2.3 fF above RFN.
+RFP ends 0.46 fF above RFN, all of it in the coupling to E1 and C3 at the devices.
+
+RF capacitance
+~~~~~~~~~~~~~~
+
+The capacitance at the quad's emitters adds to the switching pair's common emitter and costs IIP3 during the LO transitions. The table sums the capacitors of build/extracted/mixer_core.spice between each pair of nets, with the pieces of a net merged, and the earlier layout is that of commit 11a51e7. The quad alone (build/extracted/hbt_quad.spice) holds 21.2 fF of each, 8.8 fF of it between RFP and RFN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - coupled to
+     - RFP, earlier layout (fF)
+     - RFP, this layout (fF)
+     - RFN, earlier layout (fF)
+     - RFN, this layout (fF)
+   * - RFN or RFP
+     - 24.77
+     - 10.98
+     - 24.77
+     - 10.98
+   * - E1
+     - 19.96
+     - 13.50
+     - 6.46
+     - 2.67
+   * - C3
+     - 0
+     - 0
+     - 9.53
+     - 9.53
+   * - VSS
+     - 14.13
+     - 9.77
+     - 15.31
+     - 10.41
+   * - LOP and LON
+     - 7.26
+     - 7.24
+     - 7.61
+     - 7.25
+   * - IFP and IFN
+     - 2.57
+     - 2.57
+     - 2.68
+     - 2.68
+   * - IBIAS, VBQ, VCC and others
+     - 0.44
+     - 0.12
+     - 0.46
+     - 0.20
+   * - total
+     - 69.13
+     - 44.18
+     - 66.82
+     - 43.72
+
+Most of what the core adds lies in the devices. Each collector strip of Q1 and Q4 runs 0.25 um from its own emitter plate and the joined emitter fingers, which gives about 9.5 fF to E1 (Q1) or C3 (Q4), and it lies under the E1 track, which gives about 2.7 fF to E1. Neither can be moved without the emitter metal that holds E1's wire resistance down. Taking the Metal2 off the strips saves only 1.5 fF, and the strip's Metal1 would then carry the collector current, so it is kept. Spaces larger than 2 um add more riser length than they remove coupling. With 4 um between the tracks and 4 um to the ring, RFP and RFN had 44.45 fF and 44.24 fF.
 
 Branch resistance
 ~~~~~~~~~~~~~~~~~
 
-The wire resistance of a branch net is taken from build/extracted/mixer_core.spice as the resistance between the node that holds the net's npn terminals and the resistor terminals of the net, with the halves of a parallel pair together. It includes the resistor's own contact row, which the kit's Magic rules charge at 15 ohm per cut, and the model leaves out 4.5 ohm um / w at each end of an extracted rppd. The earlier layout is that of commit e6c0e81.
+The wire resistance of a branch net is taken from build/extracted/mixer_core.spice as the resistance between the node that holds the net's npn terminals and the resistor terminals of the net, with the halves of a parallel pair together. The figures were measured again with the RF collector change and are the same to 0.01 ohm. It includes the resistor's own contact row, which the kit's Magic rules charge at 15 ohm per cut, and the model leaves out 4.5 ohm um / w at each end of an extracted rppd. The earlier layout is that of commit e6c0e81.
 
 .. list-table::
    :header-rows: 1
@@ -466,13 +546,18 @@ VCC (10.8 ohm to each load), IFP, IFN, LOP and LON are as before. Net of what th
      - 6.56 dBm
      - 3.736 mA
      - -21.3 dB
-   * - extracted core, this layout
+   * - extracted core, commit 11a51e7
      - 3.53 dB
      - 7.32 dBm
      - 4.106 mA
      - -14.58 dB
+   * - extracted core, RF collectors narrowed and spaced
+     - 3.55 dB
+     - 7.65 dBm
+     - 4.106 mA
+     - -14.58 dB
 
-The IIP3 stays 1.7 dB under the schematic's. It was 7.69 dBm with the earlier layout's branch wires set to 1 mOhm, so the cause lies outside these wires.
+The last row was run with ``python -m placemix.measure.extracted --cells mixer_core --runs twotone:tt:3`` on build/extracted from this layout, which takes 43 s to 50 s. The IIP3 stays 1.3 dB under the schematic's. With the capacitors of RFP and RFN left out of the netlist of commit 11a51e7 (``--without mixer_core RFP RFN``) it was 8.16 dBm, and without those of E1, E2, E3, RFIN and C3 it was 8.05 dBm, so the rest lies mostly in the quad's own 21 fF and at the input stage's emitters.
 
 Limits of this view
 -------------------

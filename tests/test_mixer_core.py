@@ -136,6 +136,20 @@ def test_rfin_pin_over_junction(built):
     assert box.bottom == collector.bottom and box.top < bar.bottom
 
 
+def test_rf_tracks_apart_and_clear_of_e1(built):
+    layout, top, nets = built
+    row = instance(top, "npn_pair_input")
+    low = pin(row.cell, "RFP", trans=row.trans)[1]
+    high = pin(row.cell, "RFN", trans=row.trans)[1]
+    assert high.bottom - low.top >= pdk.um(mixer_core.RF_TRACK_GAP)
+    assert low.height() == high.height() == pdk.um(mixer_core.RF_TRACK)
+    metal, track = pin(row.cell, "E1", trans=row.trans)
+    e1 = net_at(layout, nets, metal, track)
+    keep_out = db.Region((low + high).enlarged(0, pdk.um(1.5)))
+    for layer in ("Metal3", "Metal4", "Metal5"):
+        assert (nets.l2n.shapes_of_net(e1, nets.layers[layer], True) & keep_out).is_empty()
+
+
 def test_via_array_keeps_columns_apart():
     layout = pdk.new_layout()
     cell = layout.create_cell("arrays")

@@ -140,3 +140,45 @@ def test_bad_parameters(nx, order, nets):
     with pytest.raises(ValueError):
         npn_pair.schematic("npn_pair_bad", nx, order, nets)
 
+
+
+RISERS = {"track": 0.8, "gap": 2.0, "clear": 2.0, "riser": 1.0}
+
+
+def test_collector_risers():
+    params = CASES["npn_pair_shared_base"]
+    layout = pdk.new_layout()
+    top = npn_pair.build(layout, "npn_pair_risers", **params, collectors=RISERS)
+    nets = Nets(layout, top)
+    units = sorted(top.each_inst(), key=lambda instance: instance.trans.disp.x)
+    geometry = npn_geometry(units[0].cell)
+    for letter, unit in zip(params["order"], units):
+        expected = "VSS" if letter == "D" else params["nets"][letter][0]
+        assert nets.name_at("Metal1", unit.trans * geometry["collector"].center()) == expected
+    for net in npn_pair.ports(params["nets"]):
+        assert nets.pieces(net) == 1
+
+    found = pins(top)
+    [(_, low)], [(_, high)] = found["RFP"], found["RFN"]
+    assert low.height() == high.height() == pdk.um(RISERS["track"])
+    assert high.bottom - low.top == pdk.um(RISERS["gap"])
+    assert (low.left, low.right) == (high.left, high.right)
+
+    # the tracks end at the outer risers, and each riser is the given width where it leaves the strip
+    centres = [(unit.trans * geometry["plate"].center()).x for letter, unit in zip(params["order"], units)
+               if letter != "D"]
+    half = pdk.um(RISERS["riser"]) // 2
+    assert (low.left, low.right) == (min(centres) - half, max(centres) + half)
+    metal2 = db.Region(top.shapes(pdk.layer(layout, "Metal2"))).merged()
+    for letter, unit in zip(params["order"], units):
+        if letter == "D":
+            continue
+        strip = unit.trans * geometry["collector"]
+        band = db.Box(strip.left, strip.top + 1, strip.right, low.bottom)
+        assert (metal2 & db.Region(band)).area() == 2 * half * band.height()
+
+
+def test_collector_risers_need_every_size():
+    params = CASES["npn_pair_shared_base"]
+    with pytest.raises(ValueError):
+        npn_pair.build(pdk.new_layout(), "npn_pair_bad", **params, collectors={"riser": 1.0})

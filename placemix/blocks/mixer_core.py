@@ -3,7 +3,7 @@ import importlib
 import klayout.db as db
 
 from placemix import cells, pdk
-from placemix.primitives import guard_ring, rppd_pair
+from placemix.primitives import guard_ring, npn_pair, rppd_pair
 from placemix.primitives.draw import label, pin, place, rppd_geometry, via_row
 
 NAME = "mixer_core"
@@ -26,6 +26,12 @@ C3_OFFSET = 14.0
 BIAS_WIDTH = 0.6
 LANDING = 0.8
 DETOUR = 0.8
+
+# Q1 and Q4 collectors, um
+RF_TRACK = 0.8
+RF_TRACK_GAP = 2.0
+RF_TRACK_CLEAR = 2.0
+RF_RISER = 1.0
 
 # input stage and bias loop, um
 PAD_REACH = 2.0
@@ -166,6 +172,9 @@ def sub_cells(layout, record):
     for name, (module, sizes) in cells.mixer_core_cells(record).items():
         if module == NAME:
             built[name] = single_resistor(layout, name, **sizes)
+        elif name == "npn_pair_input":
+            collectors = {"track": RF_TRACK, "gap": RF_TRACK_GAP, "clear": RF_TRACK_CLEAR, "riser": RF_RISER}
+            built[name] = npn_pair.build(layout, name, **sizes, collectors=collectors)
         else:
             built[name] = importlib.import_module(f"placemix.primitives.{module}").build(layout, name, **sizes)
     return built

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from placemix import netlist, pdk
 from placemix.primitives import guard_ring
-from placemix.primitives.draw import contact_band, label, npn_geometry, tie_dummy, tie_sides, via_row
+from placemix.primitives.draw import contact_band, label, npn_geometry, tie_dummy, tie_sides, via_row, via_stack
 
 MAX_DEVICES = 16
 NX_RANGE = (1, 10)
@@ -102,8 +102,16 @@ def join_fingers(cell, geometry, trans):
             via_row(cell, "Via1", db.Box(x, gap.bottom + endcap, x + size, gap.top - endcap), horizontal=False)
 
 
-def build(layout, name, nx, order, nets):
+def build(layout, name, nx, order, nets, collectors=None):
+    """A row of npn13G2 devices in the given order, with its tracks, stubs and pins.
+
+    With collectors (track, gap, clear and riser in um), the collector tracks take those sizes and
+    span the risers only, and each device reaches them through one riser instead of a stub as wide
+    as its strip.
+    """
     check(nx, order, nets)
+    if collectors is not None and set(collectors) != {"track", "gap", "clear", "riser"}:
+        raise ValueError("collectors must give track, gap, clear and riser")
     nets = {letter: tuple(terminals) for letter, terminals in nets.items()}
     cell = layout.create_cell(name)
     device = pdk.pcell(layout, "npn13G2", Nx=nx)
@@ -137,11 +145,23 @@ def build(layout, name, nx, order, nets):
         contact_band(cell, db.Box(*box))
 
     # collector and base tracks
-    track, gap, clear = pdk.um(TRACK), pdk.um(TRACK_GAP), pdk.um(TRACK_CLEAR)
+    plate = geometry["plate"]
+    centre_x = plate.center().x
+    active = [(letter, trans) for letter, trans in sites if letter != "D"]
+    if collectors is None:
+        span = (array_hole.left, array_hole.right)
+        sizes = (TRACK, TRACK_GAP, TRACK_CLEAR)
+    else:
+        riser = pdk.um(collectors["riser"])
+        xs = [(trans * db.Point(centre_x, 0)).x for letter, trans in active]
+        span = (pdk.snap(min(xs) - riser // 2), pdk.snap(max(xs) + riser // 2))
+        sizes = (collectors["track"], collectors["gap"], collectors["clear"])
+    width, spacing, clearance = (pdk.um(size) for size in sizes)
     above = {}
     for level, net in enumerate(distinct("AB", nets, 0)):
-        bottom = array_outer.top + clear + level * (track + gap)
-        above[net] = db.Box(array_hole.left, bottom, array_hole.right, bottom + track)
+        bottom = array_outer.top + clearance + level * (width + spacing)
+        above[net] = db.Box(span[0], bottom, span[1], bottom + width)
+    track, gap, clear = pdk.um(TRACK), pdk.um(TRACK_GAP), pdk.um(TRACK_CLEAR)
     below = {}
     for level, net in enumerate(distinct("AB", nets, 1)):
         top = array_outer.bottom - clear - level * (track + gap)
@@ -150,11 +170,9 @@ def build(layout, name, nx, order, nets):
     # emitter tracks
     # Each net covers the whole plate of its own devices and passes the other net's plates
     # beside them, out to the ring's outer edge on both sides.
-    plate = geometry["plate"]
     middle = pdk.snap(plate.center().y)
     reach = min(array_outer.top - middle, middle - array_outer.bottom)
     space = pdk.um(EMITTER_SPACE)
-    active = [(letter, trans) for letter, trans in sites if letter != "D"]
     left = (active[0][1] * hole).left
     right = (active[-1][1] * hole).right
     if nets["A"][2] == nets["B"][2]:
@@ -184,7 +202,6 @@ def build(layout, name, nx, order, nets):
     endcap1 = pdk.um(pdk.via_endcap("Via1"))
     endcap2 = pdk.um(pdk.via_endcap("Via2"))
     stub = pdk.um(max(pdk.via_pair_width("Via1"), pdk.via_pair_width("Via2")))
-    centre_x = plate.center().x
     highest = max(box.top for box in above.values())
     lowest = min(box.bottom for box in below.values())
     for letter, trans in sites:
@@ -195,9 +212,15 @@ def build(layout, name, nx, order, nets):
 
         strip = trans * geometry["collector"]
         target = above[collector]
-        metal2.insert(db.Box(strip.left, strip.bottom, strip.right, highest))
         via_row(cell, "Via1", strip.enlarged(-endcap1, 0))
-        via_row(cell, "Via2", db.Box(strip.left + endcap2, target.bottom, strip.right - endcap2, target.top))
+        if collectors is None:
+            metal2.insert(db.Box(strip.left, strip.bottom, strip.right, highest))
+            via_row(cell, "Via2", db.Box(strip.left + endcap2, target.bottom, strip.right - endcap2, target.top))
+        else:
+            x = (trans * db.Point(centre_x, 0)).x
+            metal2.insert(strip)
+            metal2.insert(db.Box(x - riser // 2, strip.bottom, x + riser // 2, highest))
+            via_stack(cell, db.Box(x - riser // 2, target.bottom, x + riser // 2, target.top), "Metal2", "Metal3")
 
         strip = trans * geometry["base"]
         target = below[base]
