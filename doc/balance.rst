@@ -155,4 +155,60 @@ hbt_quad was extracted with ``signoff extract signoff/micromixer.toml hbt_quad``
 
 At 1d2c523 the quad failed on RFP and RFN. In both rows the RFN emitter track lay next to the LO base tracks, so RFN coupled 4.07 fF to each LO net against 2.37 fF for RFP. The hand estimate found the same side larger, by 1.67 fF of lateral coupling. From 614f7c0 the second row's emitter tracks are swapped, so RFP and RFN each lie next to the LO tracks in one row, and the pair matches. The capacitances in the table are those of 614f7c0.
 
+The two blocks are checked by ``make balance`` on the netlists that ``signoff extract signoff/micromixer.toml mixer_core lo_buffer`` writes with ``parasitics = "rc"``. At commit a4c54d2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pair
+     - C first (fF)
+     - C second (fF)
+     - C diff (%)
+     - R first (ohm)
+     - R second (ohm)
+     - R diff (%)
+   * - mixer_core
+     - IFP IFN
+     - 17.760
+     - 17.899
+     - 0.78
+     - 12.34
+     - 12.65
+     - 2.51
+   * - mixer_core
+     - RFP RFN
+     - 44.183
+     - 43.719
+     - 1.06
+     - \-
+     - \-
+     - \-
+   * - mixer_core
+     - LOP LON
+     - 34.546
+     - 33.428
+     - 3.35
+     - 19.19
+     - 18.73
+     - 2.45
+   * - lo_buffer
+     - BP BN
+     - 36.111
+     - 36.511
+     - 1.11
+     - \-
+     - \-
+     - \-
+   * - lo_buffer
+     - QBP QBN
+     - 37.413
+     - 37.412
+     - 0.00
+     - 26.43
+     - 26.61
+     - 0.67
+
+Every pair passes. RFP, RFN, BP and BN reach npn13G2 terminals, and signoff extracts no resistance in such wires, so they are judged by capacitance alone.
+
 tests/test_balance.py holds the limits on hand-written netlists in tests/cases/balance_*.spice. An equal pair passes, 5.1 % fails with the larger value on either member, and 4.9 % passes, both for capacitance and for wire resistance. A missing file, a missing net, a capacitor without a value, an unreadable value, an unknown element, a netlist cut short before .ends and a netlist without capacitors each end with exit 2.

@@ -244,7 +244,7 @@ The supply current and the other operating-point figures do not change.
 Sign-off
 ~~~~~~~~
 
-The lo_buffer entry of signoff/micromixer.toml takes build/gds/lo_buffer.gds with ``parasitics = "rc"``. The figures below come from ``signoff run CONFIG --only drc,lvs,pex`` with a configuration that holds this entry alone, then ``signoff extract CONFIG lo_buffer``, which writes build/extracted/lo_buffer.spice. Magic's rc extraction runs on this cell.
+The lo_buffer entry of signoff/micromixer.toml takes build/gds/lo_buffer.gds with ``parasitics = "rc"``. The figures below come from ``signoff run CONFIG --only drc,lvs,pex`` at commit a4c54d2, with a configuration that holds the two block entries alone, then ``signoff extract CONFIG lo_buffer``, which writes build/extracted/lo_buffer.spice. Magic's rc extraction runs on this cell.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +256,7 @@ The lo_buffer entry of signoff/micromixer.toml takes build/gds/lo_buffer.gds wit
    * - lvs
      - 38 devices and 8 ports match, port order as configured
    * - pex
-     - 133.8 fF and 240 resistors of wiring
+     - 138.1 fF and 240 resistors of wiring
    * - area
      - 2507.6 um²
    * - layout check
@@ -267,7 +267,7 @@ The layout check was run as ``python -m placemix.checks.layout --routes ROUTES b
 Balance
 ~~~~~~~
 
-``python -m placemix.checks.balance build/extracted/lo_buffer.spice --pair BP BN --pair QBP QBN`` gives:
+``python -m placemix.checks.balance build/extracted/lo_buffer.spice --pair BP BN --pair QBP QBN`` (``make balance``) gives at commit a4c54d2:
 
 .. list-table::
    :header-rows: 1
@@ -280,9 +280,9 @@ Balance
      - R second (ohm)
      - R diff (%)
    * - BP BN
-     - 35.665
-     - 35.524
-     - 0.40
+     - 36.111
+     - 36.511
+     - 1.11
      - \-
      - \-
      - \-
@@ -294,4 +294,79 @@ Balance
      - 26.61
      - 0.67
 
-Both pairs are within the 5 % limit. BP and BN carry no wire resistance, because Magic extracts none in the wires to an npn13G2.
+Both pairs are within the 5 % limit. BP and BN were 0.40 % apart before the emitters of the npn pair were made to cover their plates (commit 11a51e7), which added metal beside the collector tracks. BP and BN carry no wire resistance, because Magic extracts none in the wires to an npn13G2.
+
+Extracted in the block
+----------------------
+
+Both laid-out cells were extracted with ``signoff extract signoff/micromixer.toml mixer_core lo_buffer`` (rc) and put in place of their schematics in the block netlist, with the bias DAC still a schematic. At commit a4c54d2, ``python -m placemix.measure.extracted --cells mixer_core lo_buffer --schematic --jobs 6`` ran each bench on both netlists with the bench's own step and window. The run times are those of six runs side by side on six cores, one thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - gain (dB)
+     - IIP3 (dBm)
+     - S11 (dB)
+     - supply (mA)
+     - run time (s)
+   * - twotone tt, relaxed
+     - 0.678 / 0.141
+     - 1.770 / -0.431
+     - -29.66 / -25.79
+     - 1.960 / 1.952
+     - 30 / 47
+   * - twotone tt, moderate
+     - 2.741 / 2.346
+     - 5.567 / 3.865
+     - -17.15 / -17.51
+     - 2.991 / 2.977
+     - 30 / 49
+   * - twotone tt, demanding
+     - 3.791 / 3.434
+     - 8.971 / 7.349
+     - -14.13 / -14.58
+     - 4.128 / 4.106
+     - 30 / 51
+   * - twotone slow_cold, demanding
+     - 3.685 / 3.369
+     - 8.117 / 6.561
+     - -14.76 / -15.21
+     - 3.691 / 3.674
+     - 40 / 70
+   * - twotone fast_hot, demanding
+     - 4.039 / 3.637
+     - 9.990 / 8.474
+     - -13.18 / -13.64
+     - 4.670 / 4.640
+     - 30 / 52
+
+Each cell gives the schematic first and the extracted cells second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run at tt
+     - ripple rejection (dB)
+     - LO at the quad bases (V peak)
+     - LO at the buffer output (V peak)
+     - run time (s)
+   * - relaxed
+     - 146.6 / 101.3
+     - 0.252 / 0.155
+     - 0.255 / 0.250
+     - 13 and 11 / 21 and 18
+   * - moderate
+     - 135.8 / 97.7
+     - 0.316 / 0.194
+     - 0.321 / 0.317
+     - 13 and 15 / 23 and 20
+   * - demanding
+     - 124.2 / 94.8
+     - 0.379 / 0.234
+     - 0.388 / 0.384
+     - 14 and 11 / 24 and 19
+
+The run times are of the ripple run and the lo_drive run.
+
+The LO buffer's own share is small. With the buffer alone extracted and the core a schematic, at commit a4c54d2 (``--cells lo_buffer``), the demanding twotone run at tt gave 3.743 dB and 8.930 dBm, and lo_drive 0.302 V at the quad bases against 0.379 V on the schematic. In build/extracted/lo_buffer.spice QBP carries 17.3 fF to VSS, 12.3 fF to BP and 6.8 fF to QBN, mostly on the output route, whose conductors run under the array's BP and BN tracks over a Metal1 plane. With both cells extracted, leaving out the capacitors of QBP and QBN raised the LO at the quad bases (tt, demanding) from 0.234 V to 0.271 V, and leaving out those of the core's LOP and LON raised it to 0.303 V. The margins of the rows are given in the mixer core manual.

@@ -231,6 +231,10 @@ Floorplan
 
 The input stage is a column on a vertical axis through the centre of the two input rows. From the bottom it holds the VSS rail, RE2 and RE3, the row of Q2 and Q3, RE1 and the row of Q1 and Q4. RE1 and the RE2 and RE3 pair stand 2 um clear of the rows beside them, which leaves room for the via arrays of the emitter landings. The quad stands over the input rows with the group of its RF and LO pins on the same axis, and RC1 and RC2 lie to its right on the IF lines. RBQ1 and RBQ2 lie under the quad, left of the RF lines and centred between the two LO lines. The translinear stack is placed right of the Q1 and Q4 row, with RB1 and RB2 over QB1 and QB2. The VCC rail runs along the top. The cell is 144.25 um wide and 73.22 um high.
 
+.. figure:: pictures/mixer_core.png
+
+   The mixer core at commit a4c54d2, rendered with the kit's layer properties by ``make pictures`` (placemix/picture.py) from build/gds/mixer_core.gds.
+
 .. list-table::
    :header-rows: 1
 
@@ -286,7 +290,7 @@ The collectors of Q1 and Q4 carry RFP and RFN, where capacitance costs linearity
 
    * - collector wiring of Q1 and Q4
      - commit 11a51e7
-     - this layout
+     - commit a4c54d2
    * - stub or riser on Metal2
      - 14.8 um, the strip's width
      - 1 um
@@ -377,7 +381,7 @@ The schematic has the structure of the layout. RC1 and RC2, RBQ1 and RBQ2, RE2 a
 Results
 ~~~~~~~
 
-The results below were taken in the working tree on commit 11a51e7 with this change, using ``python -m placemix.build --out build mixer_core lo_buffer micromixer`` and ``signoff run CONFIG --only drc,lvs,pex``, where CONFIG holds the mixer_core and lo_buffer entries of signoff/micromixer.toml. ``signoff extract CONFIG mixer_core lo_buffer`` wrote build/extracted/mixer_core.spice.
+The results below were taken at commit a4c54d2, using ``python -m placemix.build --out build mixer_core lo_buffer micromixer`` and ``signoff run CONFIG --only drc,lvs,pex``, where CONFIG holds the mixer_core and lo_buffer entries of signoff/micromixer.toml. ``signoff extract CONFIG mixer_core lo_buffer`` wrote build/extracted/mixer_core.spice.
 
 .. list-table::
    :header-rows: 1
@@ -433,9 +437,9 @@ The capacitance at the quad's emitters adds to the switching pair's common emitt
 
    * - coupled to
      - RFP, earlier layout (fF)
-     - RFP, this layout (fF)
+     - RFP, commit a4c54d2 (fF)
      - RFN, earlier layout (fF)
-     - RFN, this layout (fF)
+     - RFN, commit a4c54d2 (fF)
    * - RFN or RFP
      - 24.77
      - 10.98
@@ -489,7 +493,7 @@ The wire resistance of a branch net is taken from build/extracted/mixer_core.spi
 
    * - net
      - earlier layout (ohm)
-     - this layout (ohm)
+     - commit a4c54d2 (ohm)
      - of which the contact row
    * - E1 (to RE1)
      - 7.57
@@ -541,7 +545,7 @@ VCC (10.8 ohm to each load), IFP, IFN, LOP and LON are as before. Net of what th
      - 8.97 dBm
      - 4.128 mA
      - -14.13 dB
-   * - extracted core, earlier layout
+   * - extracted core, commit e6c0e81
      - 1.79 dB
      - 6.56 dBm
      - 3.736 mA
@@ -551,13 +555,147 @@ VCC (10.8 ohm to each load), IFP, IFN, LOP and LON are as before. Net of what th
      - 7.32 dBm
      - 4.106 mA
      - -14.58 dB
-   * - extracted core, RF collectors narrowed and spaced
+   * - extracted core, commit a4c54d2
      - 3.55 dB
      - 7.65 dBm
      - 4.106 mA
      - -14.58 dB
 
-The last row was run with ``python -m placemix.measure.extracted --cells mixer_core --runs twotone:tt:3`` on build/extracted from this layout, which takes 43 s to 50 s. The IIP3 stays 1.3 dB under the schematic's. With the capacitors of RFP and RFN left out of the netlist of commit 11a51e7 (``--without mixer_core RFP RFN``) it was 8.16 dBm, and without those of E1, E2, E3, RFIN and C3 it was 8.05 dBm, so the rest lies mostly in the quad's own 21 fF and at the input stage's emitters.
+The last row was run with ``python -m placemix.measure.extracted --cells mixer_core --runs twotone:tt:3`` on build/extracted at commit a4c54d2, which takes 43 s to 50 s. The IIP3 stays 1.3 dB under the schematic's. With the capacitors of RFP and RFN left out of the netlist of commit 11a51e7 (``--without mixer_core RFP RFN``) it was 8.16 dBm, and without those of E1, E2, E3, RFIN and C3 it was 8.05 dBm, so the rest lies mostly in the quad's own 21 fF and at the input stage's emitters.
+
+Extracted in the block
+----------------------
+
+Both laid-out cells were extracted with ``signoff extract signoff/micromixer.toml mixer_core lo_buffer`` (rc) and put in place of their schematics in the block netlist, with the bias DAC still a schematic. At commit a4c54d2, ``python -m placemix.measure.extracted --cells mixer_core lo_buffer --schematic --jobs 6`` ran each bench on both netlists with the bench's own step and window. The run times are those of six runs side by side on six cores, one thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - gain (dB)
+     - IIP3 (dBm)
+     - S11 (dB)
+     - supply (mA)
+     - run time (s)
+   * - twotone tt, relaxed
+     - 0.678 / 0.141
+     - 1.770 / -0.431
+     - -29.66 / -25.79
+     - 1.960 / 1.952
+     - 30 / 47
+   * - twotone tt, moderate
+     - 2.741 / 2.346
+     - 5.567 / 3.865
+     - -17.15 / -17.51
+     - 2.991 / 2.977
+     - 30 / 49
+   * - twotone tt, demanding
+     - 3.791 / 3.434
+     - 8.971 / 7.349
+     - -14.13 / -14.58
+     - 4.128 / 4.106
+     - 30 / 51
+   * - twotone slow_cold, demanding
+     - 3.685 / 3.369
+     - 8.117 / 6.561
+     - -14.76 / -15.21
+     - 3.691 / 3.674
+     - 40 / 70
+   * - twotone fast_hot, demanding
+     - 4.039 / 3.637
+     - 9.990 / 8.474
+     - -13.18 / -13.64
+     - 4.670 / 4.640
+     - 30 / 52
+
+Each cell gives the schematic first and the extracted cells second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run at tt
+     - ripple rejection (dB)
+     - LO at the quad bases (V peak)
+     - LO at the buffer output (V peak)
+     - run time (s)
+   * - relaxed
+     - 146.6 / 101.3
+     - 0.252 / 0.155
+     - 0.255 / 0.250
+     - 13 and 11 / 21 and 18
+   * - moderate
+     - 135.8 / 97.7
+     - 0.316 / 0.194
+     - 0.321 / 0.317
+     - 13 and 15 / 23 and 20
+   * - demanding
+     - 124.2 / 94.8
+     - 0.379 / 0.234
+     - 0.388 / 0.384
+     - 14 and 11 / 24 and 19
+
+The run times are of the ripple run and the lo_drive run.
+
+Every row of the specification still holds with the extracted cells. The binding rows lose margin as follows, at their worst corner of the runs above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - schematic
+     - extracted cells
+     - margin lost
+   * - gain_demanding
+     - at least 0 dB
+     - 3.685 dB (slow_cold)
+     - 3.369 dB
+     - 0.32 dB
+   * - iip3_demanding
+     - at least 2 dBm
+     - 8.117 dBm (slow_cold)
+     - 6.561 dBm
+     - 1.56 dB
+   * - idd_demanding
+     - at most 5 mA
+     - 4.670 mA (fast_hot)
+     - 4.640 mA
+     - none
+   * - s11
+     - at most -10 dB
+     - -13.18 dB (fast_hot)
+     - -13.64 dB
+     - none
+   * - psrr, psrr_corners (tt runs only)
+     - at least 35 dB
+     - 124.2 dB (tt, demanding)
+     - 94.8 dB
+     - 29.4 dB, with 59.8 dB left
+
+The runs with the capacitors of some nets left out show where the IIP3 and the gain go. At slow_cold in the demanding mode, on the netlists of a4c54d2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - capacitors left out
+     - gain (dB)
+     - IIP3 (dBm)
+   * - none
+     - 3.369
+     - 6.561
+   * - E1, E2, E3, RFIN and C3 of the core
+     - 3.335
+     - 7.181
+   * - RFP and RFN of the core
+     - 3.392
+     - 7.070
+   * - LOP and LON of the core, QBP and QBN of the buffer
+     - 3.506
+     - 6.907
+
+The capacitance at the input stage's emitters and at the quad's emitters costs most of the IIP3, and the LO nets most of the gain. The LO loses 38 % of its amplitude between the buffer and the quad bases, because the coupling capacitors (4 units of 5 um each side) drive the base capacitance of the quad, its LO straps (18.4 fF between LOP and LON inside the core) and the buffer's output route. In the relaxed mode, where the LO is smallest, leaving out the LO capacitance raises the gain at tt from 0.141 dB to 0.488 dB and the IIP3 from -0.431 dBm to 0.139 dBm, and the LO at the quad bases from 0.155 V to 0.247 V. Earlier layouts lost more. At commit e6c0e81 the wire resistance of the input stage's emitter and bias paths took 2.0 dB of gain and 10 % of the supply current, and it was mended by strapping those paths (Branch resistance). At 11a51e7 the capacitance on RFP and RFN was 69 fF and 67 fF, and it was cut to 44 fF (RF capacitance). The rest lies in the devices and in the quad, and no row is at risk from it. The relaxed IIP3 at tt (-0.43 dBm) is close to the stretch row of the relaxed mode (at least -0.87 dBm), which the extracted cells were not run against at slow_cold.
+
+The ripple rejection falls by about 30 to 45 dB with extraction, because the extracted loads and routes are no longer exact copies of each other. It still leaves about 60 dB to the specification's 35 dB. The mismatch samples of the psrr row were not run on the extracted cells.
 
 Limits of this view
 -------------------
