@@ -46,6 +46,10 @@ Drawing helpers
      - Cont rows on substrate ties and gate pads
    * - ``tie_sides``, ``tie_dummy``
      - the sides of an npn13G2's own substrate tie, and a dummy's terminals joined to the ring
+   * - ``npn_row``
+     - one row of npn13G2 devices with shared ties, its guard ring and contacted inner tie bands (npn mirror and npn pair)
+   * - ``via_stack``
+     - via arrays of every level between two metals over one box
    * - ``npn_geometry``, ``mos_geometry``, ``rppd_geometry``, ``cmim_geometry``
      - pins and extents of one PCell variant, read from the kit's cell
 
@@ -54,4 +58,4 @@ A pin is a box on the pin purpose of a metal with a text of the same metal insid
 Unchanged cells
 ---------------
 
-The helpers were moved out of the primitives at commit 1d2c523. Every one of the 13 older cells was built before and after the move, and a KLayout ``LayoutDiff`` (with smart cell mapping) of each pair of GDS files reported them equal. The quad was changed afterwards, at 614f7c0, for the balance of its RF pair (balance check manual).
+The helpers were moved out of the primitives at commit 1d2c523. Every one of the 13 older cells was built before and after the move, and a KLayout ``LayoutDiff`` (with smart cell mapping) of each pair of GDS files reported them equal. The quad was changed afterwards, at 614f7c0, for the balance of its RF pair (balance check manual). When the npn row of the mirror and of the npn pair moved into ``npn_row``, after commit 40e5380, the 13 cells and both blocks were compared the same way with their builds at 40e5380 and were equal.

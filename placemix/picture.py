@@ -2,10 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 from placemix import pdk
+from placemix.checks import connectivity
 
 WIDTH = 800
 MARGIN = 0.03
@@ -29,16 +29,11 @@ def layer_properties():
 def top_cell(gds):
     if not gds.is_file():
         raise PictureError(f"no layout {gds}")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise PictureError(f"cannot read {gds}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise PictureError(f"{gds} needs exactly one top cell, has {names}")
-    return tops[0].name, tops[0].dbbox()
+        layout, top = connectivity.read(gds)
+    except connectivity.LayoutError as error:
+        raise PictureError(str(error)) from None
+    return top.name, top.dbbox()
 
 
 def render(gds, png, width=WIDTH):

@@ -184,6 +184,41 @@ def tie_dummy(cell, geometry, trans, array_hole, bar):
         metal1.insert(strip)
 
 
+def npn_row(cell, device, geometry, order):
+    """One row of npn13G2 instances with shared ties, ringed, the inner tie bands contacted.
+
+    Returns the (letter, trans) of every site and the outer box and hole of the row's ties.
+    """
+    from placemix.primitives import guard_ring
+
+    layout = cell.layout()
+    outer, hole, ring = geometry["outer"], geometry["hole"], geometry["ring"]
+    pitch = outer.width() - ring
+    sites = []
+    for column, letter in enumerate(order):
+        trans = db.Trans(column * pitch, 0)
+        cell.insert(db.CellInstArray(device.cell_index(), trans))
+        sites.append((letter, trans))
+
+    # guard ring on the outer band of the ties, inner bands contacted too
+    array_outer = db.Box()
+    for letter, trans in sites:
+        array_outer += trans * outer
+    array_hole = array_outer.enlarged(-ring, -ring)
+    guard_ring.draw(cell, array_hole, width=pdk.dbu_to_um(ring), fill_implant=False)
+    ties = db.Region()
+    inner = set()
+    for letter, trans in sites:
+        ties += db.Region(trans * outer) - db.Region(trans * hole)
+        for side in tie_sides(geometry, trans):
+            if array_hole.contains(side.center()):
+                inner.add((side.left, side.bottom, side.right, side.top))
+    cell.shapes(pdk.layer(layout, "Metal1")).insert(ties.merged())
+    for box in sorted(inner):
+        contact_band(cell, db.Box(*box))
+    return sites, array_outer, array_hole
+
+
 # device geometry
 
 def npn_geometry(device):

@@ -2,8 +2,8 @@ import klayout.db as db
 
 from placemix import netlist, pdk
 from placemix.primitives import guard_ring
-from placemix.primitives.draw import (contact_band, contact_row, label, mos_geometry, npn_geometry, tie_dummy,
-                                      tie_sides, via, via_pair)
+from placemix.primitives.draw import (contact_band, contact_row, label, mos_geometry, npn_geometry, npn_row,
+                                      tie_dummy, via, via_pair)
 
 PCELLS = {"npn": "npn13G2", "nmos": "nmosHV", "pmos": "pmosHV"}
 PORTS = {"npn": ["IN", "OUT", "VSS"], "nmos": ["IN", "OUT", "VSS"], "pmos": ["IN", "OUT", "VCC", "VSS"]}
@@ -97,33 +97,9 @@ def build_npn(cell, order):
     layout = cell.layout()
     device = pdk.pcell(layout, "npn13G2", Nx=1)
     geometry = npn_geometry(device)
-    outer, hole, ring = geometry["outer"], geometry["hole"], geometry["ring"]
+    outer, ring = geometry["outer"], geometry["ring"]
     pitch = outer.width() - ring
-
-    # one row, neighbouring ties overlapping
-    sites = []
-    for column, letter in enumerate(order):
-        trans = db.Trans(column * pitch, 0)
-        cell.insert(db.CellInstArray(device.cell_index(), trans))
-        sites.append((letter, trans))
-
-    # guard ring on the outer band of the ties, inner bands contacted too
-    array_outer = db.Box()
-    for letter, trans in sites:
-        array_outer += trans * outer
-    array_hole = array_outer.enlarged(-ring, -ring)
-    guard_ring.draw(cell, array_hole, width=pdk.dbu_to_um(ring), fill_implant=False)
-    ties = db.Region()
-    inner = set()
-    for letter, trans in sites:
-        ties += db.Region(trans * outer) - db.Region(trans * hole)
-        for side in tie_sides(geometry, trans):
-            if array_hole.contains(side.center()):
-                inner.add((side.left, side.bottom, side.right, side.top))
-    metal1 = cell.shapes(pdk.layer(layout, "Metal1"))
-    metal1.insert(ties.merged())
-    for box in sorted(inner):
-        contact_band(cell, db.Box(*box))
+    sites, array_outer, array_hole = npn_row(cell, device, geometry, order)
 
     # emitter plates joined to every tie band on Metal2
     metal2 = cell.shapes(pdk.layer(layout, "Metal2"))

@@ -3,8 +3,7 @@ import re
 import klayout.db as db
 
 from placemix import netlist, pdk
-from placemix.primitives import guard_ring
-from placemix.primitives.draw import contact_band, label, npn_geometry, tie_dummy, tie_sides, via_row, via_stack
+from placemix.primitives.draw import label, npn_geometry, npn_row, tie_dummy, via_row, via_stack
 
 MAX_DEVICES = 16
 NX_RANGE = (1, 10)
@@ -116,33 +115,8 @@ def build(layout, name, nx, order, nets, collectors=None):
     cell = layout.create_cell(name)
     device = pdk.pcell(layout, "npn13G2", Nx=nx)
     geometry = npn_geometry(device)
-    outer, hole, ring = geometry["outer"], geometry["hole"], geometry["ring"]
-    pitch = outer.width() - ring
-
-    # one row, ties shared
-    sites = []
-    for column, letter in enumerate(order):
-        trans = db.Trans(column * pitch, 0)
-        cell.insert(db.CellInstArray(device.cell_index(), trans))
-        sites.append((letter, trans))
-
-    # guard ring and inner ties
-    array_outer = db.Box()
-    for letter, trans in sites:
-        array_outer += trans * outer
-    array_hole = array_outer.enlarged(-ring, -ring)
-    guard_ring.draw(cell, array_hole, width=pdk.dbu_to_um(ring), fill_implant=False)
-    ties = db.Region()
-    inner = set()
-    for letter, trans in sites:
-        ties += db.Region(trans * outer) - db.Region(trans * hole)
-        for side in tie_sides(geometry, trans):
-            if array_hole.contains(side.center()):
-                inner.add((side.left, side.bottom, side.right, side.top))
-    metal1 = cell.shapes(pdk.layer(layout, "Metal1"))
-    metal1.insert(ties.merged())
-    for box in sorted(inner):
-        contact_band(cell, db.Box(*box))
+    hole, ring = geometry["hole"], geometry["ring"]
+    sites, array_outer, array_hole = npn_row(cell, device, geometry, order)
 
     # collector and base tracks
     plate = geometry["plate"]
