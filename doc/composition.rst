@@ -20,7 +20,7 @@ Interfaces
    * - block (placemix/blocks/NAME.py)
      - ``build(layout, record)`` returns the top cell NAME, sized from the sizing record
    * - placemix/cells.py
-     - the sizes of every cell of fixed size, the only place besides the blocks that reads the sizing record
+     - the sizes of every cell of fixed size, the only place besides the blocks that reads the sizing record, and ``build_parts`` and ``schematics``, which draw or render every cell of a {cell: (module, sizes)} table
    * - placemix/primitives/draw.py
      - the drawing helpers that every primitive and block calls
 
@@ -48,8 +48,8 @@ Drawing helpers
      - the sides of an npn13G2's own substrate tie, and a dummy's terminals joined to the ring
    * - ``npn_row``
      - one row of npn13G2 devices with shared ties, its guard ring and contacted inner tie bands (npn mirror and npn pair)
-   * - ``via_stack``
-     - via arrays of every level between two metals over one box
+   * - ``via_array``, ``via_stack``
+     - one level of vias filling a box, with the columns of a large array at the array space (V1.b1, Vn.b1), and the metals from one level to another over a box with an array at every level
    * - ``npn_geometry``, ``mos_geometry``, ``rppd_geometry``, ``cmim_geometry``
      - pins and extents of one PCell variant, read from the kit's cell
 

@@ -260,7 +260,7 @@ The input stage is a column on a vertical axis through the centre of the two inp
      - two turned rows (hbt_quad manual)
    * - Q1 emitter resistor
      - RE1 (w = 6 um, l = 0.82 um)
-     - rppd_single_emitter (drawn by the core)
+     - rppd_single_emitter (rppd_single)
      - D RE1 D
    * - mirror emitter resistors
      - RE2, RE3, each two parallel halves of w = 3 um, l = 0.82 um
@@ -307,7 +307,7 @@ The collectors of Q1 and Q4 carry RFP and RFN, where capacitance costs linearity
      - 112 um
      - 57.25 um
 
-RE1 is drawn by the core, and its pads reach 2 um outward on Metal1 and Metal2, so that five rows of Via1 meet each one.
+RE1 is the single-resistor primitive placemix/primitives/rppd_single.py, whose pads reach 2 um outward on Metal1 and Metal2, so that five rows of Via1 meet each one.
 
 Wiring
 ~~~~~~

@@ -4,12 +4,8 @@ import importlib.util
 from pathlib import Path
 
 from placemix import cells, pdk
-from placemix.netlist import bias_dac_netlist, block_netlist, core_netlist, lo_buffer_netlist, quad_netlist
+from placemix.netlist import bias_dac_netlist, block_netlist, core_netlist, lo_buffer_netlist
 from placemix.sizing.mixer import RECORD, load_record
-
-
-def primitive_module(module_name):
-    return importlib.import_module(f"placemix.primitives.{module_name}")
 
 
 def schematic_builder(name, render):
@@ -38,19 +34,15 @@ BLOCKS = {
 }
 
 
-def build_primitive(out, module_name, name, params, record):
-    module = primitive_module(module_name)
+def build_primitive(out, module_name, name, params):
+    module = cells.primitive(module_name)
     layout = pdk.new_layout()
     cell = module.build(layout, name, **params)
     if cell.name != name:
         raise RuntimeError(f"generator drew {cell.name} for {name}")
     path = out / "gds" / f"{name}.gds"
     layout.write(str(path))
-    if module_name == "hbt_quad":
-        text = quad_netlist(record)
-    else:
-        text = module.schematic(name, **params)
-    (out / "netlist" / f"{name}.spice").write_text(text)
+    (out / "netlist" / f"{name}.spice").write_text(module.schematic(name, **params))
     return path
 
 
@@ -69,7 +61,7 @@ def main(argv=None):
             print(BLOCKS[name](arguments.out, record))
         elif name in library:
             module_name, params = library[name]
-            print(build_primitive(arguments.out, module_name, name, params, record))
+            print(build_primitive(arguments.out, module_name, name, params))
         else:
             parser.error(f"no cell {name}")
 

@@ -1,3 +1,4 @@
+import importlib
 from pathlib import Path
 
 from placemix.primitives.rppd_pair import sized
@@ -26,6 +27,7 @@ def rppd_pair_cells(record):
         "rppd_pair_bias": sized(resistors["quad_bias"], bends=1, segments=2),
     }
 
+
 CMIM_ARRAY = {
     "cmim_array_filter": {"arrangement": ("AAAA", "AAAA", "AAAA", "AAAA"), "unit": 5.0},
     "cmim_array_coupling": {"arrangement": ("ABBA", "BAAB"), "unit": 5.0},
@@ -39,7 +41,7 @@ DIFF_ROUTE = {
 
 
 def mixer_core_cells(record):
-    """Sub-cells of the mixer core, as {cell: (module, sizes)}. The core draws its single RE1 itself."""
+    """Sub-cells of the mixer core, as {cell: (module, sizes)}."""
     core, resistors = record["core"], record["resistors"]
     if core["input_units"] % 2:
         raise ValueError(f"the input devices need an even number of units for a common centroid, "
@@ -49,8 +51,10 @@ def mixer_core_cells(record):
     emitter, bias_emitter = resistors["emitter"], resistors["bias_emitter"]
     return {
         "hbt_quad": ("hbt_quad", hbt_quad_cells(record)["hbt_quad"]),
+        # short collector tracks, apart, on risers, to keep capacitance off RFP and RFN
         "npn_pair_input": ("npn_pair", {"nx": core["input_nx"], "order": input_order,
-                                        "nets": {"A": ("RFP", "IBIAS", "E1"), "B": ("RFN", "IBIAS", "C3")}}),
+                                        "nets": {"A": ("RFP", "IBIAS", "E1"), "B": ("RFN", "IBIAS", "C3")},
+                                        "collectors": {"track": 0.8, "gap": 2.0, "clear": 2.0, "riser": 1.0}}),
         "npn_pair_mirror": ("npn_pair", {"nx": core["input_nx"], "order": input_order,
                                          "nets": {"A": ("RFIN", "RFIN", "E2"), "B": ("C3", "RFIN", "E3")}}),
         "npn_pair_bias": ("npn_pair", {"nx": core["bias_nx"], "order": "DABD",
@@ -62,8 +66,8 @@ def mixer_core_cells(record):
                                                  "connection": "parallel"}),
         "rppd_pair_load": ("rppd_pair", rppd_pair_cells(record)["rppd_pair_load"]),
         "rppd_pair_bias": ("rppd_pair", rppd_pair_cells(record)["rppd_pair_bias"]),
-        "rppd_single_emitter": ("mixer_core", {"width": emitter["w_um"], "length": emitter["l_um"],
-                                               "bends": emitter["b"]}),
+        "rppd_single_emitter": ("rppd_single", {"width": emitter["w_um"], "length": emitter["l_um"],
+                                                "bends": emitter["b"]}),
     }
 
 
@@ -80,6 +84,20 @@ def primitives(record):
 
 def cells(record):
     return {name: (module, params) for module, table in primitives(record).items() for name, params in table.items()}
+
+
+def primitive(module):
+    return importlib.import_module(f"placemix.primitives.{module}")
+
+
+def build_parts(layout, table):
+    """Each cell of a {cell: (module, sizes)} table drawn into layout, as {cell: Cell}."""
+    return {name: primitive(module).build(layout, name, **sizes) for name, (module, sizes) in table.items()}
+
+
+def schematics(table):
+    """The subcircuit text of each cell of a {cell: (module, sizes)} table."""
+    return [primitive(module).schematic(name, **sizes) for name, (module, sizes) in table.items()]
 
 
 RECORD_VALUES = load_record(ROOT / RECORD)

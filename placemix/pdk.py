@@ -55,15 +55,28 @@ RULES = {
     "Mn.b": 0.21,
     "V1.a": 0.19,
     "V1.b": 0.22,
+    "V1.b1": 0.29,
     "V1.c": 0.01,
     "V1.c1": 0.05,
     "Vn.a": 0.19,
     "Vn.b": 0.22,
+    "Vn.b1": 0.29,
     "Vn.c1": 0.05,
     "npnG2.c": 0.20,
     "NW.e": 0.24,
     "TGO.b": 0.27,
 }
+
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+CUTS = ("Via1", "Via2", "Via3", "Via4")
+
+
+def via_between(lower, upper):
+    """The cut layer that joins two neighbouring metals."""
+    if lower not in METALS or upper not in METALS or METALS.index(upper) != METALS.index(lower) + 1:
+        raise ValueError(f"no via joins {lower} to {upper}")
+    return CUTS[METALS.index(lower)]
 
 
 def rule(name):
@@ -76,6 +89,11 @@ def via_size(via):
 
 def via_space(via):
     return rule("V1.b") if via == "Via1" else rule("Vn.b")
+
+
+def via_array_space(via):
+    """Cut space in one direction of an array of more than three rows and columns."""
+    return rule("V1.b1") if via == "Via1" else rule("Vn.b1")
 
 
 def via_endcap(via):

@@ -54,3 +54,19 @@ def test_missing_and_stray_labels_fail():
     cell.shapes(pdk.layer(layout, "Metal1", "text")).insert(db.Text("C", db.Trans(2000, 2000)))
     with pytest.raises(RuntimeError):
         draw.pins(cell)
+
+
+def test_via_array_keeps_columns_apart():
+    layout = pdk.new_layout()
+    cell = layout.create_cell("arrays")
+    draw.via_array(cell, "Via3", db.Box(0, 0, 5000, 3000))
+    cuts = sorted((shape.box for shape in cell.shapes(pdk.layer(layout, "Via3")).each()),
+                  key=lambda box: (box.left, box.bottom))
+    xs = sorted({box.left for box in cuts})
+    ys = sorted({box.bottom for box in cuts})
+    size = pdk.um(pdk.via_size("Via3"))
+    assert len(xs) > 3 and len(ys) > 3
+    assert min(b - a for a, b in zip(xs, xs[1:])) - size >= pdk.um(pdk.via_array_space("Via3"))
+    assert min(b - a for a, b in zip(ys, ys[1:])) - size >= pdk.um(pdk.via_space("Via3"))
+    endcap = pdk.um(pdk.via_endcap("Via3"))
+    assert all(db.Box(0, 0, 5000, 3000).enlarged(-endcap, -endcap).contains(box.p1) for box in cuts)

@@ -3,7 +3,7 @@ import re
 import klayout.db as db
 import pytest
 
-from placemix import netlist, pdk
+from placemix import cells, netlist, pdk
 from placemix.blocks import mixer_core
 from placemix.checks import layout as layout_check
 from placemix.checks.connectivity import Nets
@@ -141,29 +141,14 @@ def test_rf_tracks_apart_and_clear_of_e1(built):
     row = instance(top, "npn_pair_input")
     low = pin(row.cell, "RFP", trans=row.trans)[1]
     high = pin(row.cell, "RFN", trans=row.trans)[1]
-    assert high.bottom - low.top >= pdk.um(mixer_core.RF_TRACK_GAP)
-    assert low.height() == high.height() == pdk.um(mixer_core.RF_TRACK)
+    collectors = cells.mixer_core_cells(cells.RECORD_VALUES)["npn_pair_input"][1]["collectors"]
+    assert high.bottom - low.top >= pdk.um(collectors["gap"])
+    assert low.height() == high.height() == pdk.um(collectors["track"])
     metal, track = pin(row.cell, "E1", trans=row.trans)
     e1 = net_at(layout, nets, metal, track)
     keep_out = db.Region((low + high).enlarged(0, pdk.um(1.5)))
     for layer in ("Metal3", "Metal4", "Metal5"):
         assert (nets.l2n.shapes_of_net(e1, nets.layers[layer], True) & keep_out).is_empty()
-
-
-def test_via_array_keeps_columns_apart():
-    layout = pdk.new_layout()
-    cell = layout.create_cell("arrays")
-    mixer_core.via_array(cell, "Via3", db.Box(0, 0, 5000, 3000))
-    cuts = sorted((shape.box for shape in cell.shapes(pdk.layer(layout, "Via3")).each()),
-                  key=lambda box: (box.left, box.bottom))
-    xs = sorted({box.left for box in cuts})
-    ys = sorted({box.bottom for box in cuts})
-    size = pdk.um(pdk.via_size("Via3"))
-    assert len(xs) > 3 and len(ys) > 3
-    assert min(b - a for a, b in zip(xs, xs[1:])) - size >= pdk.um(mixer_core.ARRAY_SPACE)
-    assert min(b - a for a, b in zip(ys, ys[1:])) - size >= pdk.um(pdk.via_space("Via3"))
-    endcap = pdk.um(pdk.via_endcap("Via3"))
-    assert all(db.Box(0, 0, 5000, 3000).enlarged(-endcap, -endcap).contains(box.p1) for box in cuts)
 
 
 def test_layout_check_passes(built):

@@ -20,7 +20,7 @@ def built(tmp_path_factory):
     for folder in ("gds", "netlist"):
         (out / folder).mkdir()
     record = load_record(RECORD)
-    paths = {name: build.build_primitive(out, module, name, params, record)
+    paths = {name: build.build_primitive(out, module, name, params)
              for name, (module, params) in cells.cells(record).items()}
     return paths
 

@@ -1,12 +1,11 @@
 import klayout.db as db
 
 from placemix import cells, pdk
-from placemix.primitives import cmim_array, diff_route, npn_pair, rppd_pair
+from placemix.primitives import diff_route
 from placemix.primitives.draw import label, pin, place, via_row
 
 NAME = "lo_buffer"
 PORTS = ["VCC", "VSS", "LOP", "LON", "QBP", "QBN", "TAIL", "VLB"]
-MODULES = {"rppd_pair": rppd_pair, "npn_pair": npn_pair, "cmim_array": cmim_array, "diff_route": diff_route}
 
 # floorplan, um
 GAP = 1.0
@@ -58,8 +57,7 @@ def width_band(box, width, vertical=True):
 
 def build(layout, record):
     parts = cells.lo_buffer_cells(record)
-    children = {name: MODULES[module].build(layout, name, **params)
-                for name, (module, params) in parts.items() if module != "diff_route"}
+    children = cells.build_parts(layout, {name: entry for name, entry in parts.items() if entry[0] != "diff_route"})
     term, pair = children["rppd_pair_lo_term"], children["npn_pair_lo"]
     load, coupling = children["rppd_pair_lo_load"], children["cmim_array_lo_coupling"]
     top = layout.create_cell(NAME)

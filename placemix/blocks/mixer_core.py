@@ -1,10 +1,9 @@
-import importlib
-
 import klayout.db as db
 
 from placemix import cells, pdk
-from placemix.primitives import guard_ring, npn_pair, rppd_pair
-from placemix.primitives.draw import label, pin, place, rppd_geometry, via_row
+from placemix.primitives import rppd_pair
+from placemix.primitives.draw import label, pin, place, rppd_geometry, via_array, via_row
+from placemix.primitives.draw import via_stack as stack
 
 NAME = "mixer_core"
 PORTS = ["VCC", "VSS", "RFIN", "LOP", "LON", "IFP", "IFN", "IBIAS", "VBQ"]
@@ -27,18 +26,10 @@ BIAS_WIDTH = 0.6
 LANDING = 0.8
 DETOUR = 0.8
 
-# Q1 and Q4 collectors, um
-RF_TRACK = 0.8
-RF_TRACK_GAP = 2.0
-RF_TRACK_CLEAR = 2.0
-RF_RISER = 1.0
-
 # input stage and bias loop, um
-PAD_REACH = 2.0
 LANDING_GAP = 2.0
 WIDE_SPACE = 0.25
 PLANE = 9.8
-ARRAY_SPACE = 0.29
 
 # supplies, um
 RAIL = 4.0
@@ -46,10 +37,6 @@ RAIL_GAP = 1.5
 FRAME = 0.6
 FRAME_GAP = 0.65
 SPINE = 3.0
-
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-CUTS = ["Via1", "Via2", "Via3", "Via4"]
-
 
 def um(value):
     return pdk.um(value)
@@ -83,39 +70,6 @@ def wire(cell, metal, points, width):
     return length
 
 
-def via_array(cell, name, box, spread=False):
-    """Fill box with one level of vias, inside the endcap enclosure on every side.
-
-    An array of more than three rows keeps its columns ARRAY_SPACE apart (Vn.b1), and so does
-    a spread row. Magic reads each such column as a contact of its own, so the extraction
-    spreads the current over the array instead of joining it at the array's centre.
-    """
-    size = um(pdk.via_size(name))
-    inner = box.enlarged(-um(pdk.via_endcap(name)), -um(pdk.via_endcap(name)))
-    if inner.width() < size or inner.height() < size:
-        return
-    row_pitch = size + um(pdk.via_space(name))
-    rows = (inner.height() - size) // row_pitch + 1
-    column_pitch = size + um(ARRAY_SPACE if spread or rows > 3 else pdk.via_space(name))
-    columns = (inner.width() - size) // column_pitch + 1
-    left = pdk.snap(inner.left + (inner.width() - (columns - 1) * column_pitch - size) // 2)
-    bottom = pdk.snap(inner.bottom + (inner.height() - (rows - 1) * row_pitch - size) // 2)
-    cuts = shapes(cell, name)
-    for row in range(rows):
-        for column in range(columns):
-            x, y = left + column * column_pitch, bottom + row * row_pitch
-            cuts.insert(db.Box(x, y, x + size, y + size))
-
-
-def stack(cell, box, low, high):
-    """Metals low to high over box, with a via array at every level between them."""
-    first, last = METALS.index(low), METALS.index(high)
-    for metal in METALS[first:last + 1]:
-        shapes(cell, metal).insert(box)
-    for cut in CUTS[first:last]:
-        via_array(cell, cut, box)
-
-
 def square(x, y, size=LANDING):
     half = um(size) // 2
     x, y = pdk.snap(x), pdk.snap(y)
@@ -126,58 +80,6 @@ def across(box, x, width):
     """The part of a horizontal bar or track under a vertical wire of that width (dbu) at x."""
     half = width // 2
     return db.Box(x - half, box.bottom, x + half, box.top)
-
-
-def single_resistor(layout, name, width, length, bends):
-    """One rppd between two dummies, its pads brought up as Metal2 pins A1 (low) and A2 (high)."""
-    cell = layout.create_cell(name)
-    device = pdk.pcell(layout, "rppd", w=width * 1e-6, l=length * 1e-6, b=bends,
-                       ps=rppd_pair.BEND_SPACE * 1e-6)
-    body, pads = rppd_geometry(device)
-    pitch = body.width() + um(rppd_pair.SEGMENT_GAP)
-    sites = [db.Trans(column * pitch - body.left, 0) for column in range(3)]
-    for trans in sites:
-        cell.insert(db.CellInstArray(device.cell_index(), trans))
-
-    # pads widened outward for more rows of Via1
-    centre = (sites[1] * body).center().y
-    reach = um(PAD_REACH)
-    bars = []
-    for pad in (sites[1] * pad for pad in pads):
-        if pad.center().y < centre:
-            bar = db.Box(pad.left, pad.bottom - reach, pad.right, pad.top)
-        else:
-            bar = db.Box(pad.left, pad.bottom, pad.right, pad.top + reach)
-        stack(cell, bar, "Metal1", "Metal2")
-        bars.append(bar)
-
-    hole = cell.bbox().enlarged(um(rppd_pair.RING_MARGIN), um(rppd_pair.RING_MARGIN))
-    outer = guard_ring.draw(cell, hole, fill_implant=False)
-
-    # dummies tied to the ring
-    for trans in (sites[0], sites[2]):
-        low, high = (trans * pad for pad in pads)
-        shapes(cell, "Metal1").insert(db.Box(low.left, hole.bottom, low.right, low.top))
-        shapes(cell, "Metal1").insert(db.Box(high.left, high.bottom, high.right, hole.top))
-
-    label(cell, "Metal2", "A1", bars[0])
-    label(cell, "Metal2", "A2", bars[1])
-    ring = (outer.width() - hole.width()) // 2
-    label(cell, "Metal1", "VSS", db.Box(outer.left, hole.bottom, hole.left, hole.bottom + ring))
-    return cell
-
-
-def sub_cells(layout, record):
-    built = {}
-    for name, (module, sizes) in cells.mixer_core_cells(record).items():
-        if module == NAME:
-            built[name] = single_resistor(layout, name, **sizes)
-        elif name == "npn_pair_input":
-            collectors = {"track": RF_TRACK, "gap": RF_TRACK_GAP, "clear": RF_TRACK_CLEAR, "riser": RF_RISER}
-            built[name] = npn_pair.build(layout, name, **sizes, collectors=collectors)
-        else:
-            built[name] = importlib.import_module(f"placemix.primitives.{module}").build(layout, name, **sizes)
-    return built
 
 
 def moved(child, trans=db.Trans(), **where):
@@ -203,7 +105,7 @@ def local(child, name):
 
 def build(layout, record):
     cell = layout.create_cell(NAME)
-    sub = sub_cells(layout, record)
+    sub = cells.build_parts(layout, cells.mixer_core_cells(record))
     gap = um(GAP)
     placed = {}
 
@@ -305,7 +207,7 @@ def emitter_straps(cell, placed, net, cover=None):
     Arrays on a plate stop short of the track, so that they keep clear of the track's own.
     """
     track = placed.box(net)
-    seam = um(ARRAY_SPACE) + um(pdk.via_size("Via3"))
+    seam = um(pdk.via_array_space("Via3")) + um(pdk.via_size("Via3"))
     boxes = [(track, track)]
     for plate in plates_of(placed, net):
         if plate.top <= track.bottom:

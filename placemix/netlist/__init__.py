@@ -18,29 +18,26 @@ def render(name, **values):
 
 
 def quad_netlist(record):
-    return render("hbt_quad", half=record["core"]["quad_nx"] // 2)
+    return render("hbt_quad", cell="hbt_quad", half=record["core"]["quad_nx"] // 2)
 
 
 def core_netlist(record):
+    # imported here because the primitives render their own schematics through this module
     from placemix import cells
-    from placemix.primitives import rppd_pair
 
     units = [chr(ord("A") + index) for index in range(record["core"]["input_units"])]
-    pairs = [rppd_pair.schematic(name, **sizes) for name, (module, sizes) in cells.mixer_core_cells(record).items()
-             if module == "rppd_pair"]
-    return quad_netlist(record) + "".join(pairs) + render("mixer_core", core=record["core"],
-                                                         resistors=record["resistors"], units=units)
+    resistors = {name: entry for name, entry in cells.mixer_core_cells(record).items()
+                 if entry[0] in ("rppd_pair", "rppd_single")}
+    return quad_netlist(record) + "".join(cells.schematics(resistors)) + render(
+        "mixer_core", core=record["core"], units=units)
 
 
 def lo_buffer_netlist(record):
-    # imported here because the primitives render their own schematics through this module
     from placemix import cells
-    from placemix.primitives import cmim_array, rppd_pair
 
-    modules = {"rppd_pair": rppd_pair, "cmim_array": cmim_array}
-    parts = [modules[module].schematic(name, **params)
-             for name, (module, params) in cells.lo_buffer_cells(record).items() if module in modules]
-    return render("lo_buffer", buffer=record["lo_buffer"], parts=parts)
+    parts = {name: entry for name, entry in cells.lo_buffer_cells(record).items()
+             if entry[0] in ("rppd_pair", "cmim_array")}
+    return render("lo_buffer", buffer=record["lo_buffer"], parts=cells.schematics(parts))
 
 
 def bias_dac_netlist(record):

@@ -5,7 +5,7 @@ from placemix.primitives.draw import contact_row, label
 
 LAYER = "Metal3"
 PLANE = "Metal2"
-VIAS = {("Metal2", "Metal1"): "Via1", ("Metal3", "Metal2"): "Via2", ("Metal4", "Metal3"): "Via3"}
+ROUTE_LAYERS = ("Metal2", "Metal3", "Metal4")
 
 # metal rules missing from pdk.RULES, um
 MIN_WIDTH = 0.20
@@ -80,10 +80,10 @@ def layout_points(path):
 
 
 def via_between(layer, plane):
-    if (layer, plane) not in VIAS:
-        pairs = ", ".join(f"{upper} over {lower}" for upper, lower in VIAS)
-        raise ValueError(f"a route on {layer} over a plane on {plane} is not one of {pairs}")
-    return VIAS[(layer, plane)]
+    """The cut between the route's layer and its plane, which must be the metal just below."""
+    if layer not in ROUTE_LAYERS:
+        raise ValueError(f"a route runs on {', '.join(ROUTE_LAYERS)}, not {layer}")
+    return pdk.via_between(plane, layer)
 
 
 def cross_section(width, spacing, shield_gap, shield_width, layer=LAYER, plane=PLANE):

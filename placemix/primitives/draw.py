@@ -103,25 +103,39 @@ def via_pair(cell, name, centre, horizontal=True):
         shapes.insert(db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
 
 
+def via_array(cell, name, box, spread=False):
+    """Fill box with one level of vias, inside the endcap enclosure on every side.
+
+    An array of more than three rows keeps its columns at the array space, and so does a
+    spread row. Magic reads each such column as a contact of its own, so the extraction
+    spreads the current over the array instead of joining it at the array's centre.
+    """
+    size = pdk.um(pdk.via_size(name))
+    endcap = pdk.um(pdk.via_endcap(name))
+    inner = box.enlarged(-endcap, -endcap)
+    if inner.width() < size or inner.height() < size:
+        return
+    row_pitch = size + pdk.um(pdk.via_space(name))
+    rows = (inner.height() - size) // row_pitch + 1
+    space = pdk.via_array_space(name) if spread or rows > 3 else pdk.via_space(name)
+    column_pitch = size + pdk.um(space)
+    columns = (inner.width() - size) // column_pitch + 1
+    left = pdk.snap(inner.left + (inner.width() - (columns - 1) * column_pitch - size) // 2)
+    bottom = pdk.snap(inner.bottom + (inner.height() - (rows - 1) * row_pitch - size) // 2)
+    cuts = cell.shapes(pdk.layer(cell.layout(), name))
+    for row in range(rows):
+        for column in range(columns):
+            x, y = left + column * column_pitch, bottom + row * row_pitch
+            cuts.insert(db.Box(x, y, x + size, y + size))
+
+
 def via_stack(cell, box, low, high):
-    """Vias of every level from metal low up to metal high over box, the metals drawn between."""
-    metals = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-    cuts = ["Via1", "Via2", "Via3", "Via4"]
-    first, last = metals.index(low), metals.index(high)
-    layout = cell.layout()
-    for index in range(first, last):
-        if index > first:
-            cell.shapes(pdk.layer(layout, metals[index])).insert(box)
-        endcap = pdk.um(pdk.via_endcap(cuts[index]))
-        inner = box.enlarged(-endcap, -endcap)
-        size = pdk.um(pdk.via_size(cuts[index]))
-        pitch = size + pdk.um(pdk.via_space(cuts[index]))
-        rows = max(1, (inner.height() - size) // pitch + 1)
-        used = (rows - 1) * pitch + size
-        bottom = pdk.snap(inner.center().y - used // 2)
-        for row in range(rows):
-            y = bottom + row * pitch
-            via_row(cell, cuts[index], db.Box(inner.left, y, inner.right, y + size))
+    """Metals low to high over box, with a via array at every level between them."""
+    first, last = pdk.METALS.index(low), pdk.METALS.index(high)
+    for metal in pdk.METALS[first:last + 1]:
+        cell.shapes(pdk.layer(cell.layout(), metal)).insert(box)
+    for cut in pdk.CUTS[first:last]:
+        via_array(cell, cut, box)
 
 
 # contacts and substrate ties

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from placemix import pdk
+from placemix import netlist, pdk
 from placemix.primitives import guard_ring
 from placemix.primitives.draw import contact_band, label, npn_geometry, tie_dummy, tie_sides, via_pair
 
@@ -31,15 +31,17 @@ TIE_BAR = 0.3
 STRAP_ORDER = {"left": ["RFP", "LOP", "LON", "RFN"], "right": ["RFP", "LON", "LOP", "RFN"]}
 
 
-def build(layout, name="hbt_quad", nx=2, arrangement=ARRANGEMENT):
+def check(nx, arrangement):
     if nx % 2 or not 2 <= nx <= 20:
         raise ValueError(f"Nx of a quad device must be even, from 2 to 20, not {nx}")
     if len(arrangement) != 2 or any(len(row) != len(arrangement[0]) for row in arrangement):
         raise ValueError("the arrangement must be two rows of equal length")
-    letters = "".join(arrangement)
-    if sorted(letters) != sorted("AABBCCDD"):
+    if sorted("".join(arrangement)) != sorted("AABBCCDD"):
         raise ValueError("every device must appear exactly twice in the arrangement")
 
+
+def build(layout, name="hbt_quad", nx=2, arrangement=ARRANGEMENT):
+    check(nx, arrangement)
     cell = layout.create_cell(name)
     device = pdk.pcell(layout, "npn13G2", Nx=nx // 2)
     geometry = npn_geometry(device)
@@ -184,3 +186,9 @@ def build(layout, name="hbt_quad", nx=2, arrangement=ARRANGEMENT):
 
     label(cell, "Metal1", "VSS", db.Box(array_outer.left, array_hole.bottom, array_hole.left, array_hole.bottom + ring))
     return cell
+
+
+def schematic(name="hbt_quad", nx=2, arrangement=ARRANGEMENT):
+    # the arrangement places the halves and leaves the circuit as it is
+    check(nx, arrangement)
+    return netlist.render("hbt_quad", cell=name, half=nx // 2)

@@ -3,7 +3,7 @@ import re
 import klayout.db as db
 
 from placemix import netlist, pdk
-from placemix.primitives.draw import label, npn_geometry, npn_row, tie_dummy, via_row, via_stack
+from placemix.primitives.draw import label, npn_geometry, npn_row, tie_dummy, via_array, via_row
 
 MAX_DEVICES = 16
 NX_RANGE = (1, 10)
@@ -19,7 +19,6 @@ STRAP = 0.8
 TIE_BAR = 0.3
 # Magic reads cuts at the minimum space as one contact and joins the metals at its centre only.
 # Columns this far apart stay contacts of their own, so the extraction feeds a plate along its length.
-SPACED_CUTS = 0.29
 
 
 def check(nx, order, nets):
@@ -64,22 +63,6 @@ def distinct(letters, nets, terminal):
         if net not in found:
             found.append(net)
     return found
-
-
-def plate_cuts(cell, box):
-    """Via2 over an emitter plate, rows at the minimum pitch and columns SPACED_CUTS apart."""
-    size = pdk.um(pdk.via_size("Via2"))
-    rows = (box.height() - size) // (size + pdk.um(pdk.via_space("Via2"))) + 1
-    pitch = size + pdk.um(SPACED_CUTS)
-    columns = (box.width() - size) // pitch + 1
-    left = pdk.snap(box.left + (box.width() - (columns - 1) * pitch - size) // 2)
-    row_pitch = size + pdk.um(pdk.via_space("Via2"))
-    bottom = pdk.snap(box.center().y - ((rows - 1) * row_pitch + size) // 2)
-    shapes = cell.shapes(pdk.layer(cell.layout(), "Via2"))
-    for row in range(rows):
-        for column in range(columns):
-            x, y = left + column * pitch, bottom + row * row_pitch
-            shapes.insert(db.Box(x, y, x + size, y + size))
 
 
 def join_fingers(cell, geometry, trans):
@@ -194,7 +177,7 @@ def build(layout, name, nx, order, nets, collectors=None):
             x = (trans * db.Point(centre_x, 0)).x
             metal2.insert(strip)
             metal2.insert(db.Box(x - riser // 2, strip.bottom, x + riser // 2, highest))
-            via_stack(cell, db.Box(x - riser // 2, target.bottom, x + riser // 2, target.top), "Metal2", "Metal3")
+            via_array(cell, "Via2", db.Box(x - riser // 2, target.bottom, x + riser // 2, target.top))
 
         strip = trans * geometry["base"]
         target = below[base]
@@ -203,7 +186,7 @@ def build(layout, name, nx, order, nets, collectors=None):
         via_row(cell, "Via1", db.Box(x - stub // 2 + endcap1, strip.bottom, x + stub // 2 - endcap1, strip.top))
         via_row(cell, "Via2", db.Box(x - stub // 2 + endcap2, target.bottom, x + stub // 2 - endcap2, target.top))
 
-        plate_cuts(cell, (trans * plate).enlarged(-endcap2, -endcap2))
+        via_array(cell, "Via2", trans * plate, spread=True)
         join_fingers(cell, geometry, trans)
 
     # nets above and below
@@ -227,7 +210,8 @@ def build(layout, name, nx, order, nets, collectors=None):
     return cell
 
 
-def schematic(name, nx, order, nets):
+def schematic(name, nx, order, nets, collectors=None):
+    # the collector wiring leaves the circuit as it is
     check(nx, order, nets)
     devices = []
     counts = {}

@@ -1,20 +1,15 @@
-{% macro rppd(name, a, b, part) -%}
-X{{ name }} {{ a }} {{ b }} VSS rppd w={{ part.w_um }}u l={{ part.l_um }}u b={{ part.b }}
-{%- endmacro %}
 {% macro hbt(name, c, b, e, nx) -%}
 X{{ name }} {{ c }} {{ b }} {{ e }} VSS npn13G2 Nx={{ nx }} le=0.9u we=0.07u
 {%- endmacro %}
 * mixer_core: micromixer input stage, class-AB bias loop, quad and loads
-* resistors in the pair cells of the layout; npn row dummies are shorted and left out
+* resistors in the pair and single cells of the layout; npn row dummies are shorted and left out
 .subckt mixer_core VCC VSS RFIN LOP LON IFP IFN IBIAS VBQ
 XQUAD IFP IFN LOP LON RFP RFN VSS hbt_quad
 * common-base half
 {% for unit in units %}
 {{ hbt("Q1" ~ unit, "RFP", "IBIAS", "E1", core.input_nx) }}
 {% endfor %}
-{{ rppd("RE1", "E1", "RFIN", resistors.emitter) }}
-{{ rppd("RED1", "VSS", "VSS", resistors.emitter) }}
-{{ rppd("RED2", "VSS", "VSS", resistors.emitter) }}
+XRE1 E1 RFIN VSS rppd_single_emitter
 * mirror half, cascoded by Q4
 {% for unit in units %}
 {{ hbt("Q2" ~ unit, "RFIN", "RFIN", "E2", core.input_nx) }}

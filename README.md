@@ -42,7 +42,7 @@ Both create .venv from requirements.txt on their first run. PDK_ROOT must name t
 | path | contents |
 | --- | --- |
 | placemix/pdk.py | kit paths, PCell access, layer table and the layout rules that the generators use |
-| placemix/primitives/ | generators of the guard ring, HBT quad, mirror, npn pair, rppd pair, cmim array and shielded route, and draw.py, the drawing helpers that they share (doc/composition.rst) |
+| placemix/primitives/ | generators of the guard ring, HBT quad, mirror, npn pair, rppd pair, single rppd, cmim array and shielded route, and draw.py, the drawing helpers that they share (doc/composition.rst) |
 | placemix/blocks/ | generators of the mixer core and the LO buffer, which place primitives and join them by pin name |
 | placemix/cells.py | the sizes of every cell of fixed size, read from the sizing record |
 | placemix/sizing/ | receiver cascade, npn13G2 and rppd sweeps in ngspice, hand equations of the mixer core |
