@@ -59,13 +59,19 @@ def probe(nets, layer, point):
     return nets.l2n.probe_net(nets.layers[layer], db.DPoint(point.x * dbu, point.y * dbu)).cluster_id
 
 
-def test_row_alternates_with_dummies(built):
-    name, layout, top = built
-    nets = Nets(layout, top)
+def labelled(nets, layout, top):
+    """Net of every Metal1 and Metal2 label of the top cell, as {net: label}."""
     labels = {}
     for metal in ("Metal1", "Metal2"):
         for shape in top.shapes(pdk.layer(layout, metal, "text")).each():
             labels[probe(nets, metal, shape.text.trans.disp)] = shape.text.string
+    return labels
+
+
+def test_row_alternates_with_dummies(built):
+    name, layout, top = built
+    nets = Nets(layout, top)
+    labels = labelled(nets, layout, top)
     row = [[probe(nets, "Metal1", pad.center()) for pad in pads] for x, pads in segments(layout, top)]
     assert [labels.get(net) for net in row[0] + row[-1]] == ["VSS"] * 4
 
@@ -174,10 +180,7 @@ def test_parallel_pins(parallel):
 def test_parallel_segments_span_both_ports(parallel):
     name, layout, top = parallel
     nets = Nets(layout, top)
-    labels = {}
-    for metal in ("Metal1", "Metal2"):
-        for shape in top.shapes(pdk.layer(layout, metal, "text")).each():
-            labels[probe(nets, metal, shape.text.trans.disp)] = shape.text.string
+    labels = labelled(nets, layout, top)
     row = [sorted(labels.get(probe(nets, "Metal1", pad.center())) or "?" for pad in pads)
            for x, pads in segments(layout, top)]
     assert row[0] == row[-1] == ["VSS", "VSS"]
