@@ -256,3 +256,435 @@ Each deck that signoff wrote was repeated with ngspice alone, one thread, on one
    * - startup
      - 9
      - 7.1 s to 8.0 s
+
+Mismatch
+--------
+
+The bench benches/dac_op.sp runs .op on the whole block with LO off and prints the figures below. It reads device currents, so it needs --schematic. Its IBIAS and TAIL sums name the units of [dac.counts] one by one, and tests/test_mismatch.py holds them to the rendered schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - quantity
+   * - unit_ua
+     - uA
+     - drain current of PA1, one unit of reference branch A
+   * - unit_gmid
+     - 1/V
+     - gm over drain current of PA1
+   * - ibias_ua
+     - uA
+     - current from the DAC into IBIAS (PC units, SW1, SW2)
+   * - ibias_units
+     - 1
+     - ibias_ua over unit_ua
+   * - tail_ma
+     - mA
+     - current from TAIL into the DAC (NT units, SW3, SW4)
+   * - vbq_v, vlb_v
+     - V
+     - VBQ and VLB
+   * - vce_q1_v, vce_q4_v
+     - V
+     - collector-emitter voltage of Q1 and Q4
+   * - idd_ma
+     - mA
+     - current into the block supply pin
+
+signoff/micromixer.toml holds dac_op as a bench that no row reads, so ``signoff run`` judges none of its figures. Because ``signoff sim`` writes spec/values.csv only for rows, the study is run through signoff/dac_mismatch.toml, which includes signoff/micromixer.toml and adds one stretch row without a limit for every figure. ``make mismatch`` rebuilds the bias_dac and micromixer schematics, runs
+
+``signoff sim signoff/dac_mismatch.toml dac_op --schematic --samples 30 --corner CORNER --at mode=1,2,3``
+
+at tt, slow_cold and fast_hot, keeps each values.csv as build/mismatch/values_CORNER.csv, records the commit and the sha1 of the bias_dac netlist in build/mismatch/commit, and ends with
+
+``python -m placemix.measure.mismatch build/mismatch/values_tt.csv build/mismatch/values_slow_cold.csv build/mismatch/values_fast_hot.csv``
+
+which prints the mean, sigma, minimum and maximum of every figure in each corner and mode, and holds idd_ma in the demanding mode to the 5.0 mA of the idd_demanding row, both as mean + 3 sigma and as the worst sample. It exits with 1 when either misses and with 2 on a missing file, a garbled line or a sample that lacks a figure. At commit 6425c2e the target ends with exit status 1, because the check misses at fast_hot. Sigma is the sample standard deviation (n - 1), and a sigma from 30 samples is itself uncertain by about 13 %. Sample N runs with seed N in every mode and corner, so the three modes of a sample share their mismatch.
+
+The figures of this section were made by ``make mismatch`` at commit 6425c2e. The bias_dac netlist was build/netlist/bias_dac.spice with sha1 3e5237894a23e7fe5a8c14e981513aa54d14b523, and the bias_dac subcircuit in the runs' cells.spice has sha1 611f710e38cd74021976c7c302e83465dd290241. This schematic holds each resistor as one rppd device and not yet the resistor cells of the DAC layout, so the study is to be repeated with ``make mismatch`` when those cells enter the schematic.
+
+Results at tt
+~~~~~~~~~~~~~
+
+Q4's figures equal Q1's within 3 mV in every mode and are left out.
+
+Relaxed (1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+     - min
+     - max
+   * - unit current, uA
+     - 3.119
+     - 0.131
+     - 2.875
+     - 3.434
+   * - IBIAS, uA
+     - 37.62
+     - 1.29
+     - 34.61
+     - 40.48
+   * - IBIAS over unit
+     - 12.06
+     - 0.134
+     - 11.77
+     - 12.38
+   * - TAIL, mA
+     - 0.5633
+     - 0.0222
+     - 0.5180
+     - 0.6106
+   * - VBQ, V
+     - 2.807
+     - 0.0922
+     - 2.579
+     - 3.011
+   * - VLB, V
+     - 2.903
+     - 0.0164
+     - 2.865
+     - 2.937
+   * - Q1 VCE, V
+     - 1.188
+     - 0.0886
+     - 0.968
+     - 1.376
+   * - supply current, mA
+     - 1.938
+     - 0.0825
+     - 1.781
+     - 2.099
+
+Moderate (2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+     - min
+     - max
+   * - unit current, uA
+     - 3.119
+     - 0.131
+     - 2.875
+     - 3.434
+   * - IBIAS, uA
+     - 65.78
+     - 2.31
+     - 60.46
+     - 70.99
+   * - IBIAS over unit
+     - 21.10
+     - 0.219
+     - 20.60
+     - 21.60
+   * - TAIL, mA
+     - 0.7164
+     - 0.0283
+     - 0.6587
+     - 0.7770
+   * - VBQ, V
+     - 2.619
+     - 0.0905
+     - 2.401
+     - 2.831
+   * - VLB, V
+     - 2.899
+     - 0.0165
+     - 2.862
+     - 2.934
+   * - Q1 VCE, V
+     - 0.923
+     - 0.0852
+     - 0.717
+     - 1.117
+   * - supply current, mA
+     - 2.987
+     - 0.122
+     - 2.750
+     - 3.226
+
+Demanding (3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+     - min
+     - max
+   * - unit current, uA
+     - 3.119
+     - 0.131
+     - 2.875
+     - 3.434
+   * - IBIAS, uA
+     - 97.10
+     - 3.39
+     - 89.15
+     - 104.9
+   * - IBIAS over unit
+     - 31.14
+     - 0.336
+     - 30.40
+     - 31.91
+   * - TAIL, mA
+     - 0.8693
+     - 0.0346
+     - 0.7996
+     - 0.9424
+   * - VBQ, V
+     - 2.468
+     - 0.0861
+     - 2.261
+     - 2.670
+   * - VLB, V
+     - 2.896
+     - 0.0167
+     - 2.858
+     - 2.931
+   * - Q1 VCE, V
+     - 0.700
+     - 0.0791
+     - 0.509
+     - 0.879
+   * - supply current, mA
+     - 4.136
+     - 0.164
+     - 3.810
+     - 4.463
+
+The unit current, and with it every current and VBQ, spreads by 3.3 % to 4.2 % (one sigma). VLB spreads by 0.6 % only, because it is one unit's current across RL below VCC, a drop of about 0.4 V.
+
+Results at the extremes
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mode
+     - unit mean, uA
+     - unit sigma, uA
+     - VBQ mean, V
+     - VBQ sigma, V
+     - Q1 VCE min, V
+     - Q1 VCE max, V
+     - supply mean, mA
+     - supply sigma, mA
+     - supply max, mA
+   * - slow_cold
+     - 1
+     - 2.729
+     - 0.334
+     - 2.661
+     - 0.305
+     - 0.007
+     - 1.050
+     - 1.679
+     - 0.276
+     - 1.836
+   * - slow_cold
+     - 2
+     - 2.783
+     - 0.113
+     - 2.546
+     - 0.0803
+     - 0.514
+     - 0.873
+     - 2.667
+     - 0.104
+     - 2.842
+   * - slow_cold
+     - 3
+     - 2.783
+     - 0.113
+     - 2.403
+     - 0.0778
+     - 0.317
+     - 0.659
+     - 3.695
+     - 0.140
+     - 3.936
+   * - fast_hot
+     - 1
+     - 3.504
+     - 0.155
+     - 2.885
+     - 0.106
+     - 1.173
+     - 1.625
+     - 2.216
+     - 0.115
+     - 2.497
+   * - fast_hot
+     - 2
+     - 3.504
+     - 0.155
+     - 2.698
+     - 0.0999
+     - 0.922
+     - 1.347
+     - 3.384
+     - 0.150
+     - 3.717
+   * - fast_hot
+     - 3
+     - 3.504
+     - 0.155
+     - 2.550
+     - 0.0958
+     - 0.709
+     - 1.107
+     - 4.681
+     - 0.198
+     - 5.114
+
+The slow_cold relaxed row holds one sample (17) whose .op lies on a second operating point, described below. Without it, the 29 other samples give a unit current of 2.787 uA (sigma 0.113 uA), VBQ of 2.715 V (sigma 0.066 V), Q1 VCE from 0.751 V to 1.050 V and a supply current of 1.728 mA (sigma 0.070 mA).
+
+Supply current
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - demanding mode
+     - mean, mA
+     - mean + 3 sigma, mA
+     - worst sample, mA
+     - against 5.0 mA
+   * - tt
+     - 4.136
+     - 4.626
+     - 4.463 (sample 23)
+     - holds
+   * - slow_cold
+     - 3.695
+     - 4.114
+     - 3.936 (sample 28)
+     - holds
+   * - fast_hot
+     - 4.681
+     - 5.274
+     - 5.114 (sample 23)
+     - missed
+
+At fast_hot, samples 13 and 23 draw 5.049 mA and 5.114 mA. The idd_demanding row reads the supply current of the twotone bench with LO applied, which at fast_hot is 4.670 mA against 4.657 mA of .op without mismatch, so the .op figures stand for that row within 0.3 %. The row has no samples and does not judge mismatch, but with mismatch the block does not hold 5.0 mA at fast_hot.
+
+Quad headroom
+~~~~~~~~~~~~~
+
+Q1 and Q4 sit between the quad's emitters, one VBE below VBQ, and the input emitter node, whose voltage the core current sets (stage in placemix/sizing/mixer.py). With the core current held, their VCE follows VBQ one for one. Two rows of the sizing bound it:
+
+- In the relaxed mode at fast_hot, VCE must stay below the 1.5 V of the vce_max row. The sizing's hand figure is 1.308 V (0.192 V of room), and the block's .op gives 1.381 V (Results), which leaves 0.119 V.
+- In the demanding mode at slow_cold, VCE must stay above the sizing's input floor of 0.5 V (input_floor_v). The hand figure is 0.560 V (0.060 V of room), and .op gives 0.508 V, which leaves 8 mV.
+
+VBQ may therefore rise by 0.119 V in the relaxed mode at fast_hot and fall by 8 mV in the demanding mode at slow_cold before a margin is used up. Mismatch moves VBQ by 0.106 V and 0.078 V (one sigma) there. Q1's VCE moves by 0.0995 V and 0.0716 V, slightly less than VBQ, because the core current follows the same reference and lowers the input emitter node with VBQ. The room is 1.1 sigma and 0.1 sigma. In the runs, 3 of 30 samples put Q1 or Q4 above 1.5 V at fast_hot relaxed (at most 1.625 V), and 14 of 30 put Q1 below 0.5 V at slow_cold demanding (at least 0.317 V). Three sigma of VCE would need 0.30 V of room above and 0.21 V below. The demanding VBQ cannot be moved up to make room, because the sizing placed it with 0.05 V of margin between this input floor and the quad's 0.45 V floor at fast_hot_low_supply (quad_base_margin_v of the record).
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+Every PMOS unit on PG carries the gate line's current times its own mismatch, so the ratio of IBIAS to PA1 holds the mismatch of the units alone. The kit's hv PMOS mismatch is a threshold sigma of 4.5 mV, a mobility sigma of 0.4 %, both over the square root of W L in um², and 3 nm on W and on L. For a unit of 4 um by 2 um, these are 1.59 mV, 0.14 %, 0.075 % and 0.15 %. With gm/Id of 5.78 /V (unit_gmid at tt), the threshold term is 0.92 % of the current and the unit's current sigma is 0.95 %. The ratio of n units to one other unit has a sigma of 0.95 % times sqrt(1 + 1/n).
+
+.. list-table::
+   :header-rows: 1
+
+   * - IBIAS over unit at tt
+     - hand sigma
+     - sigma of the runs
+   * - relaxed, 12 units
+     - 0.98 %
+     - 1.11 %
+   * - demanding, 31 units
+     - 0.96 %
+     - 1.08 %
+   * - relaxed, units of 8 um by 4 um (mend below)
+     - 0.48 %
+     - 0.54 %
+
+The runs lie 12 % above the hand figure, within the uncertainty of a sigma from 30 samples, and a factor of 2 either way would show.
+
+The unit current itself spreads by 4.2 %, which the unit mismatch does not explain. The kit draws the area of every npn13G2 with a sigma of 10 % whatever its Nx. QA against the mean of the eight QB devices then has an area sigma of 10.6 %, which shifts the PTAT voltage by VT times 0.106, 2.7 mV against VT ln 8 = 53.8 mV. That is 5.1 % of the PTAT current, which is 0.37 of the branch (3.485 uA of 9.375 uA), or 1.9 % of the branch. QA's own VBE shift through R2A adds 0.2 % in the same direction, for about 2.1 % in all. The decks of the tt relaxed runs, rerun with ngspice with only one family's mismatch section left in place and the others set to their typical sections, give a unit current sigma of 2.5 % with the HBT section alone, 1.9 % with the MOS section alone (the NA and NB offset and the PA and PB units) and 0.27 % with the resistor section alone. These do not add up to 4.2 % in quadrature (3.2 %), partly because removing a section changes the random draws of the others.
+
+Second operating point
+~~~~~~~~~~~~~~~~~~~~~~
+
+In sample 17 at slow_cold in the relaxed mode, .op finds the reference at 1.06 uA per unit, with A, B and D all at 0.425 V. The QB devices are then nearly off, each branch runs on VBE over R2 alone, and the supply current is 0.265 mA. S is at 0.77 V, so NI holds K at 0.62 V and the start-up pull-down NK carries only 34 nA. ``signoff sim signoff/micromixer.toml startup --schematic --samples 30 --corner slow_cold --at mode=1`` at the same commit brings the same sample from a 1 us supply ramp to 1.702 mA, the intended state. Because that bench settles against its own .op value, it reports 6000 ns for this sample. A 20 us transient started from the low state, with a supply pulse of 50 mV for 1 us, stays at 0.265 mA, so the low state holds against that disturbance. The start-up circuit only tells a stopped reference from a running one, and this state passes as running.
+
+Mend attempt
+~~~~~~~~~~~~
+
+The mend was tried in a scratch copy of commit 6425c2e, with the sizing record and the template changed there only, and the same ``signoff sim`` commands. The variants are:
+
+- units: [dac.pmos_unit] and [dac.nmos_unit] at w = 8 um and l = 4 um, four times the area at the same W/L (bias_dac sha1 54766235fbe90fbfbd6859c86266fddb6094532a).
+- hbts: QA as four devices and QB as 32, with R2A and R2B shortened from 238.58 um to 226.3 um so that the unit current at tt stays at 3.125 uA (3.1246 uA without mismatch) (sha1 6271d73a990d767abe985708700a46129e33f842).
+- both: the two together (sha1 d69341a04ae4f399eb408eb5b2287fadfe4e76db).
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt, demanding mode
+     - unit current sigma
+     - IBIAS over unit sigma
+     - VBQ sigma, V
+     - Q1 VCE sigma, V
+     - supply current sigma
+   * - as designed
+     - 4.2 %
+     - 1.08 %
+     - 0.086
+     - 0.079
+     - 4.0 %
+   * - units
+     - 3.5 %
+     - 0.53 %
+     - 0.078
+     - 0.072
+     - 3.5 %
+   * - hbts
+     - 3.3 %
+     - 1.02 %
+     - 0.066
+     - 0.060
+     - 3.8 %
+   * - both
+     - 2.3 %
+     - 0.50 %
+     - 0.050
+     - 0.045
+     - 3.2 %
+
+With both changes, at the two bounding crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - Q1 VCE mean, V
+     - sigma, V
+     - worst, V
+     - 3 sigma toward the bound, V
+     - samples past the bound
+   * - fast_hot relaxed, below 1.5 V
+     - 1.351
+     - 0.0565
+     - 1.476
+     - 1.521
+     - 0 of 30
+   * - slow_cold demanding, above 0.5 V
+     - 0.534
+     - 0.0423
+     - 0.443
+     - 0.407
+     - 6 of 30
+
+The demanding supply current at fast_hot is 4.589 mA, mean + 3 sigma 5.064 mA and worst 4.907 mA. The mend narrows VBQ by 42 %, but it does not restore either margin, and part of the gain at the two crossings comes from a shift of the mean: the shortened R2 moves the reference's temperature balance, so the unit current is 2.818 uA at slow_cold and 3.452 uA at fast_hot against 2.783 uA and 3.504 uA. The supply current's spread falls by a fifth only, because most of it comes from the area mismatch of the HBTs outside the DAC (the HBT section alone gives a supply current sigma of 4.8 % in the runs above). Larger and more units therefore do not close the study. VBQ would have to follow the input stage rather than ground, or the demanding mode would need a wider window in the sizing, and the start-up circuit would need to hold K high until the unit current is well above 1 uA.

@@ -114,3 +114,5 @@ Common-centroid check
 ---------------------
 
 ``python -m placemix.checks.centroid GDS`` reads the layout alone. It traces the metal nets from the labels, takes every TRANS region as one HBT, finds its collector from the contacts on Activ, its base from the other contacts and its emitter from the emitter windows, and names each device by its three nets. The array centre is the centroid of the dummies' emitters, and each device's centroid is the area-weighted centre of its emitter windows. The check fails when any device lies more than one drawing grid step (5 nm) from the centre in x or in y, and it ends with an error on a missing, unreadable or truncated file, a layout without HBTs or dummies, a terminal on an unlabelled net, or a device that belongs to no quad position. The cases in tests/cases/centroid.toml move one half by 10 nm and 12 nm, which must give offsets of exactly 5 nm and 6 nm.
+
+The same command checks a MOS unit array when the layout holds no HBT, with ``--cell`` to pick one array of a block and ``--allow`` for a group that cannot be centred (doc/unit_array.rst).

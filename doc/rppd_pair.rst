@@ -135,3 +135,64 @@ Area and wiring capacitance come from ``signoff run signoff/micromixer.toml`` at
      - 1999.45
 
 The schematics of A and B are alike, so the two simulated values are equal by construction. Their match in silicon depends on the layout, and mismatch was not simulated.
+
+Single resistor
+---------------
+
+placemix/primitives/rppd_single.py draws one rppd between two dummies of the same size, at the pair's 0.82 um gap, inside a guard ring. The pads of the resistor reach 2 um outward on Metal1 and Metal2 with Via1 between them and carry the ports A1 and A2. Each pad of a dummy is tied to the nearer side of the ring. The width and length follow the rules of the pair.
+
+A single resistor may have 0, 1, 3 or 5 bends. With an odd b both heads lie below the body and A1 is the left one, otherwise A1 is the lower one. From b = 2 on, the PCell moves the contacts out of the legs at ps = 0.18 um, shortens every leg and lengthens the last one by the difference. The total leg length stays (b + 1) l, so the formula above holds. An even b of 2 or more is refused, because Magic extracts a dummy of that shape, with both heads on VSS, at twice its length and with a wrong width, and lvs and pex then fail. That was seen at b = 2, 4 and 6, while every odd b tried, up to 7, passed.
+
+The bias DAC's bent resistors were built at their target with l from ``segment_length(ohm, w, b, 1, "parallel")`` and checked by ``signoff run`` with a configuration that lists them (``--only drc,lvs,pex``, parasitics rc). All pass drc, lvs and pex, and the layout check reports 0 findings. The squarest cells are R1 and RL at b = 3 and RQ0 at b = 5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - resistor
+     - w (um)
+     - b
+     - l (um)
+     - target (ohm)
+     - size (um)
+     - area (um2)
+     - wiring (fF)
+   * - R1
+     - 0.5
+     - 1
+     - 14.86
+     - 15785.69
+     - 7.92 x 20.33
+     - 161.01
+     - 10.85
+   * - R1
+     - 0.5
+     - 3
+     - 7.06
+     - 15785.69
+     - 12.0 x 12.9
+     - 154.74
+     - 9.24
+   * - RQ0
+     - 1.0
+     - 3
+     - 23.72
+     - 25427.69
+     - 18.0 x 30.31
+     - 545.49
+     - 40.02
+   * - RQ0
+     - 1.0
+     - 5
+     - 15.39
+     - 25427.69
+     - 25.08 x 22.19
+     - 556.40
+     - 39.55
+   * - RL
+     - 1.0
+     - 3
+     - 13.43
+     - 14855.57
+     - 18.0 x 20.02
+     - 360.27
+     - 24.86

@@ -1,7 +1,7 @@
 import importlib
 from pathlib import Path
 
-from placemix.primitives.rppd_pair import sized
+from placemix.primitives.rppd_pair import bent_length, sized
 from placemix.sizing.mixer import RECORD, load_record
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,6 +37,11 @@ DIFF_ROUTE = {
     "diff_route_straight": {"path": ((0, 0), (40, 0)), "width": 0.5, "spacing": 0.5, "shield_gap": 0.5},
     "diff_route_bent": {"path": ((0, 0), (20, 0), (20, 20), (40, 20)), "width": 0.5, "spacing": 0.5,
                         "shield_gap": 0.5},
+}
+
+UNIT_ARRAY = {
+    "unit_array_pmos_3x4": {"device": "pmos", "groups": {"A": 4, "B": 4, "C": 4}, "w": 4.0, "l": 2.0, "columns": 4},
+    "unit_array_nmos_odd": {"device": "nmos", "groups": {"A": 5, "B": 10}, "w": 4.0, "l": 2.0},
 }
 
 
@@ -79,6 +84,7 @@ def primitives(record):
         "rppd_pair": rppd_pair_cells(record),
         "cmim_array": CMIM_ARRAY,
         "diff_route": DIFF_ROUTE,
+        "unit_array": UNIT_ARRAY,
     }
 
 
@@ -125,4 +131,65 @@ def lo_buffer_cells(record):
         # the route passes the coupling array's VSS pads on the axis between its conductors
         "diff_route_lo": ("diff_route", {"width": 0.5, "spacing": 1.0, "shield_gap": 0.5,
                                          "layer": "Metal2", "plane": "Metal1"}),
+    }
+
+
+def bias_dac_cells(record):
+    """Sub-cells of the bias DAC, as {cell: (module, sizes)}.
+
+    The bent resistors keep the model resistance of the record's straight length, so the trims hold.
+    """
+    dac = record["dac"]
+    counts, resistors = dac["counts"], dac["resistors"]
+    pmos, nmos = dac["pmos_unit"], dac["nmos_unit"]
+
+    def single(part, bends):
+        return ("rppd_single", {"width": part["w_um"], "bends": bends,
+                                "length": bent_length(part["l_um"], part["w_um"], bends)})
+
+    def row(device, parts):
+        return ("mos_row", {"device": device, "devices": [
+            {"name": name, "w": dac[size]["w_um"], "l": dac[size]["l_um"],
+             "drain": drain, "gate": gate, "source": source}
+            for name, size, drain, gate, source in parts]})
+
+    ctat = resistors["ctat"]
+    filter_array = {"arrangement": ("AAAA",) * 4, "unit": dac["cmim_um"]}
+    for units in (dac["filter_units"], dac["quad_filter_units"]):
+        if units != 16:
+            raise ValueError(f"the filter arrays hold 16 units, the record asks for {units}")
+    return {
+        "unit_array_dac_pmos": ("unit_array", {
+            "device": "pmos", "w": pmos["w_um"], "l": pmos["l_um"], "gate": "PG",
+            "groups": {"GN": counts["branch"], "PG": counts["branch"], "S": counts["startup"],
+                       "IBIAS": counts["ibias_base"], "IB1": counts["ibias_step1"], "IB2": counts["ibias_step2"],
+                       "VBQ": counts["quad"], "NG": counts["feed"]}}),
+        "unit_array_dac_nmos": ("unit_array", {
+            "device": "nmos", "w": nmos["w_um"], "l": nmos["l_um"], "gate": "NG",
+            "groups": {"NG": 1, "TAIL": counts["tail_base"], "T1": counts["tail_step1"],
+                       "T2": counts["tail_step2"], "VLB": counts["lo_base"]}}),
+        "npn_array_dac": ("npn_array", {"rows": ("BBB", "BAB", "BBB"), "nets": {"A": "A", "B": "D"}}),
+        "mos_row_dac_pmos": row("pmos", [
+            ("PI1", "inverter_p", "EN1B", "EN1", "VCC"), ("PK", "pullup", "K", "VSS", "VCC"),
+            ("SW1", "switch_p", "IBIAS", "EN1B", "IB1"), ("SW2", "switch_p", "IBIAS", "EN2B", "IB2"),
+            ("PI2", "inverter_p", "EN2B", "EN2", "VCC")]),
+        "mos_row_dac_nmos": row("nmos", [
+            ("NS", "nmos_unit", "S", "S", "VSS"), ("NI", "nmos_unit", "K", "S", "VSS"),
+            ("NK", "kick", "PG", "K", "VSS"), ("NI1", "inverter_n", "EN1B", "EN1", "VSS"),
+            ("SQ1", "switch_n", "Q1", "EN1", "Q2"), ("SW3", "switch_n", "TAIL", "EN1", "T1"),
+            ("SW4", "switch_n", "TAIL", "EN2", "T2"), ("SQ2", "switch_n", "Q2", "EN2", "VSS"),
+            ("NI2", "inverter_n", "EN2B", "EN2", "VSS")]),
+        "mos_row_dac_cascode": ("mos_row", {"device": "nmos", "devices": [
+            {"name": name, "w": dac["cascode"]["w_um"] / 2, "l": dac["cascode"]["l_um"],
+             "drain": drain, "gate": "GN", "source": source}
+            for name, drain, source in (("NA1", "GN", "A"), ("NB1", "PG", "B"), ("NB2", "PG", "B"), ("NA2", "GN", "A"))]}),
+        "rppd_pair_dac_ctat": ("rppd_pair", {"width": ctat["w_um"], "bends": 1, "segments": 6,
+                                             "length": bent_length(ctat["l_um"], ctat["w_um"], 1, 6)}),
+        "rppd_single_dac_ptat": single(resistors["ptat"], 3),
+        "rppd_single_dac_quad_top": single(resistors["quad_top"], 5),
+        "rppd_single_dac_quad_step1": single(resistors["quad_step1"], 1),
+        "rppd_single_dac_quad_step2": single(resistors["quad_step2"], 1),
+        "rppd_single_dac_lo_base": single(resistors["lo_base"], 3),
+        "cmim_array_dac_pg": ("cmim_array", dict(filter_array)),
+        "cmim_array_dac_vbq": ("cmim_array", dict(filter_array)),
     }

@@ -99,3 +99,118 @@ def test_odd_nx_is_refused():
 def test_arrangement_must_hold_every_half():
     with pytest.raises(ValueError):
         hbt_quad.build(pdk.new_layout(), arrangement=("AACD", "DCBA"))
+
+
+# unit arrays
+
+from placemix import cells  # noqa: E402
+from placemix.primitives import unit_array  # noqa: E402
+
+UNIT_TABLE = tomllib.loads((Path(__file__).parent / "cases" / "unit_array_centroid.toml").read_text())
+UNIT_CASES = UNIT_TABLE["case"]
+
+
+def unit_params(array):
+    return cells.UNIT_ARRAY.get(array) or UNIT_TABLE["set"][array]
+
+
+def draw_units(path, array, shifts=()):
+    layout = pdk.new_layout()
+    top = unit_array.build(layout, "array", **unit_params(array))
+    found = centroid.units(layout, top)
+    rail = "VCC" if unit_params(array)["device"] == "pmos" else "VSS"
+    for shift in shifts:
+        members = sorted((unit["box"] for unit in found if rail in unit["nets"] and set(unit["nets"]) != {rail}
+                          and shift["group"] in unit["nets"][::2]),
+                         key=lambda box: (box.center().y, box.center().x))
+        target = members[0].center()
+        moved = [instance for instance in top.each_inst() if instance.bbox().contains(target)]
+        assert len(moved) == 1
+        moved[0].transform(db.Trans(shift["dx"], shift["dy"]))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("case", UNIT_CASES, ids=[case["name"] for case in UNIT_CASES])
+def test_unit_case(case, tmp_path):
+    path = draw_units(tmp_path / "array.gds", case["array"], case.get("shifts", ()))
+    allow = {name: tuple(values) for name, values in case.get("allow", {}).items()}
+    passed, worst, result = centroid.check(path, allow=allow)
+    assert passed == case["passes"]
+    if "worst" in case:
+        assert worst == case["worst"]
+    for name, expected in case.get("offsets", {}).items():
+        assert result[name] == pytest.approx(tuple(expected), abs=0.01)
+    arguments = [str(path)] + [f"--allow={name}={dx},{dy}" for name, (dx, dy) in allow.items()]
+    assert centroid.main(arguments) == (0 if case["passes"] else 1)
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    """Two arrays placed side by side under one top cell."""
+    layout = pdk.new_layout()
+    top = layout.create_cell("block")
+    left = unit_array.build(layout, "array_pmos", **unit_params("unit_array_pmos_3x4"))
+    right = unit_array.build(layout, "array_nmos", **unit_params("dac_nmos"))
+    top.insert(db.CellInstArray(left.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(right.cell_index(), db.Trans(left.bbox().right + pdk.um(5), 0)))
+    path = tmp_path_factory.mktemp("block") / "block.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_unit_cell_picked(block):
+    assert centroid.main([str(block), "--cell", "array_pmos"]) == 0
+    assert centroid.main([str(block), "--cell", "array_nmos", "--allow", "VLB=2.98,0"]) == 0
+    assert centroid.main([str(block), "--cell", "array_nmos"]) == 1
+
+
+def test_unit_arrays_together_are_refused(block):
+    with pytest.raises(LayoutError, match="source nets"):
+        centroid.check(block)
+    assert centroid.main([str(block)]) == 2
+
+
+def test_unit_missing_cell(block):
+    with pytest.raises(LayoutError, match="no cell"):
+        centroid.check(block, cell="array_none")
+    assert centroid.main([str(block), "--cell", "array_none"]) == 2
+
+
+def test_unit_missing_file(tmp_path):
+    with pytest.raises(LayoutError):
+        centroid.check(tmp_path / "absent.gds", cell="array")
+    assert centroid.main([str(tmp_path / "absent.gds"), "--cell", "array"]) == 2
+
+
+def test_unit_garbled_file(tmp_path):
+    whole = draw_units(tmp_path / "array.gds", "unit_array_pmos_3x4").read_bytes()
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(whole[:200] + bytes(range(256)) * 4)
+    with pytest.raises(LayoutError):
+        centroid.check(garbled)
+    assert centroid.main([str(garbled), "--cell", "array"]) == 2
+
+
+def test_unit_allow_of_no_group(tmp_path):
+    path = draw_units(tmp_path / "array.gds", "unit_array_pmos_3x4")
+    with pytest.raises(LayoutError, match="does not have"):
+        centroid.check(path, allow={"VLB": (2.98, 0.0)})
+    assert centroid.main([str(path), "--allow", "VLB=2.98,0"]) == 2
+
+
+@pytest.mark.parametrize("text", ["VLB", "VLB=2.98", "VLB=a,0", "=1,0", "VLB=1,2,3"])
+def test_unit_allow_garbled(text, tmp_path):
+    with pytest.raises(SystemExit):
+        centroid.main([str(tmp_path / "absent.gds"), "--allow", text])
+
+
+def test_unit_unlabelled_drain(tmp_path):
+    layout = pdk.new_layout()
+    top = unit_array.build(layout, "array", **unit_params("unit_array_pmos_3x4"))
+    texts = top.shapes(pdk.layer(layout, "Metal3", "text"))
+    for shape in [shape for shape in texts.each() if shape.text_string == "B"]:
+        texts.erase(shape)
+    layout.write(str(tmp_path / "array.gds"))
+    with pytest.raises(LayoutError, match="diffusion nets"):
+        centroid.check(tmp_path / "array.gds")

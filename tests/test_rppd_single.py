@@ -16,10 +16,21 @@ def test_single_resistor_pins_and_schematic():
     assert [line.split()[1:3] for line in lines] == [["A1", "A2"], ["VSS", "VSS"], ["VSS", "VSS"]]
 
 
-@pytest.mark.parametrize("change", [{"width": 0.4}, {"length": 0.823}, {"bends": 2}])
+@pytest.mark.parametrize("change", [{"width": 0.4}, {"length": 0.823}, {"bends": 2}, {"bends": 4}, {"bends": 6},
+                                    {"bends": 7}, {"bends": -1}, {"bends": 3.0}, {"bends": True}, {"bends": "3"}])
 def test_single_resistor_refuses_bad_sizes(change):
     with pytest.raises(ValueError):
         rppd_single.schematic("bad", **{**SIZES, **change})
+
+
+@pytest.mark.parametrize("bends", [1, 3, 5])
+def test_bent_single_resistor_has_both_pads_below(bends):
+    layout = pdk.new_layout()
+    cell = rppd_single.build(layout, f"bent_{bends}", width=0.5, length=4.0, bends=bends)
+    first, second = draw.pin(cell, "A1")[1], draw.pin(cell, "A2")[1]
+    assert first.right < second.left
+    assert max(first.top, second.top) < cell.bbox().center().y
+    assert f"b={bends}" in rppd_single.schematic(f"bent_{bends}", width=0.5, length=4.0, bends=bends)
 
 
 def test_neighbouring_metals_only_share_a_via():

@@ -1,5 +1,6 @@
 import argparse
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
@@ -83,35 +84,152 @@ def offsets(devices):
     return result
 
 
+def units(layout, top):
+    """Each MOS unit as its gate box and (drain or source, gate, drain or source) nets.
+
+    A unit is one GatPoly over Activ region. Its gate net comes from the contacts on
+    its GatPoly, and its two diffusion nets from the contacts beside the gate.
+    """
+    nets = Nets(layout, top)
+    activ = region(layout, top, "Activ")
+    poly = region(layout, top, "GatPoly")
+    contacts = region(layout, top, "Cont")
+    diffusion = activ - poly
+    found = []
+    for gate in (poly & activ).each():
+        where = gate.bbox().center()
+
+        def net(shapes, terminal):
+            names = {nets.name_at("Cont", contact.bbox().center()) for contact in contacts.inside(shapes).each()}
+            if len(names) != 1 or None in names:
+                raise LayoutError(f"MOS unit at {where}: {terminal} nets {sorted(map(str, names))}")
+            return names.pop()
+
+        sides = sorted(diffusion.interacting(db.Region(gate).sized(1)).each(), key=lambda side: side.bbox().left)
+        if len(sides) != 2:
+            raise LayoutError(f"MOS unit at {where} has {len(sides)} diffusion sides, not two")
+        gate_poly = poly.interacting(db.Region(gate))
+        found.append({
+            "box": gate.bbox(),
+            "nets": (net(db.Region(sides[0]), "diffusion"), net(gate_poly, "gate"), net(db.Region(sides[1]), "diffusion")),
+        })
+    if not found:
+        raise LayoutError("no MOS unit (GatPoly over Activ) in the layout")
+    return found
+
+
+def groups(found):
+    """Offset of each group's centroid from the centroid of every unit, dummies included, in dbu.
+
+    The rail is the one net beside the gate of every unit. A dummy has all three
+    terminals on it, and any other unit belongs to the group of its drain net.
+    """
+    common = set.intersection(*({left, right} for left, gate, right in (unit["nets"] for unit in found)))
+    if len(common) != 1:
+        raise LayoutError(f"the units share {len(common)} source nets ({', '.join(sorted(common)) or 'none'}), not one")
+    rail = common.pop()
+    members = {}
+    for unit in found:
+        left, gate, right = unit["nets"]
+        drain = right if left == rail else left
+        if drain == rail and gate == rail:
+            continue
+        if drain == rail:
+            raise LayoutError(f"MOS unit at {unit['box'].center()} has its gate on {gate} and its drain on the rail {rail}")
+        members.setdefault(drain, []).append(unit["box"])
+    if not members:
+        raise LayoutError(f"every MOS unit is a dummy on {rail}")
+    centre_x, centre_y = centroid([unit["box"] for unit in found])
+    result = {}
+    for name, boxes in members.items():
+        x, y = centroid(boxes)
+        result[name] = (x - centre_x, y - centre_y)
+    return result
+
+
 def worst(result):
     return max(result, key=lambda name: (max(abs(result[name][0]), abs(result[name][1])), name))
 
 
-def check(path, tolerance=pdk.GRID):
-    layout, top = read(path)
-    result = offsets(hbts(layout, top))
-    limit = tolerance / layout.dbu
-    name = worst(result)
-    passed = max(abs(value) for value in result[name]) <= limit + 1e-9
-    return passed, name, {key: (dx * layout.dbu * 1000, dy * layout.dbu * 1000) for key, (dx, dy) in result.items()}
+def load(path, cell=None):
+    if cell is None:
+        return read(path)
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"{path}: not a readable layout ({error})") from error
+    found = layout.cell(cell)
+    if found is None:
+        raise LayoutError(f"{path}: no cell {cell}")
+    return layout, found
+
+
+def check(path, tolerance=pdk.GRID, cell=None, allow=None):
+    """Verdict, worst name and every offset in nm; allow holds a group to its own offset in um."""
+    layout, top = load(path, cell)
+    if not region(layout, top, "TRANS").is_empty():
+        result = offsets(hbts(layout, top))
+    elif not (region(layout, top, "GatPoly") & region(layout, top, "Activ")).is_empty():
+        result = groups(units(layout, top))
+    else:
+        raise LayoutError("no HBT (TRANS) and no MOS unit (GatPoly over Activ) in the layout")
+    allow = dict(allow or {})
+    unknown = sorted(set(allow) - set(result))
+    if unknown:
+        raise LayoutError(f"allowed offsets for {', '.join(unknown)}, which the layout does not have")
+    nm = {key: (dx * layout.dbu * 1000, dy * layout.dbu * 1000) for key, (dx, dy) in result.items()}
+    excess = {key: tuple(value - 1000 * held for value, held in zip(nm[key], allow.get(key, (0.0, 0.0))))
+              for key in nm}
+    name = worst(excess)
+    passed = max(abs(value) for value in excess[name]) <= tolerance * 1000 + 1e-6
+    return passed, name, nm
+
+
+def allowance(text):
+    try:
+        name, values = text.split("=")
+        dx, dy = (float(value) for value in values.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected NAME=dx,dy in um, not {text!r}") from None
+    if not name:
+        raise argparse.ArgumentTypeError(f"expected NAME=dx,dy in um, not {text!r}")
+    return name, (dx, dy)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="common-centroid check of the HBT quad, from its GDS")
+    parser = argparse.ArgumentParser(description="common-centroid check of the HBT quad or a MOS unit array, from its GDS")
     parser.add_argument("gds")
+    parser.add_argument("--cell", help="check this cell of the GDS instead of its top cell")
+    parser.add_argument("--allow", type=allowance, action="append", default=[], metavar="NAME=DX,DY",
+                        help="hold a group to this offset from the centre, in um")
     arguments = parser.parse_args(argv)
+    allow = dict(arguments.allow)
     try:
-        passed, name, result = check(arguments.gds)
+        passed, name, result = check(arguments.gds, cell=arguments.cell, allow=allow)
     except LayoutError as error:
         print(f"centroid ERROR {error}")
         return 2
-    print("| device | dx (nm) | dy (nm) |")
-    print("| --- | --- | --- |")
-    for key, (dx, dy) in sorted(result.items()):
-        print(f"| {key} | {dx:.1f} | {dy:.1f} |")
     limit = pdk.GRID * 1000
     dx, dy = result[name]
-    print(f"centroid {'PASS' if passed else 'FAIL'}: worst {name} at ({dx:.1f}, {dy:.1f}) nm, limit {limit:g} nm")
+    if not allow:
+        print("| device | dx (nm) | dy (nm) |")
+        print("| --- | --- | --- |")
+        for key, (dx_key, dy_key) in sorted(result.items()):
+            print(f"| {key} | {dx_key:.1f} | {dy_key:.1f} |")
+        print(f"centroid {'PASS' if passed else 'FAIL'}: worst {name} at ({dx:.1f}, {dy:.1f}) nm, limit {limit:g} nm")
+        return 0 if passed else 1
+    print("| device | dx (nm) | dy (nm) | allowed dx (nm) | allowed dy (nm) |")
+    print("| --- | --- | --- | --- | --- |")
+    for key, (dx_key, dy_key) in sorted(result.items()):
+        held_x, held_y = (1000 * value for value in allow.get(key, (0.0, 0.0)))
+        print(f"| {key} | {dx_key:.1f} | {dy_key:.1f} | {held_x:.1f} | {held_y:.1f} |")
+    held_x, held_y = (1000 * value for value in allow.get(name, (0.0, 0.0)))
+    print(f"centroid {'PASS' if passed else 'FAIL'}: worst {name} at ({dx:.1f}, {dy:.1f}) nm against "
+          f"({held_x:.1f}, {held_y:.1f}) nm, limit {limit:g} nm")
     return 0 if passed else 1
 
 

@@ -5,13 +5,15 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from placemix.measure import crossings, windows
+from placemix.measure import crossings, startup, windows
 from placemix.measure.fft import FftError, read_table
 from placemix.sizing import sweeps
 
 SCHEMATIC = Path("build/netlist/micromixer.spice")
 EXTRACTED = Path("build/extracted")
 LO_FIGURES = ("lo_quad_vpk", "lo_buffer_vpk")
+PRINTED = ("op", "dac_op", "dac_unit")
+UNIT_PROBE = "@n.xdut.xdac.xpa1.nsg13_hv_pmos"
 TIMEOUT = 3600
 RUNS = [("twotone", "tt", mode) for mode in (1, 2, 3)] + [("ripple", "tt", mode) for mode in (1, 2, 3)] \
     + [("lo_drive", "tt", mode) for mode in (1, 2, 3)] + [("twotone", "slow_cold", 3), ("twotone", "fast_hot", 3)]
@@ -68,7 +70,24 @@ def substitute(block, cells, folder=EXTRACTED, bare=()):
     return block
 
 
+def unit_device(text):
+    """Name of one extracted PMOS unit of branch A (drain GN, gate PG, source VCC) in the bias DAC."""
+    (start, end), ports = subcircuit(text, "bias_dac")
+    for line in text[start:end].splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[5] == "sg13_hv_pmos" and \
+                [field.split("__")[0].upper() for field in fields[1:4]] == ["GN", "PG", "VCC"]:
+            return fields[0].lower()
+    raise ExtractedError("the extracted bias_dac holds no PMOS unit from VCC to GN on PG")
+
+
 def measure(bench, folder, log):
+    if bench in PRINTED:
+        return crossings.figures(log)
+    if bench == "startup":
+        time, current, op_current = startup.read(folder)
+        value, settled = startup.settle_ns(time, current, op_current, startup.RAMP_END)
+        return {"settle_ns": value, "settled": float(settled)}
     if bench == "lo_drive":
         found = crossings.figures(log)
         missing = [name for name in LO_FIGURES if name not in found]
@@ -82,7 +101,10 @@ def measure(bench, folder, log):
 def run(job, netlists, work):
     bench, corner, mode, view = job
     folder = Path(work) / f"{view}_{bench}_{corner}_{mode}"
-    deck = windows.deck(Path(f"benches/{bench}.sp").read_text(), netlists[view], windows.corners()[corner], mode)
+    text = Path(f"benches/{bench}.sp").read_text()
+    if view == "extracted" and UNIT_PROBE in text:
+        text = text.replace(UNIT_PROBE, f"@n.xdut.xdac.{unit_device(netlists[view])}.nsg13_hv_pmos")
+    deck = windows.deck(text, netlists[view], windows.corners()[corner], mode)
     began = time.monotonic()
     log = sweeps.simulate(deck, folder, timeout=TIMEOUT)
     return measure(bench, folder, log), time.monotonic() - began
@@ -118,7 +140,8 @@ def main(argv=None):
         jobs = [(bench, corner, mode, view) for bench, corner, mode in runs for view in views]
         with ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
             results = list(pool.map(lambda job: run(job, netlists, arguments.work), jobs))
-    except (ExtractedError, FftError, sweeps.SweepError, KeyError, ValueError, OSError) as error:
+    except (ExtractedError, FftError, startup.MeasureError, crossings.CrossingError, sweeps.SweepError, KeyError,
+            ValueError, OSError) as error:
         print(f"extracted: {error}", file=sys.stderr)
         return 2
 

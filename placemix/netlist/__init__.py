@@ -41,7 +41,11 @@ def lo_buffer_netlist(record):
 
 
 def bias_dac_netlist(record):
-    return render("bias_dac", dac=record["dac"])
+    from placemix import cells
+
+    parts = {name: entry for name, entry in cells.bias_dac_cells(record).items()
+             if entry[0] in ("rppd_pair", "rppd_single", "cmim_array")}
+    return render("bias_dac", dac=record["dac"], parts=cells.schematics(parts))
 
 
 def block_netlist(record):

@@ -41,6 +41,13 @@ def segment_length(target, width, bends, segments, connection="series"):
     return round(round(length / LENGTH_GRID) * LENGTH_GRID, 3)
 
 
+def bent_length(length, width, bends, segments=1):
+    """PCell l of each of segments bent rppd in series that the model counts as one straight rppd of length."""
+    per_segment = (length - (segments - 1) * HEADS_OHM_UM / SHEET_OHM) / segments
+    electrical = per_segment - effective_length(0.0, width, bends)
+    return round(round(electrical / (bends + 1) / pdk.GRID) * pdk.GRID, 3)
+
+
 def sized(part, bends, segments, connection="series"):
     width = part["w_um"]
     params = {

@@ -6,11 +6,25 @@ from placemix.primitives.draw import label, rppd_geometry, via_stack
 
 PORTS = ["A1", "A2", "VSS"]
 REACH = 2.0
+MAX_BENDS = 5
+
+
+def check(width, length, bends):
+    # Magic extracts a shorted dummy with an even b of 2 or more at twice its length and a
+    # wrong, often negative, width, and lvs and pex then fail, so only 0 and odd b are taken.
+    allowed = (0,) + tuple(range(1, MAX_BENDS + 1, 2))
+    if isinstance(bends, bool) or not isinstance(bends, int) or bends not in allowed:
+        raise ValueError(f"a single resistor may have {', '.join(map(str, allowed))} bends, not {bends!r}")
+    # width and length follow the pair's rules, its bend rule is not ours
+    rppd_pair.check(width, length, 0, 1, "parallel")
 
 
 def build(layout, name, width, length, bends, reach=REACH):
-    """One rppd between two dummies, its pads brought up as Metal2 pins A1 (low) and A2 (high)."""
-    rppd_pair.check(width, length, bends, 1, "parallel")
+    """One rppd between two dummies, its pads brought up as Metal2 pins A1 and A2.
+
+    A1 is the lower pad, or the left one where both lie below the body (odd b).
+    """
+    check(width, length, bends)
     cell = layout.create_cell(name)
     device = pdk.pcell(layout, "rppd", w=width * 1e-6, l=length * 1e-6, b=bends,
                        ps=rppd_pair.BEND_SPACE * 1e-6)
@@ -20,8 +34,11 @@ def build(layout, name, width, length, bends, reach=REACH):
     for trans in sites:
         cell.insert(db.CellInstArray(device.cell_index(), trans))
 
+    # with an odd b both heads lie below the body, and from b = 3 on the last one sits a few nm lower
+    centre = body.center().y
+    pads = sorted(pads, key=lambda pad: (pad.center().y > centre, pad.left))
+
     # pads widened outward for more rows of Via1
-    centre = (sites[1] * body).center().y
     bars = []
     for pad in (sites[1] * pad for pad in pads):
         if pad.center().y < centre:
@@ -34,12 +51,14 @@ def build(layout, name, width, length, bends, reach=REACH):
     hole = cell.bbox().enlarged(pdk.um(rppd_pair.RING_MARGIN), pdk.um(rppd_pair.RING_MARGIN))
     outer = guard_ring.draw(cell, hole, fill_implant=False)
 
-    # dummies tied to the ring
+    # dummies tied to the nearer ring wall
     metal1 = cell.shapes(pdk.layer(layout, "Metal1"))
     for trans in (sites[0], sites[2]):
-        low, high = (trans * pad for pad in pads)
-        metal1.insert(db.Box(low.left, hole.bottom, low.right, low.top))
-        metal1.insert(db.Box(high.left, high.bottom, high.right, hole.top))
+        for pad in (trans * pad for pad in pads):
+            if pad.center().y < centre:
+                metal1.insert(db.Box(pad.left, hole.bottom, pad.right, pad.top))
+            else:
+                metal1.insert(db.Box(pad.left, pad.bottom, pad.right, hole.top))
 
     label(cell, "Metal2", "A1", bars[0])
     label(cell, "Metal2", "A2", bars[1])
@@ -49,5 +68,5 @@ def build(layout, name, width, length, bends, reach=REACH):
 
 
 def schematic(name, width, length, bends, reach=REACH):
-    rppd_pair.check(width, length, bends, 1, "parallel")
+    check(width, length, bends)
     return netlist.render("rppd_single", cell=name, width=width, length=length, bends=bends)

@@ -1,6 +1,6 @@
-{% macro rppd(name, a, b, part) -%}
-X{{ name }} {{ a }} {{ b }} VSS rppd w={{ part.w_um }}u l={{ part.l_um }}u b={{ part.b }}
-{%- endmacro %}
+{% for text in parts %}
+{{ text }}
+{%- endfor %}
 {% macro pmos(name, d, g, s, part) -%}
 X{{ name }} {{ d }} {{ g }} {{ s }} VCC sg13_hv_pmos w={{ part.w_um }}u l={{ part.l_um }}u ng=1
 {%- endmacro %}
@@ -18,6 +18,7 @@ X{{ name }} {{ d }} {{ g }} {{ s }} VSS sg13_hv_nmos w={{ part.w_um }}u l={{ par
 {% endfor %}
 {%- endmacro %}
 * bias_dac: bandgap current reference with start-up, mode-switched mirrors and quad base bias
+* resistors and filters in the cells of the layout; unit and npn dummies are shorted and left out
 .subckt bias_dac VCC VSS EN1 EN2 IBIAS VBQ TAIL VLB
 * reference, self-biased
 {{ sources("PA", "GN", dac.counts.branch) }}
@@ -30,12 +31,11 @@ XQA A A VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 {% for index in range(1, dac.ratio + 1) %}
 XQB{{ index }} D D VSS VSS npn13G2 Nx=1 le=0.9u we=0.07u
 {% endfor %}
-{{ rppd("R1", "B", "D", dac.resistors.ptat) }}
-{{ rppd("R2A", "A", "VSS", dac.resistors.ctat) }}
-{{ rppd("R2B", "B", "VSS", dac.resistors.ctat) }}
-{% for index in range(1, dac.filter_units + 1) %}
-XCF{{ index }} VCC PG cap_cmim w={{ dac.cmim_um }}u l={{ dac.cmim_um }}u
-{% endfor %}
+XR1 B D VSS rppd_single_dac_ptat
+* R2A from A and R2B from B to VSS
+XR2 A VSS B VSS VSS rppd_pair_dac_ctat
+* gate line filter, the bottom plates on VCC
+XCF PG VCC VSS cmim_array_dac_pg
 * start-up
 {{ sources("PS", "S", dac.counts.startup) }}
 {{ nmos("NS", "S", "S", "VSS", dac.nmos_unit) }}
@@ -55,14 +55,12 @@ XCF{{ index }} VCC PG cap_cmim w={{ dac.cmim_um }}u l={{ dac.cmim_um }}u
 {{ pmos("SW2", "IBIAS", "EN2B", "IB2", dac.switch_p) }}
 * quad base bias string
 {{ sources("PQ", "VBQ", dac.counts.quad) }}
-{{ rppd("RQ0", "VBQ", "Q1", dac.resistors.quad_top) }}
-{{ rppd("RQ1", "Q1", "Q2", dac.resistors.quad_step1) }}
+XRQ0 VBQ Q1 VSS rppd_single_dac_quad_top
+XRQ1 Q1 Q2 VSS rppd_single_dac_quad_step1
 {{ nmos("SQ1", "Q1", "EN1", "Q2", dac.switch_n) }}
-{{ rppd("RQ2", "Q2", "VSS", dac.resistors.quad_step2) }}
+XRQ2 Q2 VSS VSS rppd_single_dac_quad_step2
 {{ nmos("SQ2", "Q2", "EN2", "VSS", dac.switch_n) }}
-{% for index in range(1, dac.quad_filter_units + 1) %}
-XCQ{{ index }} VBQ VSS cap_cmim w={{ dac.cmim_um }}u l={{ dac.cmim_um }}u
-{% endfor %}
+XCQ VBQ VSS VSS cmim_array_dac_vbq
 * nmos mirror feed
 {{ sources("PN", "NG", dac.counts.feed) }}
 {{ nmos("NG", "NG", "NG", "VSS", dac.nmos_unit) }}
@@ -73,6 +71,6 @@ XCQ{{ index }} VBQ VSS cap_cmim w={{ dac.cmim_um }}u l={{ dac.cmim_um }}u
 {{ sinks("NV", "T2", dac.counts.tail_step2) }}
 {{ nmos("SW4", "TAIL", "EN2", "T2", dac.switch_n) }}
 * lo buffer base bias, a fixed drop below VCC
-{{ rppd("RL", "VCC", "VLB", dac.resistors.lo_base) }}
+XRL VCC VLB VSS rppd_single_dac_lo_base
 {{ sinks("NL", "VLB", dac.counts.lo_base) }}
 .ends bias_dac
