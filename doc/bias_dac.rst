@@ -115,11 +115,11 @@ Every value comes from the sizing record, which ``python -m placemix.sizing.mixe
      - 15.8 kohm
    * - R2A, R2B
      - rppd
-     - w = 0.5 um, l = 238.58 um
+     - w = 0.5 um, l = 238.59 um
      - 121 kohm
    * - RQ0, RQ1, RQ2
      - rppd
-     - w = 1 um, l = 98.7, 6.87 and 5.0 um
+     - w = 1 um, l = 98.71, 6.87 and 5.0 um
      - 25.4, 1.84 and 1.35 kohm
    * - RL
      - rppd
@@ -141,6 +141,71 @@ Every value comes from the sizing record, which ``python -m placemix.sizing.mixe
      - cap_cmim
      - 16 units of 5 um each
      - 0.61 pF each
+
+Layout
+------
+
+placemix/blocks/bias_dac.py draws the DAC from the cells of the table bias_dac_cells in placemix/cells.py, in three rows with a routing channel between each pair of rows. Every sub-cell sits in its own guard ring, and its pins face a channel. The lower row holds the two unit arrays and the npn array, the middle row the three MOS rows and the R2 pair, and the upper row the other resistors and the two filter arrays.
+
+.. image:: pictures/bias_dac.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - primitive
+     - devices
+     - drawn as
+   * - unit_array_dac_pmos
+     - unit_array (doc/unit_array.rst)
+     - PA, PB, PS, PC, PD, PE, PQ, PN on PG
+     - 78 units of 4 um by 2 um in 7 rows of 13, 13 fillers, a dummy ring
+   * - unit_array_dac_nmos
+     - unit_array
+     - NG, NT, NU, NV, NL on NG
+     - 36 units in 5 rows of 9, 9 fillers, a dummy ring
+   * - npn_array_dac
+     - npn_array (doc/npn_array.rst)
+     - QA, QB1 to QB8
+     - QA in the centre of a 3 by 3, a dummy ring
+   * - mos_row_dac_cascode
+     - mos_row (doc/mos_row.rst)
+     - NA, NB
+     - two units of 6 um by 6 um each, NA NB NB NA, end dummies
+   * - mos_row_dac_pmos
+     - mos_row
+     - PI1, PK, SW1, SW2, PI2
+     - one device each
+   * - mos_row_dac_nmos
+     - mos_row
+     - NS, NI, NK, NI1, SQ1, SW3, SW4, SQ2, NI2
+     - one device each
+   * - rppd_pair_dac_ctat
+     - rppd_pair (doc/rppd_pair.rst)
+     - R2A, R2B
+     - interdigitated, 6 segments of 1 bend each, l = 19.405 um
+   * - rppd_single_dac_ptat
+     - rppd_single
+     - R1
+     - 3 bends, l = 7.155 um
+   * - rppd_single_dac_quad_top, _quad_step1, _quad_step2
+     - rppd_single
+     - RQ0, RQ1, RQ2
+     - 5, 1 and 1 bends, l = 15.395, 2.8 and 1.865 um
+   * - rppd_single_dac_lo_base
+     - rppd_single
+     - RL
+     - 3 bends, l = 13.435 um
+   * - cmim_array_dac_pg, cmim_array_dac_vbq
+     - cmim_array (doc/cmim_array.rst)
+     - CF, CQ
+     - 16 units of 5 um in 4 by 4, a dummy ring, bottom plates on VCC and VSS
+
+A bent resistor is drawn with its PCell's l, which rppd_pair.bent_length sets so that the kit's model gives the resistance of the record's straight length. It counts each bend and, for a chain of segments, the heads of the extra segments. An ngspice .op of each straight record resistor against its drawn form at tt gives 15.786 and 15.781 kohm for R1, 121.29 and 121.31 kohm for R2 (6 segments), 25.428 and 25.430 kohm for RQ0 and 14.856 and 14.854 kohm for RL. The schematic is rendered with the same resistor and filter cells as subcircuits, so lvs compares the drawn structure, and the trims of the sizing record are made on it.
+
+Each pin is led on its own metal to a landing beyond its cell's edge and stacked to Metal3. In the channel every net has one Metal4 track, and each landing reaches its track on a Metal3 branch with a Via3 array. Tracks are packed by the left-edge rule, and where a branch from above and a branch from below come closer than the Metal3 space, the upper net's track is placed higher (placemix/blocks/channel.py). A net that has pins on both channels is joined by a Metal5 jumper over the middle row, which holds no Metal5. Every guard ring is tapped to the VSS track of each channel it faces, at both ends of its side. VCC and VSS run on 1.5 um tracks and 1 um branches. The ports leave on Metal4 at the left edge.
+
+Both unit arrays pass the common-centroid check of doc/unit_array.rst inside the block (``make build``). Every group of the PMOS array is centred. In the NMOS array the feed diode NG and the VLB unit are single units, so NG takes the centre and VLB lies one column (2.98 um) to its right. ``make build`` holds VLB to that offset with ``--allow VLB=2.98,0``.
 
 Sizing
 ------
@@ -237,7 +302,9 @@ At fast_hot the current is within 2 % of its final value when the ramp ends. The
 Start-up fault
 --------------
 
-In a scratch copy of the project, the drain of NK was moved from PG to an open net in the template, and ``signoff sim signoff/micromixer.toml startup --schematic`` was run on it. This was run at commit 269a5ea. Every one of the nine runs reported 6000 ns, not settled, with the supply current at 0.42 nA to 0.16 uA at the end of the window, while .op of the same deck still found the running state (1.72 mA to 4.66 mA). The fault therefore has the form of the start-up pull-down cut from PG, in the generator and the template, and it fails the start-up row. Its [[fault]] entry comes with the DAC's layout.
+The fault startup_disconnected of signoff/micromixer.toml plants tests/faults/startup_disconnected.patch in a copy of the project. The patch moves the drain of NK from PG to an open net KICK, in the DAC's cell table (so the MOS row and the layout draw it there) and in the schematic template, and the copy is rebuilt with ``make build``. signoff then runs the startup row alone on the copy and must see it fail. A run of the fault alone from a scratch configuration (``signoff run CONFIG --only faults``), on the working tree just before commit 55b7830 and with the template part of the patch only, caught it in 375 s: every one of the nine runs of the startup row reported 6000 ns, against the row's 5000 ns.
+
+An earlier run at commit 269a5ea, with the drain moved in the template only, showed the same: every run reported 6000 ns, not settled, with the supply current at 0.42 nA to 0.16 uA at the end of the window, while .op of the same deck still found the running state (1.72 mA to 4.66 mA).
 
 Run time
 --------

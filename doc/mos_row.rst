@@ -68,9 +68,9 @@ Each device is written as a subcircuit instance of the kit's model with pins d g
 Bias DAC rows
 -------------
 
-The rows are listed in tests/test_mos_row.py, and ``python -m tests.test_mos_row build`` writes their layouts and schematics to build/gds and build/netlist. The block calls build and schematic itself, so the rows are not in placemix/cells.py or signoff/micromixer.toml. Each row has a dummy at both ends.
+The rows are listed in bias_dac_cells of placemix/cells.py, from the sizing record. The block draws them as sub-cells and is signed off whole, so the rows are not library cells of signoff/micromixer.toml. Each row has a dummy at both ends.
 
-.. list-table:: dac_row_pmos, in row order
+.. list-table:: mos_row_dac_pmos, in row order
    :header-rows: 1
 
    * - device
@@ -112,7 +112,7 @@ The rows are listed in tests/test_mos_row.py, and ``python -m tests.test_mos_row
 
 PK stands between PI1 and SW1 and not at an end, because an end dummy takes its neighbour's size and a second 40 um device would nearly double the row. EN1B, a static control net, crosses PK on a track 42.4 um long. The l of PK is above the 10 um that the kit gives as the largest l of pmosHV. The PCell draws it, and drc and lvs pass.
 
-.. list-table:: dac_row_nmos, in row order
+.. list-table:: mos_row_dac_nmos, in row order
    :header-rows: 1
 
    * - device
@@ -178,7 +178,7 @@ PK stands between PI1 and SW1 and not at an end, because an end dummy takes its 
 
 NS is next to NI. The devices driven by EN1 and those driven by EN2 stand in two groups with their inverters at the outside, so TAIL joins the two middle switches and Q2 spans the four 10 um devices.
 
-The matched pair dac_pair_cascode holds NA (drain GN, gate GN, source A) and NB (drain PG, gate GN, source B) of the bias DAC, each w = 12 um and l = 6 um, as two units of w = 6 um in the order NA NB NB NA. The units are NA1, NB1, NB2 and NA2 in the row's own schematic, which lists four devices of w = 6 um. The bias DAC schematic lists NA and NB with w = 12 um, and its LVS merges the two parallel units of each. All gaps in the row are equal, so the centroids of NA and NB both lie on the row centre.
+The matched pair mos_row_dac_cascode holds NA (drain GN, gate GN, source A) and NB (drain PG, gate GN, source B) of the bias DAC, each w = 12 um and l = 6 um, as two units of w = 6 um in the order NA NB NB NA. The units are NA1, NB1, NB2 and NA2 in the row's own schematic, which lists four devices of w = 6 um. The bias DAC schematic lists NA and NB with w = 12 um, and its LVS merges the two parallel units of each. All gaps in the row are equal, so the centroids of NA and NB both lie on the row centre.
 
 .. list-table:: Channels and pins
    :header-rows: 1
@@ -187,15 +187,15 @@ The matched pair dac_pair_cascode holds NA (drain GN, gate GN, source A) and NB 
      - tracks above the row (pins on the top edge)
      - tracks below the row (pins on the bottom edge)
      - rail terminals
-   * - dac_row_pmos
+   * - mos_row_dac_pmos
      - EN1B, EN2B
      - EN1, K, IBIAS, EN2 on the first level, IB1, IB2 on the second
      - above
-   * - dac_row_nmos
+   * - mos_row_dac_nmos
      - EN1, EN2 on the first level, Q2 on the second
      - S, K, EN1B, Q1, TAIL, EN2B on the first level, PG, T1, T2 on the second
      - below
-   * - dac_pair_cascode
+   * - mos_row_dac_cascode
      - A, then B
      - GN, then PG
      - none (the dummies only)
@@ -203,7 +203,7 @@ The matched pair dac_pair_cascode holds NA (drain GN, gate GN, source A) and NB 
 Results
 -------
 
-The rows were built with ``python -m tests.test_mos_row build`` and checked by ``signoff run CONFIG --only drc,lvs,pex``, with a configuration that includes signoff/micromixer.limits.toml and lists the three cells with their ports in the order of ``ports`` and rc parasitics. drc, lvs (with the port order) and pex pass for all three. The layout check (``python -m placemix.checks.layout`` on the three GDS files) reports 24 devices and 0 findings. tests/test_mos_row.py passes 34 of 34 tests. The size is that of the cell, including the guard ring's pSD, and the area and wiring capacitance are the figures of signoff.
+The rows were built from a scratch script, before they moved into the cell table under the names below, and checked by ``signoff run CONFIG --only drc,lvs,pex``, with a configuration that includes signoff/micromixer.limits.toml and lists the three cells with their ports in the order of ``ports`` and rc parasitics. drc, lvs (with the port order) and pex pass for all three. The layout check (``python -m placemix.checks.layout`` on the three GDS files) reports 24 devices and 0 findings. tests/test_mos_row.py passes 34 of 34 tests. The size is that of the cell, including the guard ring's pSD, and the area and wiring capacitance are the figures of signoff.
 
 .. list-table::
    :header-rows: 1
@@ -213,17 +213,17 @@ The rows were built with ``python -m tests.test_mos_row build`` and checked by `
      - size (um)
      - area (um2)
      - wiring (fF)
-   * - dac_row_pmos
+   * - mos_row_dac_pmos
      - 7
      - 54.76 by 11.16
      - 611.12
      - 31.03
-   * - dac_row_nmos
+   * - mos_row_dac_nmos
      - 11
      - 23.16 by 15.68
      - 363.15
      - 36.74
-   * - dac_pair_cascode
+   * - mos_row_dac_cascode
      - 6
      - 44.26 by 11.68
      - 516.96

@@ -4,10 +4,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from placemix import pdk
+from placemix import cells, pdk
 from placemix.checks import centroid
 from placemix.checks.connectivity import LayoutError
-from placemix.primitives import hbt_quad
+from placemix.primitives import hbt_quad, unit_array
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "centroid.toml").read_text())["case"]
 
@@ -102,9 +102,6 @@ def test_arrangement_must_hold_every_half():
 
 
 # unit arrays
-
-from placemix import cells  # noqa: E402
-from placemix.primitives import unit_array  # noqa: E402
 
 UNIT_TABLE = tomllib.loads((Path(__file__).parent / "cases" / "unit_array_centroid.toml").read_text())
 UNIT_CASES = UNIT_TABLE["case"]

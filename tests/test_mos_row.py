@@ -1,10 +1,7 @@
-import sys
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
-from placemix import pdk
+from placemix import cells, pdk
 from placemix.checks import layout as layout_check
 from placemix.checks.connectivity import Nets
 from placemix.primitives import mos_row
@@ -15,44 +12,9 @@ def device(name, w, l, drain, gate, source):
     return {"name": name, "w": w, "l": l, "drain": drain, "gate": gate, "source": source}
 
 
-ROWS = {
-    "dac_row_pmos": ("pmos", [
-        device("PI1", 2, 0.5, "EN1B", "EN1", "VCC"),
-        device("PK", 0.5, 40, "K", "VSS", "VCC"),
-        device("SW1", 4, 0.5, "IBIAS", "EN1B", "IB1"),
-        device("SW2", 4, 0.5, "IBIAS", "EN2B", "IB2"),
-        device("PI2", 2, 0.5, "EN2B", "EN2", "VCC"),
-    ]),
-    "dac_row_nmos": ("nmos", [
-        device("NS", 4, 2, "S", "S", "VSS"),
-        device("NI", 4, 2, "K", "S", "VSS"),
-        device("NK", 2, 0.5, "PG", "K", "VSS"),
-        device("NI1", 1, 0.5, "EN1B", "EN1", "VSS"),
-        device("SQ1", 10, 0.5, "Q1", "EN1", "Q2"),
-        device("SW3", 10, 0.5, "TAIL", "EN1", "T1"),
-        device("SW4", 10, 0.5, "TAIL", "EN2", "T2"),
-        device("SQ2", 10, 0.5, "Q2", "EN2", "VSS"),
-        device("NI2", 1, 0.5, "EN2B", "EN2", "VSS"),
-    ]),
-    "dac_pair_cascode": ("nmos", [
-        device("NA1", 6, 6, "GN", "GN", "A"),
-        device("NB1", 6, 6, "PG", "GN", "B"),
-        device("NB2", 6, 6, "PG", "GN", "B"),
-        device("NA2", 6, 6, "GN", "GN", "A"),
-    ]),
-}
-
-
-def write(out):
-    """The three rows of the bias DAC as out/gds/CELL.gds and out/netlist/CELL.spice."""
-    for folder in ("gds", "netlist"):
-        (out / folder).mkdir(parents=True, exist_ok=True)
-    for name, (kind, devices) in ROWS.items():
-        layout = pdk.new_layout()
-        mos_row.build(layout, name, kind, devices)
-        layout.write(str(out / "gds" / f"{name}.gds"))
-        (out / "netlist" / f"{name}.spice").write_text(mos_row.schematic(name, kind, devices))
-        print(out / "gds" / f"{name}.gds")
+# the bias dac's rows, as its layout draws them
+ROWS = {name: (sizes["device"], sizes["devices"])
+        for name, (module, sizes) in cells.bias_dac_cells(cells.RECORD_VALUES).items() if module == "mos_row"}
 
 
 @pytest.fixture(scope="module", params=sorted(ROWS))
@@ -138,7 +100,7 @@ def test_schematic(built):
 
 
 def test_pair_centroids():
-    kind, devices = ROWS["dac_pair_cascode"]
+    kind, devices = ROWS["mos_row_dac_cascode"]
     layout = pdk.new_layout()
     top = mos_row.build(layout, "dac_pair_cascode", kind, devices)
     units = sorted(top.each_inst(), key=lambda instance: instance.trans.disp.x)
@@ -152,7 +114,7 @@ def test_pair_centroids():
 
 
 def test_without_dummies():
-    kind, devices = ROWS["dac_row_pmos"]
+    kind, devices = ROWS["mos_row_dac_pmos"]
     layout = pdk.new_layout()
     top = mos_row.build(layout, "row_bare", kind, devices[:2], dummies=False)
     units = sorted(top.each_inst(), key=lambda instance: instance.trans.disp.x)
@@ -192,7 +154,3 @@ def test_bad_input(kind, devices):
         mos_row.schematic("row_bad", kind, devices)
     with pytest.raises(ValueError):
         mos_row.ports(kind, devices)
-
-
-if __name__ == "__main__":
-    write(Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build"))

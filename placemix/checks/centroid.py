@@ -1,6 +1,5 @@
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
@@ -151,26 +150,9 @@ def worst(result):
     return max(result, key=lambda name: (max(abs(result[name][0]), abs(result[name][1])), name))
 
 
-def load(path, cell=None):
-    if cell is None:
-        return read(path)
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"{path}: not a readable layout ({error})") from error
-    found = layout.cell(cell)
-    if found is None:
-        raise LayoutError(f"{path}: no cell {cell}")
-    return layout, found
-
-
 def check(path, tolerance=pdk.GRID, cell=None, allow=None):
     """Verdict, worst name and every offset in nm; allow holds a group to its own offset in um."""
-    layout, top = load(path, cell)
+    layout, top = read(path, cell)
     if not region(layout, top, "TRANS").is_empty():
         result = offsets(hbts(layout, top))
     elif not (region(layout, top, "GatPoly") & region(layout, top, "Activ")).is_empty():

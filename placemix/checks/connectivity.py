@@ -25,7 +25,8 @@ class LayoutError(Exception):
     pass
 
 
-def read(path):
+def read(path, cell=None):
+    """The layout of a GDS and its one top cell, or the cell of that name."""
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"{path}: no such file")
@@ -34,6 +35,11 @@ def read(path):
         layout.read(str(path))
     except RuntimeError as error:
         raise LayoutError(f"{path}: not a readable layout ({error})") from error
+    if cell is not None:
+        found = layout.cell(cell)
+        if found is None:
+            raise LayoutError(f"{path}: no cell {cell}")
+        return layout, found
     tops = layout.top_cells()
     if len(tops) != 1:
         raise LayoutError(f"{path}: expected one top cell, found {len(tops)}")

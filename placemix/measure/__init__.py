@@ -1,3 +1,6 @@
+import math
+
+
 def read_rows(path, error):
     """Numbered, split, non-blank lines of a text file; error is raised for a missing or empty one."""
     try:
@@ -10,3 +13,14 @@ def read_rows(path, error):
     if not rows:
         raise error(f"{path} is empty")
     return rows
+
+
+def finite(text, where, error):
+    """A finite float from text; error names where it was read otherwise."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise error(f"{where}: {text!r} is not a finite number")
+    return value

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from placemix.measure import finite
+
 LIMITS = Path("signoff/micromixer.limits.toml")
 CHECKS = ["idd_demanding:idd_ma"]
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -57,13 +59,7 @@ def parameter(text, where):
 
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MismatchError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MismatchError(f"{where}: {text!r} is not a finite number")
-    return value
+    return finite(text, where, MismatchError)
 
 
 def label(group):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from placemix.measure import read_rows
+from placemix.measure import finite, read_rows
 
 RAMP_END = 1e-6
 BAND = 0.02
@@ -19,13 +19,7 @@ class MeasureError(ValueError):
 
 
 def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{where}: {text!r} is not a finite number")
-    return value
+    return finite(text, where, MeasureError)
 
 
 def lines(path):

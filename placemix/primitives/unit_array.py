@@ -6,11 +6,10 @@ import klayout.db as db
 from placemix import netlist, pdk
 from placemix.primitives import guard_ring
 from placemix.primitives.draw import contact_band, label, mos_geometry, via, via_stack
-from placemix.primitives.mirror import gate_pad
+from placemix.primitives.mirror import ACTIV_GAP, LENGTH_RANGE, PAD_IMPLANT, RAIL, WIDTH_RANGE, gate_pad
 
 PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
-RAIL = {"nmos": "VSS", "pmos": "VCC"}
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
 MAX_UNITS = 400
 TRIPLE_REACH = 48
@@ -19,11 +18,7 @@ TRIPLE_REACH = 48
 ASPECT = 2.0
 
 # unit frame, um
-WIDTH_RANGE = (1.5, 20.0)
-LENGTH_RANGE = {"nmos": (0.45, 10.0), "pmos": (0.4, 10.0)}
-ACTIV_GAP = 0.3
 PAD = (0.18, 0.48)
-PAD_IMPLANT = 0.05
 RAIL_GAP = 0.6
 RAIL_WIDTH = 0.4
 BUS_GAP = 0.24
