@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -126,7 +128,16 @@ def load_pcells():
     for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's loader writes each PCell module to the temp folder under a fixed name and removes it after
+    # loading, so builds running side by side (the faults of signoff run) race on one file. Each process loads
+    # from a folder of its own.
+    private = tempfile.mkdtemp(prefix="sg13g2_pycells_")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     if db.Library.library_by_name(LIBRARY) is None:
         raise RuntimeError(f"PCell library {LIBRARY} did not register")
