@@ -66,3 +66,16 @@ def test_drawn_channel_joins_each_net():
     nets = Nets(layout, cell)
     assert nets.name_at("Metal4", tracks["A"].center()) == "A0,A9000"
     assert nets.name_at("Metal4", tracks["B"].center()) == "B0,B5000"
+
+
+def test_close_landings_of_one_net_are_bridged():
+    layout = pdk.new_layout()
+    cell = layout.create_cell("channel")
+    wide = pdk.um(1.0)
+    gap = pdk.um(channel.SPACE) - 5
+    terminals = [("VSS", 0, "below", -5000, wide), ("VSS", wide + gap, "above", 5000, wide)]
+    tracks = channel.Channel(terminals, -3000, 6000, tracks={"VSS": 1.5}).draw(cell, 4000)
+    metal3 = db.Region(cell.shapes(pdk.layer(layout, "Metal3"))).merged()
+    assert metal3.space_check(pdk.um(channel.SPACE)).is_empty()
+    band = db.Region(tracks["VSS"]) & metal3
+    assert band.count() == 1 and band.bbox().width() == 2 * wide + gap

@@ -115,17 +115,28 @@ class Channel:
             metal4.insert(box)
             tracks[net] = box
 
-        # overlapping landings of one net take one via array
+        # landings of one net closer than the space are bridged, and overlapping ones take one via array
         landings = db.Region()
-        for net, x, side, y, width in self.terminals:
-            track = tracks[net]
-            half = width // 2
-            if side == "above":
-                branch = db.Box(x - half, track.bottom, x + half, y)
-            else:
-                branch = db.Box(x - half, y, x + half, track.top)
-            metal3.insert(branch)
-            landings.insert(branch & track)
+        for net in self.order:
+            boxes = []
+            for name, x, side, y, width in self.terminals:
+                if name != net:
+                    continue
+                track = tracks[net]
+                half = width // 2
+                if side == "above":
+                    branch = db.Box(x - half, track.bottom, x + half, y)
+                else:
+                    branch = db.Box(x - half, y, x + half, track.top)
+                metal3.insert(branch)
+                boxes.append(branch & track)
+            boxes.sort(key=lambda box: box.left)
+            bridges = [db.Box(first.right, first.bottom, second.left, first.top)
+                       for first, second in zip(boxes, boxes[1:]) if 0 < second.left - first.right < space]
+            for box in bridges:
+                metal3.insert(box)
+            for box in boxes + bridges:
+                landings.insert(box)
         for polygon in landings.merged().each():
             if not polygon.is_box():
                 raise RoutingError(f"branches land unevenly near {polygon.bbox().center()}")
