@@ -7,7 +7,7 @@ The reference is a self-biased current-mode bandgap. Two branches carry the same
 
 Every current in the block is a whole number of PMOS units on PG, each a copy of one third of a reference branch (3.125 uA at tt). A cmim filter from PG to VCC keeps the gate-source voltage of every unit steady against supply ripple.
 
-The self-biased loop also has a state with no current at all. The start-up circuit senses the reference through one PMOS unit into an NMOS diode (node S). While S is low, the inverter NI and its long pull-up PK hold node K high, and NK pulls PG down until the loop runs. Once the reference is up, NI holds K near ground and NK is off. In the demanding mode at the three corners, .op puts K at 31 mV to 37 mV and the pull-up current at 1.05 uA to 1.26 uA (the op decks of the runs below, with those three quantities printed).
+The self-biased loop also has a state with no current at all. The start-up circuit senses the reference through one PMOS unit into an NMOS diode (node S). While S is low, the inverter NI and its long pull-up PK hold node K high, and NK pulls PG down until the loop runs. Once the reference is up, NI holds K near ground and NK is off. NK lets go when the unit current exceeds PK's current, 2.10 uA, 2.30 uA and 2.53 uA at slow_cold, tt and fast_hot. In normal operation .op puts K at 83 mV to 96 mV and NK's drain current below 13 pA at the three corners. The release point is set well above the reference's low state, which is described under Start-up under mismatch.
 
 Mode currents
 -------------
@@ -127,11 +127,11 @@ Every value comes from the sizing record, which ``python -m placemix.sizing.mixe
      - 14.9 kohm
    * - PK
      - sg13_hv_pmos
-     - w = 0.5 um, l = 40 um
-     -
+     - w = 0.5 um, l = 20 um
+     - 2.30 uA
    * - NK
      - sg13_hv_nmos
-     - w = 2 um, l = 0.5 um
+     - w = 1 um, l = 2 um
      -
    * - SW1, SW2 and SW3, SW4, SQ1, SQ2
      - sg13_hv_pmos and sg13_hv_nmos
@@ -277,6 +277,8 @@ The same op decks at commit dab1496, with VBQ and one PMOS unit printed, give VB
 
 ``signoff sim signoff/micromixer.toml startup --schematic`` ramps VCC from 0 V to its full value in 1 us with uic and LO off, and ``python -m placemix.measure.startup`` turns the supply current into settle_ns, the time from the end of the ramp until the current stays within 2 % of its .op value. A run that has not settled by the end of its 6 us window after the ramp reports the window, 6000 ns, as a lower bound.
 
+The table gives the start-up after the start-up mend (commit 6cb74da), next to the first design (commit 269a5ea).
+
 .. list-table::
    :header-rows: 1
 
@@ -284,20 +286,109 @@ The same op decks at commit dab1496, with VBQ and one PMOS unit printed, give VB
      - settle_ns, relaxed
      - moderate
      - demanding
+     - first design, relaxed, moderate, demanding
    * - tt
-     - 159.9
-     - 126.0
-     - 137.9
+     - 490.8
+     - 492.2
+     - 491.3
+     - 159.9, 126.0, 137.9
    * - slow_cold
-     - 179.3
-     - 138.4
-     - 143.8
+     - 467.7
+     - 468.1
+     - 460.1
+     - 179.3, 138.4, 143.8
    * - fast_hot
-     - 0
-     - 0
-     - 0
+     - 563.1
+     - 529.4
+     - 522.0
+     - 0, 0, 0
 
-At fast_hot the current is within 2 % of its final value when the ramp ends. The bench steps at most 2 ns. A copy of the slow_cold relaxed run at 1 ns gave 179.2 ns.
+The mended start-up holds PG down until the unit current is twice as high as before, through a gentler NK, so the reference comes up in about 0.5 us instead of at most 0.18 us, well inside the 5000 ns of the startup row. The bench steps at most 2 ns. A copy of the first design's slow_cold relaxed run at 1 ns gave 179.2 ns. The op decks at commit 6cb74da give the supply currents of the first table within 1.3 uA, the extra current of PK.
+
+Extracted in the block
+----------------------
+
+The DAC was extracted with ``signoff extract signoff/micromixer.toml bias_dac`` (rc) and put in place of its schematic in the block schematic, with the mixer core and the LO buffer left as schematics. ``python -m placemix.measure.extracted --cells bias_dac --runs RUNS --schematic --jobs 3 --work build/extracted_dac`` ran both views at commit 6cb74da, with RUNS holding dac_unit, startup and ripple at tt in each mode and dac_unit at slow_cold and fast_hot in each mode. benches/dac_unit.sp runs .op and prints the current of PA1, VBQ, VLB and the supply current. For the extracted view the runner finds a PMOS of the extracted DAC from VCC to GN on PG and probes it in place of PA1. Each run took one core, with three running at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, mode
+     - unit current, uA
+     - supply current, mA
+     - VBQ, V
+     - VLB, V
+     - settle_ns
+     - psrr_db
+   * - tt, relaxed
+     - 3.1255 / 3.1346
+     - 1.9318 / 1.9377
+     - 2.8012 / 2.8235
+     - 2.9039 / 2.9002
+     - 490.8 / 519.9
+     - 147.0 / 130.0
+   * - tt, moderate
+     - 3.1255 / 3.1335
+     - 2.9764 / 2.9839
+     - 2.6112 / 2.6350
+     - 2.9006 / 2.8971
+     - 492.2 / 506.9
+     - 135.2 / 137.9
+   * - tt, demanding
+     - 3.1255 / 3.1325
+     - 4.1188 / 4.1279
+     - 2.4611 / 2.4827
+     - 2.8973 / 2.8939
+     - 491.3 / 497.8
+     - 122.1 / 116.1
+   * - slow_cold, relaxed
+     - 2.7927 / 2.7993
+     - 1.7239 / 1.7277
+     - 2.7181 / 2.7331
+     - 2.6158 / 2.6127
+     -
+     -
+   * - slow_cold, moderate
+     - 2.7927 / 2.7984
+     - 2.6600 / 2.6653
+     - 2.5423 / 2.5624
+     - 2.6129 / 2.6099
+     -
+     -
+   * - slow_cold, demanding
+     - 2.7927 / 2.7976
+     - 3.6827 / 3.6890
+     - 2.3984 / 2.4171
+     - 2.6099 / 2.6070
+     -
+     -
+   * - fast_hot, relaxed
+     - 3.5075 / 3.5195
+     - 2.2015 / 2.2129
+     - 2.8749 / 2.9010
+     - 3.1967 / 3.1925
+     -
+     -
+   * - fast_hot, moderate
+     - 3.5075 / 3.5180
+     - 3.3685 / 3.3793
+     - 2.6874 / 2.7145
+     - 3.1941 / 3.1901
+     -
+     -
+   * - fast_hot, demanding
+     - 3.5075 / 3.5168
+     - 4.6595 / 4.6719
+     - 2.5407 / 2.5654
+     - 3.1914 / 3.1875
+     -
+     -
+
+Each cell gives schematic / extracted. The extracted DAC runs its unit current 0.2 % to 0.3 % high and the block's supply current by at most 12 uA (fast_hot, relaxed). VBQ rises by 15 mV to 26 mV, 0.6 % to 0.9 %. Of that, the unit current gives 0.3 %, and the rest follows from the string's extracted resistance, about 0.5 % above the schematic's at tt (VBQ over the string current less the quad's base current). The highest VBQ, 2.901 V at fast_hot in the relaxed mode, puts Q1 and Q4 about 26 mV above the 1.381 V of the schematic. VLB falls by 3 mV to 4 mV. The supply rejection stays above 116 dB against the specification's 35 dB. The start-up is 7 ns to 29 ns slower.
+
+The first extracted run, at commit 55b7830 before the start-up mend, took 1046.5 ns to settle in the relaxed mode at tt against 159.8 ns on the schematic: the supply current stayed near 1.05 mA for about 0.15 us after the ramp and reached 1.89 mA only at 2 us, a slow climb from near the low state that the mend moved the release point above. With the mend, the extracted start-up settles within 520 ns.
+
+The extracted runs took 60 s to 70 s each for startup and 120 s to 143 s for ripple, against 7 s to 10 s and 14 s to 16 s on the schematic.
 
 Start-up fault
 --------------
@@ -370,7 +461,7 @@ at tt, slow_cold and fast_hot, keeps each values.csv as build/mismatch/values_CO
 
 which prints the mean, sigma, minimum and maximum of every figure in each corner and mode, and holds idd_ma in the demanding mode to the 5.0 mA of the idd_demanding row, both as mean + 3 sigma and as the worst sample. It exits with 1 when either misses and with 2 on a missing file, a garbled line or a sample that lacks a figure. At commit 6425c2e the target ends with exit status 1, because the check misses at fast_hot. Sigma is the sample standard deviation (n - 1), and a sigma from 30 samples is itself uncertain by about 13 %. Sample N runs with seed N in every mode and corner, so the three modes of a sample share their mismatch.
 
-The figures of this section were made by ``make mismatch`` at commit 6425c2e. The bias_dac netlist was build/netlist/bias_dac.spice with sha1 3e5237894a23e7fe5a8c14e981513aa54d14b523, and the bias_dac subcircuit in the runs' cells.spice has sha1 611f710e38cd74021976c7c302e83465dd290241. This schematic holds each resistor as one rppd device and not yet the resistor cells of the DAC layout, so the study is to be repeated with ``make mismatch`` when those cells enter the schematic.
+The figures of this section were made by ``make mismatch`` at commit 6cb74da, after the start-up mend and with the resistor and filter cells of the layout in the schematic. build/netlist/bias_dac.spice had sha1 d20aa1444fff16fa3a7ffdcbff325c08ad11e2d3, and the bias_dac subcircuit in the runs' cells.spice has sha1 6cb179c47461869ba903909d4d7be6d2a56baa33 at all three corners. The whole study took 47 s on 8 cores.
 
 Results at tt
 ~~~~~~~~~~~~~
@@ -388,45 +479,45 @@ Relaxed (1):
      - min
      - max
    * - unit current, uA
-     - 3.119
-     - 0.131
-     - 2.875
-     - 3.434
+     - 3.116
+     - 0.1314
+     - 2.864
+     - 3.445
    * - IBIAS, uA
-     - 37.62
-     - 1.29
-     - 34.61
-     - 40.48
+     - 37.59
+     - 1.321
+     - 34.66
+     - 40.69
    * - IBIAS over unit
      - 12.06
-     - 0.134
-     - 11.77
-     - 12.38
+     - 0.1311
+     - 11.81
+     - 12.41
    * - TAIL, mA
-     - 0.5633
-     - 0.0222
-     - 0.5180
-     - 0.6106
+     - 0.5631
+     - 0.02078
+     - 0.5192
+     - 0.6161
    * - VBQ, V
-     - 2.807
-     - 0.0922
-     - 2.579
-     - 3.011
+     - 2.803
+     - 0.0933
+     - 2.565
+     - 3.007
    * - VLB, V
-     - 2.903
-     - 0.0164
-     - 2.865
-     - 2.937
+     - 2.904
+     - 0.01442
+     - 2.872
+     - 2.94
    * - Q1 VCE, V
-     - 1.188
-     - 0.0886
-     - 0.968
-     - 1.376
+     - 1.183
+     - 0.08969
+     - 0.9538
+     - 1.372
    * - supply current, mA
      - 1.938
-     - 0.0825
-     - 1.781
-     - 2.099
+     - 0.08374
+     - 1.784
+     - 2.111
 
 Moderate (2):
 
@@ -439,45 +530,45 @@ Moderate (2):
      - min
      - max
    * - unit current, uA
-     - 3.119
-     - 0.131
-     - 2.875
-     - 3.434
+     - 3.116
+     - 0.1314
+     - 2.864
+     - 3.445
    * - IBIAS, uA
-     - 65.78
-     - 2.31
-     - 60.46
-     - 70.99
+     - 65.69
+     - 2.301
+     - 60.36
+     - 71.22
    * - IBIAS over unit
-     - 21.10
-     - 0.219
-     - 20.60
-     - 21.60
+     - 21.09
+     - 0.2279
+     - 20.68
+     - 21.62
    * - TAIL, mA
-     - 0.7164
-     - 0.0283
-     - 0.6587
-     - 0.7770
+     - 0.7159
+     - 0.02629
+     - 0.6603
+     - 0.7829
    * - VBQ, V
-     - 2.619
-     - 0.0905
-     - 2.401
-     - 2.831
+     - 2.614
+     - 0.0916
+     - 2.389
+     - 2.826
    * - VLB, V
-     - 2.899
-     - 0.0165
-     - 2.862
-     - 2.934
+     - 2.901
+     - 0.01455
+     - 2.869
+     - 2.937
    * - Q1 VCE, V
-     - 0.923
-     - 0.0852
-     - 0.717
-     - 1.117
+     - 0.9187
+     - 0.08651
+     - 0.7051
+     - 1.111
    * - supply current, mA
-     - 2.987
-     - 0.122
-     - 2.750
-     - 3.226
+     - 2.984
+     - 0.1217
+     - 2.749
+     - 3.24
 
 Demanding (3):
 
@@ -490,47 +581,47 @@ Demanding (3):
      - min
      - max
    * - unit current, uA
-     - 3.119
-     - 0.131
-     - 2.875
-     - 3.434
+     - 3.116
+     - 0.1314
+     - 2.864
+     - 3.445
    * - IBIAS, uA
-     - 97.10
-     - 3.39
-     - 89.15
-     - 104.9
+     - 96.96
+     - 3.417
+     - 89.06
+     - 105.2
    * - IBIAS over unit
-     - 31.14
-     - 0.336
-     - 30.40
-     - 31.91
+     - 31.12
+     - 0.3271
+     - 30.54
+     - 31.94
    * - TAIL, mA
-     - 0.8693
-     - 0.0346
-     - 0.7996
-     - 0.9424
+     - 0.8689
+     - 0.03191
+     - 0.8018
+     - 0.9504
    * - VBQ, V
-     - 2.468
-     - 0.0861
-     - 2.261
-     - 2.670
+     - 2.463
+     - 0.08758
+     - 2.248
+     - 2.667
    * - VLB, V
-     - 2.896
-     - 0.0167
-     - 2.858
-     - 2.931
+     - 2.897
+     - 0.0147
+     - 2.865
+     - 2.934
    * - Q1 VCE, V
-     - 0.700
-     - 0.0791
-     - 0.509
-     - 0.879
+     - 0.6956
+     - 0.08071
+     - 0.4957
+     - 0.8755
    * - supply current, mA
-     - 4.136
-     - 0.164
-     - 3.810
-     - 4.463
+     - 4.131
+     - 0.1638
+     - 3.81
+     - 4.481
 
-The unit current, and with it every current and VBQ, spreads by 3.3 % to 4.2 % (one sigma). VLB spreads by 0.6 % only, because it is one unit's current across RL below VCC, a drop of about 0.4 V.
+The unit current, and with it every current and VBQ, spreads by 3.3 % to 4.2 % (one sigma). VLB spreads by 0.5 % only, because it is one unit's current across RL below VCC, a drop of about 0.4 V.
 
 Results at the extremes
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -551,72 +642,72 @@ Results at the extremes
      - supply max, mA
    * - slow_cold
      - 1
-     - 2.729
-     - 0.334
-     - 2.661
-     - 0.305
-     - 0.007
-     - 1.050
-     - 1.679
-     - 0.276
-     - 1.836
+     - 2.78
+     - 0.1135
+     - 2.709
+     - 0.06689
+     - 0.7366
+     - 1.052
+     - 1.727
+     - 0.06971
+     - 1.851
    * - slow_cold
      - 2
-     - 2.783
-     - 0.113
-     - 2.546
-     - 0.0803
-     - 0.514
-     - 0.873
-     - 2.667
-     - 0.104
-     - 2.842
+     - 2.78
+     - 0.1135
+     - 2.542
+     - 0.08098
+     - 0.5008
+     - 0.878
+     - 2.665
+     - 0.1038
+     - 2.855
    * - slow_cold
      - 3
-     - 2.783
-     - 0.113
-     - 2.403
-     - 0.0778
-     - 0.317
-     - 0.659
-     - 3.695
-     - 0.140
-     - 3.936
+     - 2.78
+     - 0.1135
+     - 2.398
+     - 0.07882
+     - 0.303
+     - 0.6645
+     - 3.691
+     - 0.14
+     - 3.953
    * - fast_hot
      - 1
-     - 3.504
-     - 0.155
-     - 2.885
-     - 0.106
-     - 1.173
-     - 1.625
-     - 2.216
-     - 0.115
-     - 2.497
+     - 3.501
+     - 0.1558
+     - 2.881
+     - 0.1067
+     - 1.16
+     - 1.619
+     - 2.215
+     - 0.1164
+     - 2.506
    * - fast_hot
      - 2
-     - 3.504
-     - 0.155
-     - 2.698
-     - 0.0999
-     - 0.922
-     - 1.347
-     - 3.384
-     - 0.150
-     - 3.717
+     - 3.501
+     - 0.1558
+     - 2.693
+     - 0.1011
+     - 0.9112
+     - 1.341
+     - 3.381
+     - 0.1497
+     - 3.728
    * - fast_hot
      - 3
-     - 3.504
-     - 0.155
-     - 2.550
-     - 0.0958
-     - 0.709
-     - 1.107
-     - 4.681
-     - 0.198
-     - 5.114
+     - 3.501
+     - 0.1558
+     - 2.545
+     - 0.09739
+     - 0.6967
+     - 1.103
+     - 4.677
+     - 0.1977
+     - 5.131
 
-The slow_cold relaxed row holds one sample (17) whose .op lies on a second operating point, described below. Without it, the 29 other samples give a unit current of 2.787 uA (sigma 0.113 uA), VBQ of 2.715 V (sigma 0.066 V), Q1 VCE from 0.751 V to 1.050 V and a supply current of 1.728 mA (sigma 0.070 mA).
+Every sample of every corner and mode sits at the intended operating point. Before the start-up mend, two samples at slow_cold in the relaxed mode rested on the reference's low state (Start-up under mismatch).
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -630,22 +721,22 @@ Supply current
      - worst sample, mA
      - against 5.0 mA
    * - tt
-     - 4.136
-     - 4.626
-     - 4.463 (sample 23)
+     - 4.131
+     - 4.623
+     - 4.481 (sample 23)
      - holds
    * - slow_cold
-     - 3.695
-     - 4.114
-     - 3.936 (sample 28)
+     - 3.691
+     - 4.111
+     - 3.953 (sample 23)
      - holds
    * - fast_hot
-     - 4.681
-     - 5.274
-     - 5.114 (sample 23)
+     - 4.677
+     - 5.270
+     - 5.131 (sample 23)
      - missed
 
-At fast_hot, samples 13 and 23 draw 5.049 mA and 5.114 mA. The idd_demanding row reads the supply current of the twotone bench with LO applied, which at fast_hot is 4.670 mA against 4.657 mA of .op without mismatch, so the .op figures stand for that row within 0.3 %. The row has no samples and does not judge mismatch, but with mismatch the block does not hold 5.0 mA at fast_hot.
+At fast_hot, samples 13, 23 and 25 draw 5.016 mA, 5.131 mA and 5.028 mA. The idd_demanding row reads the supply current of the twotone bench with LO applied, which at fast_hot was 4.670 mA against 4.657 mA of .op without mismatch (commit 269a5ea), so the .op figures stand for that row within 0.3 %. The row has no samples and does not judge mismatch, but with mismatch the block does not hold 5.0 mA at fast_hot.
 
 Quad headroom
 ~~~~~~~~~~~~~
@@ -655,7 +746,7 @@ Q1 and Q4 sit between the quad's emitters, one VBE below VBQ, and the input emit
 - In the relaxed mode at fast_hot, VCE must stay below the 1.5 V of the vce_max row. The sizing's hand figure is 1.308 V (0.192 V of room), and the block's .op gives 1.381 V (Results), which leaves 0.119 V.
 - In the demanding mode at slow_cold, VCE must stay above the sizing's input floor of 0.5 V (input_floor_v). The hand figure is 0.560 V (0.060 V of room), and .op gives 0.508 V, which leaves 8 mV.
 
-VBQ may therefore rise by 0.119 V in the relaxed mode at fast_hot and fall by 8 mV in the demanding mode at slow_cold before a margin is used up. Mismatch moves VBQ by 0.106 V and 0.078 V (one sigma) there. Q1's VCE moves by 0.0995 V and 0.0716 V, slightly less than VBQ, because the core current follows the same reference and lowers the input emitter node with VBQ. The room is 1.1 sigma and 0.1 sigma. In the runs, 3 of 30 samples put Q1 or Q4 above 1.5 V at fast_hot relaxed (at most 1.625 V), and 14 of 30 put Q1 below 0.5 V at slow_cold demanding (at least 0.317 V). Three sigma of VCE would need 0.30 V of room above and 0.21 V below. The demanding VBQ cannot be moved up to make room, because the sizing placed it with 0.05 V of margin between this input floor and the quad's 0.45 V floor at fast_hot_low_supply (quad_base_margin_v of the record).
+VBQ may therefore rise by 0.119 V in the relaxed mode at fast_hot and fall by 8 mV in the demanding mode at slow_cold before a margin is used up. Mismatch moves VBQ by 0.107 V and 0.079 V (one sigma) there. Q1's VCE moves by 0.101 V and 0.073 V, slightly less than VBQ, because the core current follows the same reference and lowers the input emitter node with VBQ. The room is 1.1 sigma and 0.1 sigma. In the runs, 3 of 30 samples put Q1 and Q4 above 1.5 V at fast_hot relaxed (at most 1.620 V), and 14 of 30 put them below 0.5 V at slow_cold demanding (at least 0.300 V). Three sigma of VCE would need 0.30 V of room above and 0.21 V below. The demanding VBQ cannot be moved up to make room, because the sizing placed it with 0.05 V of margin between this input floor and the quad's 0.45 V floor at fast_hot_low_supply (quad_base_margin_v of the record).
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
@@ -670,22 +761,69 @@ Every PMOS unit on PG carries the gate line's current times its own mismatch, so
      - sigma of the runs
    * - relaxed, 12 units
      - 0.98 %
-     - 1.11 %
+     - 1.09 %
    * - demanding, 31 units
      - 0.96 %
-     - 1.08 %
-   * - relaxed, units of 8 um by 4 um (mend below)
+     - 1.05 %
+   * - relaxed, units of 8 um by 4 um (mend below, commit 6425c2e)
      - 0.48 %
      - 0.54 %
 
-The runs lie 12 % above the hand figure, within the uncertainty of a sigma from 30 samples, and a factor of 2 either way would show.
+The runs lie 9 % to 11 % above the hand figure, within the uncertainty of a sigma from 30 samples, and a factor of 2 either way would show.
 
-The unit current itself spreads by 4.2 %, which the unit mismatch does not explain. The kit draws the area of every npn13G2 with a sigma of 10 % whatever its Nx. QA against the mean of the eight QB devices then has an area sigma of 10.6 %, which shifts the PTAT voltage by VT times 0.106, 2.7 mV against VT ln 8 = 53.8 mV. That is 5.1 % of the PTAT current, which is 0.37 of the branch (3.485 uA of 9.375 uA), or 1.9 % of the branch. QA's own VBE shift through R2A adds 0.2 % in the same direction, for about 2.1 % in all. The decks of the tt relaxed runs, rerun with ngspice with only one family's mismatch section left in place and the others set to their typical sections, give a unit current sigma of 2.5 % with the HBT section alone, 1.9 % with the MOS section alone (the NA and NB offset and the PA and PB units) and 0.27 % with the resistor section alone. These do not add up to 4.2 % in quadrature (3.2 %), partly because removing a section changes the random draws of the others.
+The unit current itself spreads by 4.2 %, which the unit mismatch does not explain. The kit draws the area of every npn13G2 with a sigma of 10 % whatever its Nx. QA against the mean of the eight QB devices then has an area sigma of 10.6 %, which shifts the PTAT voltage by VT times 0.106, 2.7 mV against VT ln 8 = 53.8 mV. That is 5.1 % of the PTAT current, which is 0.37 of the branch (3.485 uA of 9.375 uA), or 1.9 % of the branch. QA's own VBE shift through R2A adds 0.2 % in the same direction, for about 2.1 % in all. At commit 6425c2e, the decks of the tt relaxed runs, rerun with ngspice with only one family's mismatch section left in place and the others set to their typical sections, give a unit current sigma of 2.5 % with the HBT section alone, 1.9 % with the MOS section alone (the NA and NB offset and the PA and PB units) and 0.27 % with the resistor section alone. These do not add up to 4.2 % in quadrature (3.2 %), partly because removing a section changes the random draws of the others.
 
-Second operating point
-~~~~~~~~~~~~~~~~~~~~~~
+Start-up under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
 
-In sample 17 at slow_cold in the relaxed mode, .op finds the reference at 1.06 uA per unit, with A, B and D all at 0.425 V. The QB devices are then nearly off, each branch runs on VBE over R2 alone, and the supply current is 0.265 mA. S is at 0.77 V, so NI holds K at 0.62 V and the start-up pull-down NK carries only 34 nA. ``signoff sim signoff/micromixer.toml startup --schematic --samples 30 --corner slow_cold --at mode=1`` at the same commit brings the same sample from a 1 us supply ramp to 1.702 mA, the intended state. Because that bench settles against its own .op value, it reports 6000 ns for this sample. A 20 us transient started from the low state, with a supply pulse of 50 mV for 1 us, stays at 0.265 mA, so the low state holds against that disturbance. The start-up circuit only tells a stopped reference from a running one, and this state passes as running.
+The first design's start-up let PG go once the unit current passed PK's current, about 1.05 uA at slow_cold. With mismatch, the reference loop has a gain close to 1 at low current, so the current can drift down in a band below its normal point and come to rest where NK lets go. At commit 6425c2e, sample 17 at slow_cold in the relaxed mode sat there in .op: 1.06 uA per unit, A, B and D at 0.425 V, the QB devices nearly off, K at 0.62 V, NK at 34 nA and the block at 0.265 mA. The startup bench brought the same sample from the supply ramp to 1.702 mA, but settles against its own .op and so reported 6000 ns. A 20 us transient started from the low state, with a 50 mV supply pulse for 1 us, stayed there. On the schematic with the resistor cells, samples 6 and 12 took the low state (0.993 uA and 1.036 uA per unit) in both benches.
+
+The loop was then broken by forcing VSG on PG with a source and sweeping it, in scratch decks of each sample. The net current into PG, I(PB) - I(NB) - I(NK), crosses zero with a rising slope at every stable point. The top of the downward band is an unstable point at 1.60 uA to 1.81 uA at slow_cold (13 of 30 samples), 1.39 uA to 1.59 uA at tt (9 of 30) and 0.96 uA to 1.23 uA at fast_hot (5 of 30). Without mismatch the low state does not exist at any corner, but at slow_cold the net current below the normal point stays within -1.4 nA of zero, against -16 nA at tt and -40 nA at fast_hot.
+
+The release point must therefore lie above 1.81 uA and below the lowest normal unit current less three sigma, 2.79 uA times (1 - 3 x 4.2 %) = 2.44 uA. Its geometric mean, 2.10 uA, is twice PK's old current, so PK's length was halved to 20 um, which doubles its saturated current. The earlier release made the 2 um by 0.5 um NK kick the loop hard enough that ngspice stopped on a too small time step in 4 of 30 fast_hot relaxed startup runs. NK is therefore 1 um by 2 um, one eighth of the W/L. The attempts, in scratch copies of the project with ``signoff sim`` and the forced-VSG sweep of 30 samples in the relaxed mode at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - release at slow_cold, tt, fast_hot
+     - low states in the sweep
+     - startup, settle_ns without mismatch
+     - outcome
+   * - first design (PK 0.5/40, NK 2/0.5)
+     - about 1.05, 1.15, 1.26 uA
+     - 13 of 30 at slow_cold
+     - 126 to 179
+     - low states with mismatch
+   * - PK 0.5/27
+     - about 1.5 times as high
+     - slow_cold samples 2 and 12 at 1.56 to 1.65 uA
+     - not run
+     - rejected
+   * - NS of three units
+     - above the normal current
+     - none
+     - not run
+     - never lets go, unit pulled to 3.16 uA at slow_cold
+   * - NS of two units
+     - 1.90 to 2.30, 2.11 to 2.48, 2.37 to 2.76 uA
+     - none
+     - 186 to 280, a time-step failure at fast_hot relaxed
+     - rejected
+   * - PK 0.5/20
+     - 1.77 to 2.28, 1.99 to 2.51, 2.24 to 2.74 uA
+     - none
+     - 0 to 209
+     - 4 of 30 fast_hot relaxed startup runs fail on the time step
+   * - PK 0.5/20, NK 1/2 (the design)
+     - 1.73 to 2.28, 1.95 to 2.47, 2.21 to 2.70 uA
+     - none
+     - 460 to 563
+     - every run passes
+
+With the design, 30-sample runs of op and startup at slow_cold in the relaxed mode, and at tt and fast_hot in the relaxed and demanding modes, put every sample at the intended operating point and settle in 283 ns to 1186 ns. The slowest is slow_cold sample 7, whose release point (1.73 uA) lies at the top of its downward band (1.74 uA). K sits at 89 mV, 83 mV and 96 mV at tt, slow_cold and fast_hot, and NK's drain current is 84 fA, below 1 fA and 12.5 pA. The block draws 1.0 uA to 1.3 uA more than before, PK's extra current.
+
+PK's current follows the supply, while the downward band and the normal current do not, and the window from 1.81 uA to 2.44 uA is only 1.35 times wide. At slow_cold and 3.6 V, a crossing of the sizing study but no corner of the specification, NK never lets go: K is at 0.78 V, NK carries 436 nA into PG, and the unit current and the supply current are 12 % high. The first design had low states there (samples 2, 7 and 12). A release point that holds over the whole supply range needs a pull-up current that does not follow the supply, or a start-up that senses the bandgap's diode node. Both change the topology, and this is left open (signoff/pending, unbuilt:startup:supply).
 
 Mend attempt
 ~~~~~~~~~~~~
@@ -754,4 +892,4 @@ With both changes, at the two bounding crossings:
      - 0.407
      - 6 of 30
 
-The demanding supply current at fast_hot is 4.589 mA, mean + 3 sigma 5.064 mA and worst 4.907 mA. The mend narrows VBQ by 42 %, but it does not restore either margin, and part of the gain at the two crossings comes from a shift of the mean: the shortened R2 moves the reference's temperature balance, so the unit current is 2.818 uA at slow_cold and 3.452 uA at fast_hot against 2.783 uA and 3.504 uA. The supply current's spread falls by a fifth only, because most of it comes from the area mismatch of the HBTs outside the DAC (the HBT section alone gives a supply current sigma of 4.8 % in the runs above). Larger and more units therefore do not close the study. VBQ would have to follow the input stage rather than ground, or the demanding mode would need a wider window in the sizing, and the start-up circuit would need to hold K high until the unit current is well above 1 uA.
+The demanding supply current at fast_hot is 4.589 mA, mean + 3 sigma 5.064 mA and worst 4.907 mA. The mend narrows VBQ by 42 %, but it does not restore either margin, and part of the gain at the two crossings comes from a shift of the mean: the shortened R2 moves the reference's temperature balance, so the unit current is 2.818 uA at slow_cold and 3.452 uA at fast_hot against 2.783 uA and 3.504 uA. The supply current's spread falls by a fifth only, because most of it comes from the area mismatch of the HBTs outside the DAC (the HBT section alone gives a supply current sigma of 4.8 % in the runs above). Larger and more units therefore do not close the study, and the sizing was left as it is. VBQ would have to follow the input stage rather than ground, or the demanding mode would need a wider window in the sizing. The two margins and the supply current at fast_hot stand in signoff/pending (unbuilt:mismatch:vce_q1 and unbuilt:mismatch:idd_demanding).

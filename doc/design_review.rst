@@ -57,3 +57,8 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - fault may be uncatchable
      - The IIP3 sensitivity to the quad's Nx is run before the fault is written; the quad generator takes Nx as a parameter.
      - ``python -m placemix.measure.sensitivity quad_nx --values 8 6 4 2`` at commit 3a27f3d and ``quad_halves`` at commit 4ad9f13 (bench manual). IIP3 rises as Nx falls to the design's 2, and a quad of single-emitter devices still gives +6.88 dBm at slow_cold. No shrink fails the +2 dBm row, so the fault stays on the pending list as unbuilt with these figures.
+   * - DR10
+     - Over 30 fixed-seed mismatch samples at slow_cold in the relaxed mode, the reference of the bias DAC rests at 1.06 uA per unit and the block at 0.265 mA (sample 17 at commit 6425c2e), because the start-up lets PG go at PK's current, about 1.05 uA, inside the band in which the loop drifts down (top at 1.60 uA to 1.81 uA at slow_cold).
+     - blocks the block from starting
+     - The start-up lets go at twice the current: PK at w = 0.5 um and l = 20 um, and NK at w = 1 um and l = 2 um so that the later kick stays gentle. The release point depends on the supply, so slow_cold at 3.6 V is left open (unbuilt:startup:supply).
+     - 30-sample op and startup runs at slow_cold relaxed and at tt and fast_hot in the relaxed and demanding modes, ``signoff sim signoff/micromixer.toml op`` and ``startup --schematic --samples 30``, and forced-VSG sweeps of 30 samples at each corner, in a scratch copy whose bias DAC schematic is that of commit 6cb74da but for the name of one instance (XNS1 for XNS): every sample starts and settles (bias DAC manual, Start-up under mismatch). ``make mismatch`` at commit 6cb74da finds every sample of the three corners and modes at the intended operating point, and the startup row of ``signoff run`` holds the nominal corners (563.1 ns at most on the schematic).
