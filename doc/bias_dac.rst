@@ -388,7 +388,7 @@ Each cell gives schematic / extracted. The extracted DAC runs its unit current 0
 
 The first extracted run, at commit 55b7830 before the start-up mend, took 1046.5 ns to settle in the relaxed mode at tt against 159.8 ns on the schematic: the supply current stayed near 1.05 mA for about 0.15 us after the ramp and reached 1.89 mA only at 2 us, a slow climb from near the low state that the mend moved the release point above. With the mend, the extracted start-up settles within 520 ns.
 
-The extracted runs took 60 s to 70 s each for startup and 120 s to 143 s for ripple, against 7 s to 10 s and 14 s to 16 s on the schematic.
+The extracted runs took 60 s to 70 s each for startup and 120 s to 143 s for ripple, against 7 s to 10 s and 14 s to 16 s on the schematic. The rc netlist holds about 5,400 wire resistors. Extracted with capacitance only (parasitics "c", from a scratch configuration at commit ae94258), the DAC gave 126.5 dB and 514.2 ns at tt in the relaxed mode, in 24 s and 11 s.
 
 Start-up fault
 --------------
@@ -414,6 +414,8 @@ Each deck that signoff wrote was repeated with ngspice alone, one thread, on one
    * - startup
      - 9
      - 7.1 s to 8.0 s
+
+With the mended start-up, the startup runs of the extracted-block table took 7 s to 10 s on the schematic (commit 6cb74da). In ``signoff run`` on a clean clone at commit ae94258 on 8 cores, drc, lvs and pex of all 18 laid-out cells took 12.1 s, 2.4 s and 30.0 s, and the five faults 66.3 s side by side, of which startup_disconnected runs the nine startup decks of the copy.
 
 Mismatch
 --------

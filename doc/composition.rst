@@ -23,6 +23,8 @@ Interfaces
      - the sizes of every cell of fixed size, the only place besides the blocks that reads the sizing record, and ``build_parts`` and ``schematics``, which draw or render every cell of a {cell: (module, sizes)} table
    * - placemix/primitives/draw.py
      - the drawing helpers that every primitive and block calls
+   * - placemix/blocks/channel.py
+     - a routing channel between two rows of sub-cells: one Metal4 track a net, Metal3 branches to the pins, packed by the left-edge rule under vertical constraints (the bias DAC)
 
 No module under placemix/primitives imports placemix.sizing, which tests/test_draw.py checks.
 
@@ -47,7 +49,7 @@ Drawing helpers
    * - ``tie_sides``, ``tie_dummy``
      - the sides of an npn13G2's own substrate tie, and a dummy's terminals joined to the ring
    * - ``npn_row``
-     - one row of npn13G2 devices with shared ties, its guard ring and contacted inner tie bands (npn mirror and npn pair)
+     - one row of npn13G2 devices with shared ties, its guard ring and contacted inner tie bands (npn mirror, npn pair and npn array)
    * - ``via_array``, ``via_stack``
      - one level of vias filling a box, with the columns of a large array at the array space (V1.b1, Vn.b1), and the metals from one level to another over a box with an array at every level
    * - ``npn_geometry``, ``mos_geometry``, ``rppd_geometry``, ``cmim_geometry``

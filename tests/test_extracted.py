@@ -52,3 +52,21 @@ def test_lo_drive_without_its_figures_fails(tmp_path):
         "lo_quad_vpk": 0.3, "lo_buffer_vpk": 0.4}
     with pytest.raises(ExtractedError):
         extracted.measure("lo_drive", tmp_path, "lo_quad_vpk = 0.3\n")
+
+
+def test_unit_probe_finds_a_branch_a_unit():
+    text = (CASES / "dac_extracted_units.spice").read_text()
+    assert extracted.unit_device(text) == "x9"
+
+
+def test_unit_probe_without_a_branch_a_unit_fails():
+    text = (CASES / "dac_extracted_units.spice").read_text().replace("gn__a_2542", "ng__a_2542")
+    with pytest.raises(ExtractedError, match="no PMOS unit"):
+        extracted.unit_device(text)
+    with pytest.raises(ExtractedError):
+        extracted.unit_device("garbled\n")
+
+
+def test_printed_figures_are_read(tmp_path):
+    found = extracted.measure("dac_unit", tmp_path, "unit_ua = 3.1255\nvbq_v = 2.8012\n")
+    assert found == {"unit_ua": 3.1255, "vbq_v": 2.8012}
