@@ -1,3 +1,5 @@
+import itertools
+
 import klayout.db as db
 
 from placemix import cells, pdk
@@ -155,20 +157,16 @@ def jumper_sites(first, second, left, right):
     used = []
     sites = {}
     pitch = pdk.um(JUMPER + JUMPER_SPACE)
+
+    def free(x):
+        return left + pitch <= x <= right - pitch and all(abs(x - other) >= pitch for other in used)
+
     for net in sorted(set(first) & set(second)):
         xs = first[net] + second[net]
         centre = pdk.snap(sum(xs) // len(xs))
-        step = 0
-        while True:
-            for x in (centre + step * pitch, centre - step * pitch):
-                if left + pitch <= x <= right - pitch and all(abs(x - other) >= pitch for other in used):
-                    break
-            else:
-                step += 1
-                continue
-            break
-        used.append(x)
-        sites[net] = x
+        steps = (sign * step * pitch for step in itertools.count() for sign in (1, -1))
+        sites[net] = next(centre + offset for offset in steps if free(centre + offset))
+        used.append(sites[net])
     return sites
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from placemix.measure import finite
+from placemix.measure import finite, read_text
 
 LIMITS = Path("signoff/micromixer.limits.toml")
 CHECKS = ["idd_demanding:idd_ma"]
@@ -71,12 +71,7 @@ def read(paths):
     values = Values()
     for path in paths:
         path = Path(path)
-        try:
-            text = path.read_text()
-        except FileNotFoundError:
-            raise MismatchError(f"{path} is missing") from None
-        except OSError as problem:
-            raise MismatchError(f"{path} cannot be read: {problem}") from None
+        text = read_text(path, MismatchError)
 
         lines = list(csv.reader(text.splitlines()))
         if not lines or lines[0] != HEADER:

@@ -64,6 +64,12 @@ def check(device, input_units, output_units, w, l):
         return None, None
     w = WIDTH if w is None else w
     l = LENGTH if l is None else l
+    check_unit(device, w, l)
+    return w, l
+
+
+def check_unit(device, w, l):
+    """The w and l of one mos unit, within the unit frame's range and on the grid."""
     if not WIDTH_RANGE[0] <= w <= WIDTH_RANGE[1]:
         raise ValueError(f"w must lie from {WIDTH_RANGE[0]} to {WIDTH_RANGE[1]} um, not {w}")
     low, high = LENGTH_RANGE[device]
@@ -72,7 +78,6 @@ def check(device, input_units, output_units, w, l):
     for name, value in (("w", w), ("l", l)):
         if abs(value / pdk.GRID - round(value / pdk.GRID)) > 1e-6:
             raise ValueError(f"{name} must be a multiple of {pdk.GRID} um, not {value}")
-    return w, l
 
 
 def build(layout, name, device, input_units, output_units, w=None, l=None):

@@ -6,7 +6,7 @@ import klayout.db as db
 from placemix import netlist, pdk
 from placemix.primitives import guard_ring
 from placemix.primitives.draw import contact_band, label, mos_geometry, via, via_stack
-from placemix.primitives.mirror import ACTIV_GAP, LENGTH_RANGE, PAD_IMPLANT, RAIL, WIDTH_RANGE, gate_pad
+from placemix.primitives.mirror import ACTIV_GAP, PAD_IMPLANT, RAIL, check_unit, gate_pad
 
 PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
@@ -292,14 +292,7 @@ def check(device, groups, w, l, gate, columns):
     if not isinstance(gate, str) or not NAME.match(gate) or gate in RAIL.values():
         raise ValueError(f"gate net {gate!r} must be a plain net name other than a rail")
     size(groups, columns)
-    if not WIDTH_RANGE[0] <= w <= WIDTH_RANGE[1]:
-        raise ValueError(f"w must lie from {WIDTH_RANGE[0]} to {WIDTH_RANGE[1]} um, not {w}")
-    low, high = LENGTH_RANGE[device]
-    if not low <= l <= high:
-        raise ValueError(f"l of {device} must lie from {low} to {high} um, not {l}")
-    for name, value in (("w", w), ("l", l)):
-        if abs(value / pdk.GRID - round(value / pdk.GRID)) > 1e-6:
-            raise ValueError(f"{name} must be a multiple of {pdk.GRID} um, not {value}")
+    check_unit(device, w, l)
     if len(groups) > tracks(w):
         raise ValueError(f"a unit of w = {w:g} um holds {tracks(w)} drain tracks, not {len(groups)} groups")
 
