@@ -415,7 +415,7 @@ Each deck that signoff wrote was repeated with ngspice alone, one thread, on one
      - 9
      - 7.1 s to 8.0 s
 
-With the mended start-up, the startup runs of the extracted-block table took 7 s to 10 s on the schematic (commit 6cb74da). In ``signoff run`` on a clean clone at commit ae94258 on 8 cores, drc, lvs and pex of all 18 laid-out cells took 12.1 s, 2.4 s and 30.0 s, and the five faults 66.3 s side by side, of which startup_disconnected runs the nine startup decks of the copy.
+With the mended start-up, the startup runs of the extracted-block table took 7 s to 10 s on the schematic (commit 6cb74da). In ``signoff run`` on a clean clone at commit ae94258 on 8 cores, drc, lvs and pex of all 18 laid-out cells took 12.1 s, 2.4 s and 30.0 s, and the five faults 66.3 s side by side, of which startup_disconnected runs the nine startup decks of the copy. Under ``taskset -c 0,1`` at commit 6c84886 (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``, 1410 s in all), they took 33 s, 25 s and 31 s, the spec check 1169 s and the faults 96 s.
 
 Mismatch
 --------

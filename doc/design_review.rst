@@ -51,7 +51,7 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - 90 ripple runs on one core take 137 minutes, and the plan came to at least 142 minutes on 2 cores.
      - breaks the CI limit
      - Run counts times a budget for each run on 2 cores, a coarser ripple step, and faults aimed at rows with few runs.
-     - The ripple bench reads one 20 MHz period at a 25 ps step, and the twotone bench a 200 ns window at 20 ps (window and step studies in the bench manual). On the schematic at commit bf152dc one run takes 32.1 s to 41.9 s (twotone) and 14.3 s to 18.1 s (ripple), about 33 minutes serial for every run of ``signoff run`` (bench manual). The ripple run is already at the plan's 15 s budget on the schematic. On a clean clone at commit 4f6e2d4, ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` took 1046 s on 2 cores, of which the spec check of ``signoff run`` took 921 s. At commit 11a51e7 the same command took 1053 s, of which the spec check took 931 s. With the mixer core and the LO buffer extracted in the block schematic (commit a4c54d2, ``python -m placemix.measure.extracted``, one run alone), a ripple run takes 24 s against its 15 s budget and a twotone run 56 s at tt and 78 s at slow_cold against 60 s. The top cell's extracted netlist, which the budget is for, is not built yet.
+     - The ripple bench reads one 20 MHz period at a 25 ps step, and the twotone bench a 200 ns window at 20 ps (window and step studies in the bench manual). On the schematic at commit bf152dc one run takes 32.1 s to 41.9 s (twotone) and 14.3 s to 18.1 s (ripple), about 33 minutes serial for every run of ``signoff run`` (bench manual). The ripple run is already at the plan's 15 s budget on the schematic. On a clean clone at commit 4f6e2d4, ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` took 1046 s on 2 cores, of which the spec check of ``signoff run`` took 921 s. At commit 11a51e7 the same command took 1053 s, of which the spec check took 931 s, and at commit 6c84886, with the bias DAC and its start-up fault added, 1410 s, of which the spec check took 1169 s and the fault runs 96 s. With the mixer core and the LO buffer extracted in the block schematic (commit a4c54d2, ``python -m placemix.measure.extracted``, one run alone), a ripple run takes 24 s against its 15 s budget and a twotone run 56 s at tt and 78 s at slow_cold against 60 s. The top cell's extracted netlist, which the budget is for, is not built yet.
    * - DR9
      - The quad's own IIP3 falls only from 17.6 dBm to 14.4 dBm when Nx goes from 4 to 1.
      - fault may be uncatchable
