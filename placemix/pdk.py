@@ -128,9 +128,7 @@ def load_pcells():
     for folder in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    # The kit's loader writes each PCell module to the temp folder under a fixed name and removes it after
-    # loading, so builds running side by side (the faults of signoff run) race on one file. Each process loads
-    # from a folder of its own.
+    # kit loader's fixed temp name; a folder per process
     private = tempfile.mkdtemp(prefix="sg13g2_pycells_")
     shared, tempfile.tempdir = tempfile.tempdir, private
     try:

@@ -196,22 +196,19 @@ def main(argv=None):
         print(f"centroid ERROR {error}")
         return 2
     limit = pdk.GRID * 1000
+
+    def held(key):
+        return tuple(1000 * value for value in allow.get(key, (0.0, 0.0)))
+
+    extra = " allowed dx (nm) | allowed dy (nm) |" if allow else ""
+    print("| device | dx (nm) | dy (nm) |" + extra)
+    print("| --- | --- | --- |" + (" --- | --- |" if allow else ""))
+    for key, (dx, dy) in sorted(result.items()):
+        cells = f" {held(key)[0]:.1f} | {held(key)[1]:.1f} |" if allow else ""
+        print(f"| {key} | {dx:.1f} | {dy:.1f} |" + cells)
     dx, dy = result[name]
-    if not allow:
-        print("| device | dx (nm) | dy (nm) |")
-        print("| --- | --- | --- |")
-        for key, (dx_key, dy_key) in sorted(result.items()):
-            print(f"| {key} | {dx_key:.1f} | {dy_key:.1f} |")
-        print(f"centroid {'PASS' if passed else 'FAIL'}: worst {name} at ({dx:.1f}, {dy:.1f}) nm, limit {limit:g} nm")
-        return 0 if passed else 1
-    print("| device | dx (nm) | dy (nm) | allowed dx (nm) | allowed dy (nm) |")
-    print("| --- | --- | --- | --- | --- |")
-    for key, (dx_key, dy_key) in sorted(result.items()):
-        held_x, held_y = (1000 * value for value in allow.get(key, (0.0, 0.0)))
-        print(f"| {key} | {dx_key:.1f} | {dy_key:.1f} | {held_x:.1f} | {held_y:.1f} |")
-    held_x, held_y = (1000 * value for value in allow.get(name, (0.0, 0.0)))
-    print(f"centroid {'PASS' if passed else 'FAIL'}: worst {name} at ({dx:.1f}, {dy:.1f}) nm against "
-          f"({held_x:.1f}, {held_y:.1f}) nm, limit {limit:g} nm")
+    against = f" against ({held(name)[0]:.1f}, {held(name)[1]:.1f}) nm" if allow else ""
+    print(f"centroid {'PASS' if passed else 'FAIL'}: worst {name} at ({dx:.1f}, {dy:.1f}) nm{against}, limit {limit:g} nm")
     return 0 if passed else 1
 
 

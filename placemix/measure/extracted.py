@@ -85,8 +85,8 @@ def measure(bench, folder, log):
     if bench in PRINTED:
         return crossings.figures(log)
     if bench == "startup":
-        time, current, op_current = startup.read(folder)
-        value, settled = startup.settle_ns(time, current, op_current, startup.RAMP_END)
+        times, current, op_current = startup.read(folder)
+        value, settled = startup.settle_ns(times, current, op_current, startup.RAMP_END)
         return {"settle_ns": value, "settled": float(settled)}
     if bench == "lo_drive":
         found = crossings.figures(log)

@@ -111,9 +111,10 @@ def table(values):
 
 
 def limit_row(path, name):
+    text = read_text(Path(path), MismatchError)
     try:
-        limits = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as problem:
+        limits = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as problem:
         raise MismatchError(f"cannot read the limits file {path}: {problem}") from None
     rows = [row for row in limits.get("spec", []) if row.get("name") == name]
     if len(rows) != 1:

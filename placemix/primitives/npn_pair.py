@@ -17,8 +17,6 @@ TRACK_CLEAR = 0.5
 EMITTER_SPACE = 0.25
 STRAP = 0.8
 TIE_BAR = 0.3
-# Magic reads cuts at the minimum space as one contact and joins the metals at its centre only.
-# Columns this far apart stay contacts of their own, so the extraction feeds a plate along its length.
 
 
 def check(nx, order, nets):

@@ -382,9 +382,9 @@ class Frame:
             self.strips.append(db.Box(left.left, bottom, right.right, top))
             ladder += db.Region(self.strips[-1])
             contact_band(self.cell, db.Box(left.right, bottom, right.left, top))
-        for lower, upper in zip(self.strips, self.strips[1:]):
+        for below, above in zip(self.strips, self.strips[1:]):
             for side in (left, right):
-                contact_band(self.cell, db.Box(side.left, lower.top, side.right, upper.bottom))
+                contact_band(self.cell, db.Box(side.left, below.top, side.right, above.bottom))
         ladder.merge()
         self.shapes["Activ"].insert(ladder)
         self.shapes["Metal1"].insert(ladder)
