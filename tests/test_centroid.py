@@ -7,7 +7,7 @@ import pytest
 from placemix import cells, pdk
 from placemix.checks import centroid
 from placemix.checks.connectivity import LayoutError
-from placemix.primitives import hbt_quad, unit_array
+from placemix.primitives import hbt_quad, npn_array, unit_array
 
 CASES = tomllib.loads((Path(__file__).parent / "cases" / "centroid.toml").read_text())["case"]
 
@@ -211,3 +211,95 @@ def test_unit_unlabelled_drain(tmp_path):
     layout.write(str(tmp_path / "array.gds"))
     with pytest.raises(LayoutError, match="diffusion nets"):
         centroid.check(tmp_path / "array.gds")
+
+
+# npn arrays
+
+NPN_NETS = {"A": "A", "B": "D", "R": "Y"}
+NPN_CASES = [
+    ("as_drawn", (), True, None, {"A": (0, 0), "D": (0, 0), "Y": (0, 0)}),
+    ("at_limit_right", (("A", 10, 0),), True, None, {"A": (5, 0)}),
+    ("past_limit_right", (("A", 11, 0),), False, "A", {"A": (5.5, 0)}),
+    ("at_limit_down", (("Y", 0, -10),), True, None, {"Y": (0, -5)}),
+    ("past_limit_up", (("Y", 0, 11),), False, "Y", {"Y": (0, 5.5)}),
+    ("a_worse", (("A", 18, 0), ("Y", 0, 14)), False, "A", {"A": (9, 0), "Y": (0, 7)}),
+    ("y_worse", (("A", 14, 0), ("Y", 0, -18)), False, "Y", {"A": (7, 0), "Y": (0, -9)}),
+]
+
+
+def draw_npn(path, rows=("BAB", "RBR", "BAB"), shifts=()):
+    """The array with the lowest-left device of a group moved by dx, dy (nm), out of its shared row cell.
+
+    A move to the left parts the base strip from its Metal1 link, which only abuts it, so dx is never negative.
+    """
+    layout = pdk.new_layout()
+    top = npn_array.build(layout, "array", rows, NPN_NETS)
+    devices = centroid.hbts(layout, top)
+    for net, dx, dy in shifts:
+        boxes = sorted((device["box"] for device in devices if device["nets"][0] == net),
+                       key=lambda box: (box.center().y, box.center().x))
+        target = boxes[0].center()
+        row = [instance for instance in top.each_inst() if instance.bbox().contains(target)]
+        assert len(row) == 1
+        row[0].flatten(1)
+        moved = [instance for instance in top.each_inst() if instance.bbox().contains(target)]
+        assert len(moved) == 1
+        moved[0].transform(db.Trans(dx, dy))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("name, shifts, passes, worst, expected", NPN_CASES, ids=[case[0] for case in NPN_CASES])
+def test_npn_case(name, shifts, passes, worst, expected, tmp_path):
+    path = draw_npn(tmp_path / "array.gds", shifts=shifts)
+    passed, found, result = centroid.check(path)
+    assert passed == passes
+    if worst:
+        assert found == worst
+    for net, offset in expected.items():
+        assert result[net] == pytest.approx(offset, abs=0.01)
+    assert centroid.main([str(path)]) == (0 if passes else 1)
+
+
+def test_npn_lopsided_rows_fail(tmp_path):
+    path = draw_npn(tmp_path / "array.gds", rows=("ABB", "RBR", "BAB"))
+    passed, found, result = centroid.check(path)
+    assert not passed and found == "A"
+    assert result["A"] == pytest.approx((-2900, 0), abs=0.01)
+
+
+def test_npn_allowed_offset(tmp_path):
+    path = draw_npn(tmp_path / "array.gds", shifts=(("A", 20, 0),))
+    assert centroid.main([str(path)]) == 1
+    assert centroid.main([str(path), "--allow", "A=0.01,0"]) == 0
+
+
+def test_npn_truncated_file(tmp_path):
+    whole = draw_npn(tmp_path / "array.gds").read_bytes()
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(whole[: len(whole) // 2])
+    with pytest.raises(LayoutError):
+        centroid.check(path)
+    assert centroid.main([str(path)]) == 2
+
+
+def test_npn_missing_file(tmp_path):
+    assert centroid.main([str(tmp_path / "absent.gds"), "--cell", "array"]) == 2
+
+
+def test_npn_unlabelled_group(tmp_path):
+    layout = pdk.new_layout()
+    top = npn_array.build(layout, "array", ("BAB", "RBR", "BAB"), NPN_NETS)
+    texts = top.shapes(pdk.layer(layout, "Metal3", "text"))
+    for shape in [shape for shape in texts.each() if shape.text_string == "Y"]:
+        texts.erase(shape)
+    layout.write(str(tmp_path / "array.gds"))
+    with pytest.raises(LayoutError, match="terminal nets"):
+        centroid.check(tmp_path / "array.gds")
+
+
+def test_npn_dummies_only(tmp_path):
+    devices = [{"box": db.Box(0, 0, 10, 10), "emitters": [db.Box(0, 0, 10, 10)], "nets": ("VSS",) * 3}]
+    assert centroid.diode_connected(devices)
+    with pytest.raises(LayoutError, match="dummy"):
+        centroid.npn_groups(devices)

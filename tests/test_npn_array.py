@@ -1,3 +1,5 @@
+import itertools
+
 import pytest
 
 from placemix import pdk
@@ -6,6 +8,8 @@ from placemix.primitives import draw, npn_array
 
 DAC = (("BBB", "BAB", "BBB"), {"A": "A", "B": "D"})
 ROW = (("BAB",), {"A": "A", "B": "D"})
+CORE = {"A": 8, "B": 64, "R": 8}
+CORE_NETS = {"A": "A", "B": "D", "R": "Y"}
 
 
 def groups(rows, nets):
@@ -62,14 +66,14 @@ def test_schematic_lists_groups_and_dummies():
 
 
 def test_limits_are_reached():
-    assert npn_array.ports(("ABC",) * 5, {"A": "P", "B": "Q", "C": "R"}) == ["P", "Q", "R", "VSS"]
-    assert npn_array.ports(("AAAAA",), {"A": "P"}) == ["P", "VSS"]
+    assert npn_array.ports(("ABC" * 4,) * 12, {"A": "P", "B": "Q", "C": "R"}) == ["P", "Q", "R", "VSS"]
+    assert npn_array.ports(("A" * 12,), {"A": "P"}) == ["P", "VSS"]
     assert npn_array.ports(("AB",), {"A": "P", "B": "P"}) == ["P", "VSS"]
 
 
 @pytest.mark.parametrize("rows, nets", [
-    (("ABC",) * 6, {"A": "P", "B": "Q", "C": "R"}),
-    (("AAAAAA",), {"A": "P"}),
+    (("ABC",) * 13, {"A": "P", "B": "Q", "C": "R"}),
+    (("A" * 13,), {"A": "P"}),
     (("ABCE",), {"A": "P", "B": "Q", "C": "R", "E": "S"}),
     (("BAB", "BA"), {"A": "A", "B": "B"}),
     (("BDB",), {"B": "B", "D": "C"}),
@@ -88,3 +92,77 @@ def test_limits_are_reached():
 def test_bad_sizes_are_refused(rows, nets):
     with pytest.raises(ValueError):
         npn_array.schematic("bad", rows, nets)
+
+
+# arrangement
+
+@pytest.fixture(scope="module")
+def core():
+    return npn_array.arrangement(CORE, 8, 10)
+
+
+def test_core_fills_the_grid_symmetrically(core):
+    assert len(core) == 8 and {len(row) for row in core} == {10}
+    assert {letter: "".join(core).count(letter) for letter in CORE} == CORE
+    assert tuple(row[::-1] for row in reversed(core)) == core
+    assert set(npn_array.offsets(core).values()) == {(0.0, 0.0)}
+
+
+@pytest.mark.parametrize("letter", ["A", "R"])
+def test_core_spreads_the_small_groups(core, letter):
+    found = [(row, column) for row, letters in enumerate(core) for column, name in enumerate(letters) if name == letter]
+    assert sorted(row for row, column in found) == list(range(8))
+    assert len({column for row, column in found}) == 8
+    for (row, column), (other_row, other_column) in itertools.combinations(found, 2):
+        assert max(abs(row - other_row), abs(column - other_column)) > 1
+
+
+def test_dac_arrangement_is_unchanged():
+    assert npn_array.arrangement({"A": 1, "B": 8}, 3, 3) == DAC[0]
+    assert npn_array.arrangement({"A": 1, "B": 2}, 1, 3) == ROW[0]
+
+
+def test_offsets_of_a_lopsided_row():
+    assert npn_array.offsets(("ABB",)) == {"A": (-1.0, 0.0), "B": (0.5, 0.0)}
+    assert npn_array.offsets(("A", "B", "B")) == {"A": (0.0, 1.0), "B": (0.0, -0.5)}
+
+
+@pytest.mark.parametrize("counts, rows, columns", [
+    ({"A": 8, "B": 64, "R": 7}, 8, 10),
+    ({"A": 8, "B": 64, "R": 9}, 8, 10),
+    ({"A": 7, "B": 65, "R": 8}, 8, 10),
+    ({"A": 1, "B": 7, "R": 1}, 3, 3),
+    ({"A": 1, "B": 11}, 3, 4),
+    ({"A": 8, "D": 72}, 8, 10),
+    ({"a": 8, "B": 72}, 8, 10),
+    ({"AB": 8, "C": 72}, 8, 10),
+    ({"A": 0, "B": 80}, 8, 10),
+    ({"A": True, "B": 79}, 8, 10),
+    ({"A": 8.0, "B": 72}, 8, 10),
+    ({"A": 2, "B": 167}, 13, 13),
+    ({"A": 2, "B": 10}, 0, 12),
+    ({"A": 2, "B": 10}, 3, "4"),
+    ({}, 1, 1),
+    ([("A", 1)], 1, 1),
+])
+def test_bad_counts_are_refused(counts, rows, columns):
+    with pytest.raises(ValueError):
+        npn_array.arrangement(counts, rows, columns)
+
+
+def test_core_is_built_and_wired(core):
+    layout, top, found = groups(core, CORE_NETS)
+    assert {nets: len(boxes) for nets, boxes in found.items()} == {
+        ("A", "A", "VSS"): 8, ("D", "D", "VSS"): 64, ("Y", "Y", "VSS"): 8, ("VSS", "VSS", "VSS"): 40}
+    assert set(offsets(found).values()) == {(0, 0)}
+    assert sorted(draw.pins(top)) == ["A", "D", "VSS", "Y"]
+    assert (top.dbbox().width(), top.dbbox().height()) == pytest.approx((70.5, 63.0))
+
+
+def test_refusals_name_the_cause():
+    with pytest.raises(ValueError, match="do not fill"):
+        npn_array.arrangement({"A": 8, "B": 64, "R": 7}, 8, 10)
+    with pytest.raises(ValueError, match="lack"):
+        npn_array.arrangement({"A": 7, "B": 65, "R": 8}, 8, 10)
+    with pytest.raises(ValueError, match="only one group"):
+        npn_array.arrangement({"A": 1, "B": 7, "R": 1}, 3, 3)

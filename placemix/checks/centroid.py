@@ -8,6 +8,7 @@ from placemix.checks.connectivity import LayoutError, Nets, read, region
 from placemix.primitives.hbt_quad import DEVICES
 
 NAMES = {nets: name for name, nets in DEVICES.items()}
+GROUND = "VSS"
 
 
 def hbts(layout, top):
@@ -78,6 +79,37 @@ def offsets(devices):
     centre_x, centre_y = centroid(dummies)
     result = {}
     for name, boxes in emitters.items():
+        x, y = centroid(boxes)
+        result[name] = (x - centre_x, y - centre_y)
+    return result
+
+
+def diode_connected(devices):
+    return all(collector == base and emitter == GROUND for collector, base, emitter in (device["nets"] for device in devices))
+
+
+def npn_groups(devices):
+    """Offset of each group of a diode-connected npn array from the array centre, in dbu.
+
+    A group is every HBT whose collector and base are on one net. The array centre
+    is the centroid of the dummies, whose terminals are all on VSS, so that moving
+    a device of a group never moves the reference.
+    """
+    members = {}
+    dummies = []
+    for device in devices:
+        net = device["nets"][0]
+        if net == GROUND:
+            dummies += device["emitters"]
+        else:
+            members.setdefault(net, []).extend(device["emitters"])
+    if not members:
+        raise LayoutError(f"every HBT is a dummy on {GROUND}")
+    if not dummies:
+        raise LayoutError("no dummy HBT, so the array has no centre")
+    centre_x, centre_y = centroid(dummies)
+    result = {}
+    for name, boxes in members.items():
         x, y = centroid(boxes)
         result[name] = (x - centre_x, y - centre_y)
     return result
@@ -154,7 +186,8 @@ def check(path, tolerance=pdk.GRID, cell=None, allow=None):
     """Verdict, worst name and every offset in nm; allow holds a group to its own offset in um."""
     layout, top = read(path, cell)
     if not region(layout, top, "TRANS").is_empty():
-        result = offsets(hbts(layout, top))
+        devices = hbts(layout, top)
+        result = npn_groups(devices) if diode_connected(devices) else offsets(devices)
     elif not (region(layout, top, "GatPoly") & region(layout, top, "Activ")).is_empty():
         result = groups(units(layout, top))
     else:
@@ -183,7 +216,7 @@ def allowance(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="common-centroid check of the HBT quad or a MOS unit array, from its GDS")
+    parser = argparse.ArgumentParser(description="common-centroid check of the HBT quad, an npn array or a MOS unit array, from its GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="check this cell of the GDS instead of its top cell")
     parser.add_argument("--allow", type=allowance, action="append", default=[], metavar="NAME=DX,DY",

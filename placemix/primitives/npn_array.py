@@ -1,3 +1,4 @@
+import itertools
 import re
 
 import klayout.db as db
@@ -5,10 +6,11 @@ import klayout.db as db
 from placemix import netlist, pdk
 from placemix.primitives.draw import label, npn_geometry, npn_row, tie_dummy, via_array, via_pair
 
-MAX_ROWS = 5
-MAX_COLUMNS = 5
+MAX_ROWS = 12
+MAX_COLUMNS = 12
 MAX_NETS = 3
 LETTERS = re.compile(r"[A-CE-Z]+")
+LETTER = re.compile(r"[A-CE-Z]")
 NET_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 GROUND = "VSS"
 DUMMY = "D"
@@ -23,8 +25,12 @@ TRACK_GAP = 0.4
 TRACK_CLEAR = 0.3
 STRAP_GAP = 0.6
 
+# arrangement cost, steps in half pitches
+NEIGHBOURS = ((2, 0, 1.0), (0, 2, 1.0), (2, 2, 0.5), (2, -2, 0.5))
+MOMENT_WEIGHT = 4.0
 
-def check(rows, nets):
+
+def check_rows(rows):
     if not isinstance(rows, (tuple, list)) or not 1 <= len(rows) <= MAX_ROWS:
         raise ValueError(f"rows must be a tuple of 1 to {MAX_ROWS} strings, not {rows!r}")
     for row in rows:
@@ -32,6 +38,10 @@ def check(rows, nets):
             raise ValueError(f"a row is a string of capital letters other than {DUMMY}, not {row!r}")
     if len({len(row) for row in rows}) != 1 or len(rows[0]) > MAX_COLUMNS:
         raise ValueError(f"the rows must be of one length of 1 to {MAX_COLUMNS}, not {[len(row) for row in rows]}")
+
+
+def check(rows, nets):
+    check_rows(rows)
     letters = set("".join(rows))
     if not isinstance(nets, dict) or set(nets) != letters:
         raise ValueError(f"nets must name the net of each letter {', '.join(sorted(letters))} and no other")
@@ -51,6 +61,117 @@ def ports(rows, nets):
         if nets[letter] not in found:
             found.append(nets[letter])
     return found + [GROUND]
+
+
+# arrangement
+
+def places(rows, columns):
+    """Every place in half pitches from the array centre, x to the right and y up, top row first."""
+    return [(2 * column - columns + 1, rows - 1 - 2 * row) for row in range(rows) for column in range(columns)]
+
+
+def mirror(place):
+    return -place[0], -place[1]
+
+
+def moments(place):
+    x, y = place
+    return x * x, y * y, x * y
+
+
+def check_counts(counts, rows, columns):
+    if not isinstance(counts, dict) or not counts:
+        raise ValueError(f"counts must map group letters to device counts, not {counts!r}")
+    for letter, count in counts.items():
+        if not isinstance(letter, str) or not LETTER.fullmatch(letter):
+            raise ValueError(f"a group is one capital letter other than {DUMMY}, not {letter!r}")
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise ValueError(f"group {letter} needs a whole number of at least 1 device, not {count!r}")
+    for name, value, limit in (("rows", rows, MAX_ROWS), ("columns", columns, MAX_COLUMNS)):
+        if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= limit:
+            raise ValueError(f"{name} must be a whole number from 1 to {limit}, not {value!r}")
+    total = sum(counts.values())
+    if total != rows * columns:
+        raise ValueError(f"{total} devices do not fill {rows} rows of {columns}")
+    odd = sorted(letter for letter, count in counts.items() if count % 2)
+    if odd and total % 2 == 0:
+        raise ValueError(f"{', '.join(odd)} of odd count need the centre place, which {rows} rows of {columns} lack")
+    if len(odd) > 1:
+        raise ValueError(f"only one group of odd count can take the centre place, not {', '.join(odd)}")
+
+
+def arrangement(counts, rows, columns):
+    """Rows of group letters, top row first, symmetric through the centre and spread by swapping mirrored pairs."""
+    check_counts(counts, rows, columns)
+    grid = places(rows, columns)
+    xs = sorted({x for x, y in grid})
+    ys = sorted({y for x, y in grid}, reverse=True)
+    spread_x, spread_y, _ = (sum(values) / len(grid) for values in zip(*map(moments, grid)))
+    target = (spread_x, spread_y, 0.0)
+    scale = (spread_x or 1.0, spread_y or 1.0, (spread_x * spread_y) ** 0.5 or 1.0)
+
+    placed = {}
+    for letter, count in counts.items():
+        if count % 2:
+            placed[0, 0] = letter
+    halves = [place for place in grid if place[1] > 0 or (place[1] == 0 and place[0] > 0)]
+    pairs = {letter: count // 2 for letter, count in sorted(counts.items())}
+    given = dict.fromkeys(pairs, 0)
+    for step, place in enumerate(halves, start=1):
+        letter = max((letter for letter in pairs if given[letter] < pairs[letter]),
+                     key=lambda letter: pairs[letter] * step / len(halves) - given[letter])
+        given[letter] += 1
+        placed[place] = placed[mirror(place)] = letter
+
+    def cost(points, letters):
+        total = 0.0
+        for letter in letters:
+            for y in {y for x, y in points}:
+                total += (sum(placed[x, y] == letter for x in xs) - counts[letter] / rows) ** 2
+            for x in {x for x, y in points}:
+                total += (sum(placed[x, y] == letter for y in ys) - counts[letter] / columns) ** 2
+            members = [place for place, name in placed.items() if name == letter]
+            means = (sum(values) / counts[letter] for values in zip(*map(moments, members)))
+            for mean, middle, size in zip(means, target, scale):
+                total += MOMENT_WEIGHT * counts[letter] * ((mean - middle) / size) ** 2
+        for x, y in points:
+            for dx, dy, weight in NEIGHBOURS:
+                for sign in (1, -1):
+                    if placed.get((x + sign * dx, y + sign * dy)) == placed[x, y]:
+                        total += weight
+        return total
+
+    def swap(first, second):
+        placed[first], placed[second] = placed[second], placed[first]
+        placed[mirror(first)], placed[mirror(second)] = placed[first], placed[second]
+
+    improved = True
+    while improved:
+        improved = False
+        for first, second in itertools.combinations(halves, 2):
+            if placed[first] == placed[second]:
+                continue
+            points = {first, second, mirror(first), mirror(second)}
+            letters = {placed[first], placed[second]}
+            before = cost(points, letters)
+            swap(first, second)
+            if cost(points, letters) < before - 1e-9:
+                improved = True
+            else:
+                swap(first, second)
+    return tuple("".join(placed[x, y] for x in xs) for y in ys)
+
+
+def offsets(rows):
+    """Centroid of each letter's places from the array centre, in device pitches, x to the right and y up."""
+    check_rows(rows)
+    sums = {}
+    for (x, y), letter in zip(places(len(rows), len(rows[0])), "".join(rows)):
+        found = sums.setdefault(letter, [0, 0, 0])
+        found[0] += x
+        found[1] += y
+        found[2] += 1
+    return {letter: (x / (2 * count), y / (2 * count)) for letter, (x, y, count) in sorted(sums.items())}
 
 
 def build(layout, name, rows, nets):
