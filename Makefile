@@ -26,6 +26,7 @@ build: $(VENV)/ready
 	$(PYTHON) -m placemix.checks.centroid --cell unit_array_dac_pmos build/gds/bias_dac.gds
 	# the second single unit (VLB) sits one column off the centre, as unit_array.offsets reports
 	$(PYTHON) -m placemix.checks.centroid --cell unit_array_dac_nmos --allow VLB=2.98,0 build/gds/bias_dac.gds
+	$(PYTHON) -m placemix.checks.centroid --cell npn_array_dac build/gds/bias_dac.gds
 
 check: $(VENV)/ready
 	$(PYTHON) -m placemix.checks.layout --routes design/routes.toml $(LAID_OUT:%=build/gds/%.gds)

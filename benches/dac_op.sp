@@ -19,6 +19,8 @@ CLON locouple_n lon 10p
 RLOAD ifp ifn 200
 
 .control
+* where gmin and source stepping fail, a transient with the supply ramped in 1 us, as at power-up, finds the op
+optran 1 1 1 10n 3u 1u
 op
 
 * one reference unit, PA1 of branch A
@@ -49,7 +51,14 @@ let vbq_v = v(xdut.vbq)
 let vlb_v = v(xdut.vlb)
 let vce_q1_v = v(xdut.xcore.rfp) - v(xdut.xcore.e1)
 let vce_q4_v = v(xdut.xcore.rfn) - v(xdut.xcore.c3)
+let vce_quad_v = min(v(ifp), v(ifn)) - max(v(xdut.xcore.rfp), v(xdut.xcore.rfn))
+let vbq_shift_v = v(xdut.vbq) - v(xdut.ibias)
 let idd_ma = -i(vcc) * 1e3
-print unit_ua unit_gmid ibias_ua ibias_units tail_ma vbq_v vlb_v vce_q1_v vce_q4_v idd_ma
+let follower_ua = @n.xdut.xdac.xnf.nsg13_hv_nmos[ids] * 1e6
+let replica_ua = @n.xdut.xdac.xnc.nsg13_hv_nmos[ids] * 1e6
+let k_v = v(xdut.xdac.k)
+let kick_pa = @n.xdut.xdac.xnk.nsg13_hv_nmos[ids] * 1e12
+print unit_ua unit_gmid ibias_ua ibias_units tail_ma vbq_v vbq_shift_v vlb_v vce_q1_v vce_q4_v vce_quad_v idd_ma
+print follower_ua replica_ua k_v kick_pa
 .endc
 .end

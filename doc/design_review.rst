@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the micromixer was reviewed before design work began, by reviewers who had only the requirements and the plan, and the plan was corrected. Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding that nothing covers yet has an ``unbuilt:review`` row in signoff/pending.
+The plan of the micromixer was reviewed before design work began, by reviewers who had only the requirements and the plan, and the plan was corrected. The bias that holds under mismatch (DR11 to DR14 and the findings below them) changed the architecture, so its circuit was written as the note in Bias under mismatch and reviewed once more by a reviewer who had only the specification and that note. Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding that nothing covers yet has an ``unbuilt:review`` row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,17 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - blocks the block from starting
      - The start-up lets go at twice the current: PK at w = 0.5 um and l = 20 um, and NK at w = 1 um and l = 2 um so that the later kick stays gentle. The release point depends on the supply, so slow_cold at 3.6 V is left open (unbuilt:startup:supply).
      - 30-sample op and startup runs at slow_cold relaxed and at tt and fast_hot in the relaxed and demanding modes, ``signoff sim signoff/micromixer.toml op`` and ``startup --schematic --samples 30``, and forced-VSG sweeps of 30 samples at each corner, in a scratch copy whose bias DAC schematic is that of commit 6cb74da but for the name of one instance (XNS1 for XNS): every sample starts and settles (bias DAC manual, Start-up under mismatch). ``make mismatch`` at commit 6cb74da finds every sample of the three corners and modes at the intended operating point, and the startup row of ``signoff run`` holds the nominal corners (563.1 ns at most on the schematic).
+
+Bias under mismatch
+-------------------
+
+This is the note that the second review received, with the specification and nothing else.
+
+The first bias DAC holds every row at tt, slow_cold and fast_hot without mismatch, but over 30 mismatch samples its reference current spreads by 4.2 % (one sigma) and its ground-referenced quad base bias VBQ by 80 mV to 107 mV. At fast_hot, 3 of 30 samples put Q1 and Q4 of the input stage above 1.5 V in the relaxed mode and 3 of 30 draw more than 5.0 mA in the demanding mode. The changed bias is as follows.
+
+* Reference. A self-biased current-mode bandgap: three PMOS units (4 um by 2 um) in each branch, NMOS cascodes NA and NB of 24 um by 12 um, QA as 8 npn13G2 devices and QB as 64, R1 across the ΔVBE and R2A and R2B across the VBE (rppd). The unit current is 3.125 uA at tt. The kit draws every npn13G2 instance's area with a sigma of 10 %, so the 1:8 ratio of 8 and 64 devices shifts the ΔVBE by a third of the spread of single devices. The QA, QB and start-up replica devices form one 8 by 10 common-centroid array.
+* Quad base bias. An NMOS source follower NF (20 um by 2 um) has its gate on IBIAS, the base line of Q1 and Q4 (two diodes and two emitter resistors above ground, fed by the DAC's switched current). A matched diode-connected NMOS ND lifts its source F back to a node H at about IBIAS. An rppd of 11 kohm sinks the follower's current from F. Two rppd in series, 15.2 kohm from VCC to VBQ and 24.8 kohm from VBQ to H, set VBQ = H + 0.62 (VCC - H) in every mode, without switches. Q1's VCE is then 0.62 (VCC - V(IBIAS)) less a few tens of mV, so the reference's spread reaches it only through V(IBIAS), a few mV, and the divider shares the supply between Q1 and the quad. A current-defined level shift above IBIAS was not chosen, because in the relaxed mode at 3.0 V and -40 C it would put VBQ within 0.1 V of VCC, where no current source from VCC can hold it.
+* Current. The demanding core current falls from 1.55 mA to 1.5 mA per side, and R_B, the two resistors of the base line, are widened from 0.5 um to 2 um. On the block schematic, 30 samples give a demanding supply current at fast_hot of 4.498 mA mean and 0.149 mA sigma (mean + 3 sigma 4.946 mA), and a relaxed one of 2.149 mA and 0.084 mA (2.399 mA).
+* Start-up. K is pulled up by one PMOS unit on the gate line PG and by four 0.5 um by 10 um PMOS in series with their gates on VSS. While K is high, NK (0.5 um by 10 um) pulls PG down. A replica of branch A, an NMOS NC (4 um by 4 um) with its gate on the cascode gate GN and 8 diode-connected npn13G2 below it, carries current only when the bandgap's diodes conduct. Its current is mirrored twice, by a PMOS pair and then an NMOS pair into two NMOS units, and pulls K down. The start-up therefore lets go when twice the replica current exceeds one unit current plus the small current of the series PMOS, a ratio of currents of the reference itself rather than a current that follows the supply.
+* Floors. Sweeps of a forced VBQ on the block schematic put the input floor (VCE of Q1 and Q4) at 0.21 V and the quad floor (VCE at the LO peak) at 0.16 V at slow_cold in the demanding mode, where gain or IIP3 falls 0.5 dB below its best. The LO lifts the quad's emitters by 0.20 V to 0.27 V at its peak.
+* Results on the block schematic, 30 samples in each mode. Q1 and Q4 lie between 0.620 V (slow_cold, demanding) and 1.376 V (fast_hot, relaxed), with a sigma of 4 mV to 8 mV. The quad lies between 0.692 V and 1.238 V at the operating point. An ngspice option puts 1 Tohm from every node to ground, because without it the operating point of 2 of 60 samples at fast_hot did not converge.

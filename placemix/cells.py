@@ -1,6 +1,7 @@
 import importlib
 from pathlib import Path
 
+from placemix.primitives import npn_array
 from placemix.primitives.rppd_pair import bent_length, sized
 from placemix.sizing.mixer import RECORD, load_record
 
@@ -153,42 +154,57 @@ def bias_dac_cells(record):
              "drain": drain, "gate": gate, "source": source}
             for name, size, drain, gate, source in parts]})
 
+    def halves(size, parts):
+        return ("mos_row", {"device": "nmos", "devices": [
+            {"name": name, "w": dac[size]["w_um"] / 2, "l": dac[size]["l_um"],
+             "drain": drain, "gate": gate, "source": source}
+            for name, drain, gate, source in parts]})
+
     ctat = resistors["ctat"]
     filter_array = {"arrangement": ("AAAA",) * 4, "unit": dac["cmim_um"]}
     for units in (dac["filter_units"], dac["quad_filter_units"]):
         if units != 16:
             raise ValueError(f"the filter arrays hold 16 units, the record asks for {units}")
+    reference = counts["reference"]
+    groups = {"A": reference, "B": reference * dac["ratio"], "R": counts["replica"]}
+    devices = sum(groups.values())
+    if devices != 80:
+        raise ValueError(f"the bandgap array holds 80 devices in 8 rows of 10, the record asks for {devices}")
+    pullups = [(f"PK{index}", "pullup", "K" if index == counts["pullup"] else f"KP{index}", "VSS",
+                "VCC" if index == 1 else f"KP{index - 1}") for index in range(1, counts["pullup"] + 1)]
     return {
         "unit_array_dac_pmos": ("unit_array", {
             "device": "pmos", "w": pmos["w_um"], "l": pmos["l_um"], "gate": "PG",
-            "groups": {"GN": counts["branch"], "PG": counts["branch"], "S": counts["startup"],
+            "groups": {"GN": counts["branch"], "PG": counts["branch"], "K": counts["startup"],
                        "IBIAS": counts["ibias_base"], "IB1": counts["ibias_step1"], "IB2": counts["ibias_step2"],
-                       "VBQ": counts["quad"], "NG": counts["feed"]}}),
+                       "NG": counts["feed"]}}),
         "unit_array_dac_nmos": ("unit_array", {
             "device": "nmos", "w": nmos["w_um"], "l": nmos["l_um"], "gate": "NG",
             "groups": {"NG": 1, "TAIL": counts["tail_base"], "T1": counts["tail_step1"],
                        "T2": counts["tail_step2"], "VLB": counts["lo_base"]}}),
-        "npn_array_dac": ("npn_array", {"rows": ("BBB", "BAB", "BBB"), "nets": {"A": "A", "B": "D"}}),
+        "npn_array_dac": ("npn_array", {"rows": npn_array.arrangement(groups, 8, 10),
+                                        "nets": {"A": "A", "B": "D", "R": "Y"}}),
         "mos_row_dac_pmos": row("pmos", [
-            ("PI1", "inverter_p", "EN1B", "EN1", "VCC"), ("PK", "pullup", "K", "VSS", "VCC"),
-            ("SW1", "switch_p", "IBIAS", "EN1B", "IB1"), ("SW2", "switch_p", "IBIAS", "EN2B", "IB2"),
+            ("PI1", "inverter_p", "EN1B", "EN1", "VCC"), *pullups,
+            ("SW1", "switch_p", "IBIAS", "EN1B", "IB1"), ("PRD", "pmos_unit", "S1", "S1", "VCC"),
+            ("PR", "pmos_unit", "S2", "S1", "VCC"), ("SW2", "switch_p", "IBIAS", "EN2B", "IB2"),
             ("PI2", "inverter_p", "EN2B", "EN2", "VCC")]),
         "mos_row_dac_nmos": row("nmos", [
-            ("NS", "nmos_unit", "S", "S", "VSS"), ("NI", "nmos_unit", "K", "S", "VSS"),
+            ("NC", "replica", "S1", "GN", "Y"), ("NSD", "nmos_unit", "S2", "S2", "VSS"),
+            *[(f"NR{index}", "nmos_unit", "K", "S2", "VSS") for index in range(1, counts["pulldown"] + 1)],
             ("NK", "kick", "PG", "K", "VSS"), ("NI1", "inverter_n", "EN1B", "EN1", "VSS"),
-            ("SQ1", "switch_n", "Q1", "EN1", "Q2"), ("SW3", "switch_n", "TAIL", "EN1", "T1"),
-            ("SW4", "switch_n", "TAIL", "EN2", "T2"), ("SQ2", "switch_n", "Q2", "EN2", "VSS"),
+            ("SW3", "switch_n", "TAIL", "EN1", "T1"), ("SW4", "switch_n", "TAIL", "EN2", "T2"),
             ("NI2", "inverter_n", "EN2B", "EN2", "VSS")]),
-        "mos_row_dac_cascode": ("mos_row", {"device": "nmos", "devices": [
-            {"name": name, "w": dac["cascode"]["w_um"] / 2, "l": dac["cascode"]["l_um"],
-             "drain": drain, "gate": "GN", "source": source}
-            for name, drain, source in (("NA1", "GN", "A"), ("NB1", "PG", "B"), ("NB2", "PG", "B"), ("NA2", "GN", "A"))]}),
+        "mos_row_dac_cascode": halves("cascode", [
+            ("NA1", "GN", "GN", "A"), ("NB1", "PG", "GN", "B"), ("NB2", "PG", "GN", "B"), ("NA2", "GN", "GN", "A")]),
+        "mos_row_dac_follower": halves("follower", [
+            ("NF1", "VCC", "IBIAS", "F"), ("ND1", "H", "H", "F"), ("ND2", "H", "H", "F"), ("NF2", "VCC", "IBIAS", "F")]),
         "rppd_pair_dac_ctat": ("rppd_pair", {"width": ctat["w_um"], "bends": 1, "segments": 6,
                                              "length": bent_length(ctat["l_um"], ctat["w_um"], 1, 6)}),
         "rppd_single_dac_ptat": single(resistors["ptat"], 3),
-        "rppd_single_dac_quad_top": single(resistors["quad_top"], 5),
-        "rppd_single_dac_quad_step1": single(resistors["quad_step1"], 1),
-        "rppd_single_dac_quad_step2": single(resistors["quad_step2"], 1),
+        "rppd_single_dac_divider_top": single(resistors["divider_top"], 5),
+        "rppd_single_dac_divider_bottom": single(resistors["divider_bottom"], 5),
+        "rppd_single_dac_sink": single(resistors["sink"], 1),
         "rppd_single_dac_lo_base": single(resistors["lo_base"], 3),
         "cmim_array_dac_pg": ("cmim_array", dict(filter_array)),
         "cmim_array_dac_vbq": ("cmim_array", dict(filter_array)),

@@ -10,6 +10,7 @@ from placemix.sizing import mixer, sweeps
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = mixer.load_record(ROOT / "design" / "micromixer.toml")
 MODES = {mode["number"]: name for name, mode in RECORD["modes"].items()}
+TARGETS = mixer.load_targets()
 THERMAL_VOLTAGE = 8.617333262e-5 * 300.15
 
 
@@ -29,13 +30,18 @@ def hand(mode):
     sink = unit * counts["feed"]
     tail = sink * (counts["tail_base"] + on[0] * counts["tail_step1"] + on[1] * counts["tail_step2"])
     core = 2 * ibias * RECORD["core"]["input_nx"] * RECORD["core"]["input_units"] / RECORD["core"]["bias_nx"]
-    bias = unit * (2 * counts["branch"] + counts["startup"] + counts["feed"] + counts["quad"]) + ibias
+    # the start-up's replica branch and its mirror carry about a unit each
+    bias = unit * (2 * counts["branch"] + counts["startup"] + 2 + counts["feed"]) + ibias
     bias += sink * counts["lo_base"]
 
-    # quad base string, shorted step by step
-    string = ohms["quad_top"] + (1 - on[1]) * ohms["quad_step2"] + (1 - on[0]) * ohms["quad_step1"]
+    # quad base divider between the input stage's base line and VCC, less the quad's base current in it
+    tt = next(row for row in RECORD["headroom"] if row["mode"] == MODES[mode] and row["condition"] == "tt")
+    base = tt["v_input_base"]
+    bias += (base - TARGETS["dac"]["follower_vgs_v"]) / ohms["sink"]
+    total = ohms["divider_top"] + ohms["divider_bottom"]
+    share = ohms["divider_bottom"] / total
     base_current = dac["quad_base_current_ua"][mode - 1] * 1e-6
-    vbq = (unit * counts["quad"] - base_current) * string
+    vbq = base + share * (3.3 - base) - base_current * share * (1 - share) * total
     return {"unit": unit, "tail": tail, "supply": core + tail + bias, "vbq": vbq}
 
 

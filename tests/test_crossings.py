@@ -95,3 +95,29 @@ def test_run_on_a_case(tmp_path, capsys, case, code):
     assert crossings.main(["--plan", str(plan), "--limits", str(ROOT / "signoff" / "micromixer.limits.toml"),
                            "--work", str(tmp_path / "runs")]) == code
     assert "crossings: 1 runs" in capsys.readouterr().out
+
+
+def settled_folder(folder, last):
+    folder.mkdir()
+    (folder / "startup.dat").write_text("".join(f"{t * 1e-7:.3e} {1e-3 if t > 10 else 0}\n" for t in range(30))
+                                        + f"3.0e-6 {last}\n")
+    (folder / "startup_op.dat").write_text("1e-3\n")
+    return folder
+
+
+def test_post_module_adds_its_figures(tmp_path):
+    text = crossings.post_output("placemix.measure.startup", settled_folder(tmp_path / "run", 1e-3))
+    # 1 mA step between 1.0 us and 1.1 us, into the 2 % band at 98 % of the step
+    assert crossings.figures(text) == {"settle_ns": 98.0}
+
+
+def test_post_module_unsettled_gives_the_window(tmp_path):
+    text = crossings.post_output("placemix.measure.startup", settled_folder(tmp_path / "run", 0.5e-3))
+    assert crossings.figures(text)["settle_ns"] > 1000
+
+
+def test_post_module_that_fails_fails(tmp_path):
+    folder = settled_folder(tmp_path / "run", 1e-3)
+    (folder / "startup_op.dat").write_text("garbled\n")
+    with pytest.raises(crossings.CrossingError, match="placemix.measure.startup failed"):
+        crossings.post_output("placemix.measure.startup", folder)

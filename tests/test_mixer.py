@@ -10,7 +10,7 @@ from placemix.sizing import mixer, sweeps
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "design" / "micromixer.toml"
-BENCH = {"source_ohm": 50, "load_ohm": 200, "switching_efficiency": 0.85, "lo_peak_v": 0.15}
+BENCH = {"source_ohm": 50, "load_ohm": 200, "switching_efficiency": 0.85, "lo_lift_v": 0.15}
 
 
 class FlatJunction:
@@ -73,8 +73,9 @@ def test_quasi_static_input_resistance():
     assert resistance == pytest.approx((vt / 1.55e-3 + 47.0) / 2, rel=0.01)
 
 
-def stage_result(vce, quad_lo_min):
-    return {"vce": {"q1": vce["q1"], "quad": vce["quad"]}, "quad_lo_min": quad_lo_min}
+def stage_result(vce, quad_lo_min, q1_lo_max=None):
+    return {"vce": {"q1": vce["q1"], "quad": vce["quad"]}, "quad_lo_min": quad_lo_min,
+            "q1_lo_max": vce["q1"] if q1_lo_max is None else q1_lo_max}
 
 
 BUDGET = {"vce_max_v": 1.5, "quad_floor_v": 0.45, "input_floor_v": 0.5}
@@ -94,23 +95,47 @@ def test_margin_takes_the_lowest_floor_in_either_order(order):
     assert mixer.margin(results, BUDGET) == pytest.approx(0.02)
 
 
-def test_quad_base_bias_balances_the_extremes():
-    core = {"input_nx": 8, "input_units": 2, "bias_nx": 1, "quad_nx": 2}
+CORE = {"input_nx": 8, "input_units": 2, "bias_nx": 1, "quad_nx": 2}
+CORNER = {"emitter": 40.0, "load": 450.0, "current_factor": 1.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_margin_holds_q1_under_the_bound_at_the_lo_peak(order):
+    results = [stage_result({"q1": 1.2, "quad": 1.0}, 0.8, q1_lo_max=1.44),
+               stage_result({"q1": 0.9, "quad": 1.3}, 0.8)][::order]
+    assert mixer.margin(results, BUDGET) == pytest.approx(0.06)
+
+
+def test_tap_follows_the_base_line():
+    assert mixer.quad_base(1.7, 3.3, 0.0) == pytest.approx(1.7)
+    assert mixer.quad_base(1.7, 3.3, 1.0) == pytest.approx(3.3)
+    assert mixer.quad_base(1.7, 3.3, 0.625) == pytest.approx(2.7)
+
+
+def test_quad_share_balances_the_extremes():
     junction = FlatJunction()
-    corner = {"emitter": 40.0, "load": 450.0, "current_factor": 1.0}
-    corners = [(junction, corner, 3.0), (junction, corner, 3.6)]
-    vbq, score = mixer.quad_base_bias(1e-3, corners, core, BENCH, BUDGET)
-    # q1 = vbq - 0.9 - 0.98, quad = vcc + 0.45 - vbq, quad with lo peak = vcc + 0.3 - vbq
-    # margins: vbq - 2.55 (quad at 3.6 V), 2.85 - vbq (lo peak at 3.0 V), vbq - 2.38 (q1)
-    assert vbq == pytest.approx(2.70, abs=0.006)
-    assert score == pytest.approx(0.15, abs=0.006)
+    corners = [(junction, CORNER, 3.0), (junction, CORNER, 3.6)]
+    share, score = mixer.quad_share([1e-3], corners, CORE, BENCH, BUDGET)
+    # base line 1.88 V, q1 = s (vcc - 1.88), quad = (1 - s) (vcc - 1.88) + 0.45, lift 0.15 V;
+    # input floor at 3.0 V: 1.12 s - 0.5, q1 at the lo peak at 3.6 V: 1.35 - 1.72 s, equal at s = 0.651
+    assert share == pytest.approx(0.651, abs=0.006)
+    assert score == pytest.approx(0.230, abs=0.006)
 
 
-def test_quad_base_bias_outside_the_range_fails():
-    core = {"input_nx": 8, "input_units": 2, "bias_nx": 1, "quad_nx": 2}
-    corner = {"emitter": 40.0, "load": 450.0, "current_factor": 1.0}
-    with pytest.raises(mixer.SizingError):
-        mixer.quad_base_bias(1e-3, [(FlatJunction(vbe=0.2), corner, 7.0)], core, BENCH, BUDGET)
+@pytest.mark.parametrize("order", [1, -1])
+def test_quad_share_takes_the_worst_mode_in_either_order(order):
+    junction = FlatJunction()
+    corners = [(junction, CORNER, 3.0), (junction, CORNER, 3.6)]
+    halves = [1e-3, 0.4e-3][::order]
+    both = mixer.quad_share(halves, corners, CORE, BENCH, BUDGET)
+    single = [mixer.quad_share([half], corners, CORE, BENCH, BUDGET)[1] for half in halves]
+    assert both[1] <= min(single) + 1e-9
+
+
+def test_quad_share_outside_the_range_fails():
+    # an input floor above every reachable VCE pushes the best share to the top of the range
+    with pytest.raises(mixer.SizingError, match="no divider share"):
+        mixer.quad_share([1e-3], [(FlatJunction(), CORNER, 3.0)], CORE, BENCH, {**BUDGET, "input_floor_v": 5.0})
 
 
 def test_missing_targets_fail(tmp_path):
@@ -150,8 +175,11 @@ def test_current_budget_holds_the_ceiling():
     budget = record["budget"]
     # rppd at bcs is 10 % low, so the reference current is about 11 % high
     assert budget["current_factor_max"] == pytest.approx(1 / 0.9, abs=0.015)
+    trim = record["dac"]["trim"]
+    drift = max(abs(unit / trim["unit_ua"][-1] - 1) for unit in trim["unit_cold_hot_ua"])
+    assert budget["reference_drift"] == pytest.approx(drift, abs=1e-4)
     assert budget["demanding_ceiling_ma"] == pytest.approx(
-        5.0 / (budget["current_factor_max"] * 1.025), abs=1e-3)
+        5.0 / (budget["current_factor_max"] * (1 + drift) * (1 + 3 * budget["supply_sigma"])), abs=1e-3)
     assert budget["demanding_typical_ma"] <= budget["demanding_ceiling_ma"]
     assert budget["demanding_worst_ma"] <= 5.0
     assert budget["relaxed_worst_ma"] <= 2.5
@@ -180,18 +208,21 @@ def test_falling_tail_is_refused():
         mixer.dac_counts(targets)
 
 
-def test_rising_quad_base_bias_is_refused(tmp_path):
+@pytest.mark.parametrize("share", [0.0, 1.0, 1.2])
+def test_divider_share_outside_the_divider_is_refused(tmp_path, share):
     targets = mixer.load_targets()
     reference = {"ptat_ohm": 15e3, "ctat_ohm": 120e3}
-    with pytest.raises(mixer.SizingError, match="must fall from relaxed"):
-        mixer.bias_dac(targets, reference, {"relaxed": 2.6, "moderate": 2.7, "demanding": 2.46}, tmp_path)
+    with pytest.raises(mixer.SizingError, match="does not lie between 0 and 1"):
+        mixer.bias_dac(targets, reference, share, tmp_path)
 
 
-@pytest.mark.parametrize("mode, ibias_units, tail_units", [(1, 12, 22), (2, 21, 28), (3, 31, 34)])
+@pytest.mark.parametrize("mode, ibias_units, tail_units", [(1, 12, 22), (2, 21, 28), (3, 29, 34)])
 def test_block_currents_by_mode(mode, ibias_units, tail_units):
     counts = tomllib.loads(RECORD.read_text())["dac"]["counts"]
     currents = mixer.block_currents(3.125, counts, mode)
     assert currents["ibias_ma"] == pytest.approx(ibias_units * 3.125e-3)
     assert currents["tail_ma"] == pytest.approx(tail_units * 0.025)
-    fixed = (2 * 3 + 1 + 8 + 32) * 3.125e-3 + 0.025
+    fixed = (2 * 3 + 1 + 2 + 8) * 3.125e-3 + 0.025
     assert currents["bias_ma"] == pytest.approx(fixed + ibias_units * 3.125e-3)
+    assert mixer.block_currents(3.125, counts, mode, 0.08)["bias_ma"] == pytest.approx(
+        fixed + ibias_units * 3.125e-3 + 0.08)

@@ -92,6 +92,26 @@ def test_probe_of_a_missing_net_fails(tmp_path):
         sweeps.simulate("\n".join([header, schematic, body]), tmp_path)
 
 
+def swapped(text, first, second):
+    return text.replace(first, "@").replace(second, first).replace("@", second)
+
+
+@pytest.mark.parametrize("order", ["as written", "swapped"])
+def test_input_and_quad_minima_in_either_order(tmp_path, order):
+    schematic = case("op_groups")
+    if order == "swapped":
+        schematic = swapped(swapped(schematic, "VE1 E1 VSS 0.7", "VE4 E4 VSS 0.9"), "VIFP IFP VSS 2.1", "VIFN IFN VSS 1.9")
+    figures = run_op(schematic, tmp_path)
+    assert figures["vce_input_min_v"] == pytest.approx(0.3, abs=2e-3)
+    assert figures["vce_quad_min_v"] == pytest.approx(0.7, abs=2e-3)
+    assert float((tmp_path / "quad_op.dat").read_text()) == pytest.approx(figures["vce_quad_min_v"])
+
+
+def test_cell_without_the_groups_prints_neither_minimum():
+    deck = benches.op_deck(case("op_one_hbt_past"))
+    assert "vce_input_min_v" not in deck and "vce_quad_min_v" not in deck and "quad_op.dat" not in deck
+
+
 def block_schematic():
     record = mixer.load_record(ROOT / "design" / "micromixer.toml")
     return build.block_netlist(record), record
@@ -107,7 +127,8 @@ def test_block_lists_every_hbt():
     paths = [device["path"] for device in hbts(schematic, "micromixer", benches.bench_nets(schematic))]
     core = 2 * 4 + 4 + 4 * record["core"]["input_units"] + 2
     buffer = 2
-    reference = 1 + record["dac"]["ratio"]
+    counts = record["dac"]["counts"]
+    reference = counts["reference"] * (1 + record["dac"]["ratio"]) + counts["replica"]
     assert len(paths) == len(set(paths)) == core + buffer + reference
 
 
@@ -123,3 +144,14 @@ def test_block_matches_the_hand_equations(tmp_path):
                                                    * 1e-3, rel=0.08)
     assert figures["rfin_v"] == pytest.approx(tt["v_rfin"], abs=0.03)
     assert figures["vce_max_v"] == pytest.approx(max(tt["vce_max"], record["lo_buffer"]["vce_v"]), abs=0.06)
+
+
+def test_guard_rows_take_the_floors_of_the_sizing_record():
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "micromixer.toml").read_text())["spec"]}
+    budget = mixer.load_record(ROOT / "design" / "micromixer.toml")["budget"]
+    assert rows["vce_input_floor"]["min"] == budget["input_floor_v"]
+    assert rows["vce_quad_floor"]["min"] == budget["quad_floor_v"]
+    assert rows["vce_max_mismatch"]["max"] == vce_limit()
+    for name in ("vce_max_mismatch", "vce_input_floor", "vce_quad_floor", "idd_demanding_mismatch",
+                 "idd_relaxed_mismatch"):
+        assert rows[name]["samples"] == 30 and rows[name]["corners"] == ["slow_cold", "fast_hot"]

@@ -15,11 +15,12 @@ SUPPLIES = ("VCC", "VSS")
 ROWS = {
     "lower": [("unit_array_dac_pmos", db.Trans.R0), ("unit_array_dac_nmos", db.Trans.R0),
               ("npn_array_dac", db.Trans.R270)],
-    "middle": [("mos_row_dac_cascode", db.Trans.R0), ("mos_row_dac_pmos", db.Trans.R0),
-               ("mos_row_dac_nmos", db.Trans.R0), ("rppd_pair_dac_ctat", db.Trans.R0)],
+    "middle": [("mos_row_dac_cascode", db.Trans.R0), ("mos_row_dac_follower", db.Trans.R0),
+               ("mos_row_dac_pmos", db.Trans.R0), ("mos_row_dac_nmos", db.Trans.R0),
+               ("rppd_pair_dac_ctat", db.Trans.R0)],
     "upper": [("cmim_array_dac_pg", db.Trans.R90), ("rppd_single_dac_ptat", db.Trans.R0),
-              ("rppd_single_dac_quad_top", db.Trans.R0), ("rppd_single_dac_quad_step1", db.Trans.R0),
-              ("rppd_single_dac_quad_step2", db.Trans.R0), ("cmim_array_dac_vbq", db.Trans.R90),
+              ("rppd_single_dac_divider_top", db.Trans.R0), ("rppd_single_dac_divider_bottom", db.Trans.R0),
+              ("rppd_single_dac_sink", db.Trans.R0), ("cmim_array_dac_vbq", db.Trans.R90),
               ("rppd_single_dac_lo_base", db.Trans.R0)],
 }
 
@@ -27,9 +28,9 @@ ROWS = {
 NETS = {
     "rppd_pair_dac_ctat": {"A1": "A", "A2": GROUND, "B1": "B", "B2": GROUND},
     "rppd_single_dac_ptat": {"A1": "B", "A2": "D"},
-    "rppd_single_dac_quad_top": {"A1": "VBQ", "A2": "Q1"},
-    "rppd_single_dac_quad_step1": {"A1": "Q1", "A2": "Q2"},
-    "rppd_single_dac_quad_step2": {"A1": "Q2", "A2": GROUND},
+    "rppd_single_dac_divider_top": {"A1": "VCC", "A2": "VBQ"},
+    "rppd_single_dac_divider_bottom": {"A1": "VBQ", "A2": "H"},
+    "rppd_single_dac_sink": {"A1": "F", "A2": GROUND},
     "rppd_single_dac_lo_base": {"A1": "VCC", "A2": "VLB"},
     "cmim_array_dac_pg": {"PLUS": "PG", "MINUS": "VCC"},
     "cmim_array_dac_vbq": {"PLUS": "VBQ", "MINUS": GROUND},

@@ -1,5 +1,6 @@
 import argparse
 import re
+import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -70,6 +71,18 @@ def deck(bench_text, schematic_text, crossing, mode, seed=0):
     ])
 
 
+def post_output(module, folder):
+    # a bench that writes files is read by its own measure module
+    try:
+        result = subprocess.run([sys.executable, "-m", module, "--dir", str(folder)],
+                                capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise CrossingError(f"{module} did not run in {folder}: {error}") from error
+    if result.returncode != 0:
+        raise CrossingError(f"{module} failed in {folder}: {result.stderr.strip()}")
+    return result.stdout
+
+
 def judge(results, rows):
     misses, worst = [], {}
     for row in rows:
@@ -100,8 +113,10 @@ def run(plan, limits_path, folder, jobs=1):
 
     def one(job):
         crossing, mode = job
-        log = sweeps.simulate(deck(bench_text, schematic_text, crossing, mode),
-                              Path(folder) / f"{crossing['name']}_mode_{mode}")
+        where = Path(folder) / f"{crossing['name']}_mode_{mode}"
+        log = sweeps.simulate(deck(bench_text, schematic_text, crossing, mode), where)
+        if "post" in plan:
+            log += "\n" + post_output(plan["post"], where)
         return {"crossing": crossing["name"], "mode": mode, "figures": figures(log)}
 
     work = [(crossing, mode) for crossing in plan["crossing"] for mode in plan["modes"]]
@@ -116,9 +131,15 @@ def main(argv=None):
     parser.add_argument("--limits", type=Path, default=LIMITS)
     parser.add_argument("--work", type=Path, default=Path("build/crossings"))
     parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--bench", help="another bench deck in place of the plan's")
+    parser.add_argument("--post", help="measure module run on each run folder, as python -m MODULE --dir FOLDER")
     arguments = parser.parse_args(argv)
     try:
         plan = load_plan(arguments.plan)
+        if arguments.bench:
+            plan["bench"] = arguments.bench
+        if arguments.post:
+            plan["post"] = arguments.post
         results, (misses, worst) = run(plan, arguments.limits, arguments.work, arguments.jobs)
     except (CrossingError, sweeps.SweepError) as error:
         print(f"crossings: {error}", file=sys.stderr)

@@ -1,10 +1,14 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
 from placemix import netlist
 from placemix.netlist.hbts import NetlistError, hbts, ports, probe
 
+# devices whose smallest VCE the op bench prints: the input pair Q1 and Q4 and the quad
+GROUPS = {"input": re.compile(r"^xdut\.xcore\.xq[14][a-z]$"),
+          "quad": re.compile(r"^xdut\.xcore\.xquad\.xq[5-8][a-z]$")}
 BLOCK_NETS = {"vcc": "vcc", "vss": "0", "rfin": "rfin", "lop": "lop", "lon": "lon",
               "ifp": "ifp", "ifn": "ifn", "en1": "en1", "en2": "en2"}
 
@@ -22,8 +26,13 @@ def op_deck(schematic_text, cell="micromixer"):
     devices = [{"path": device["path"], "collector": probe(device["collector"]),
                 "emitter": probe(device["emitter"])}
                for device in hbts(schematic_text, cell, nets)]
+    groups = {}
+    for group, pattern in GROUPS.items():
+        members = [index for index, device in enumerate(devices, 1) if pattern.match(device["path"])]
+        if members:
+            groups[group] = members
     return netlist.environment.get_template("op.sp.j2").render(
-        title=f"{cell} operating point", cell=cell, ports=nets, devices=devices)
+        title=f"{cell} operating point", cell=cell, ports=nets, devices=devices, groups=groups)
 
 
 def main(argv=None):

@@ -130,19 +130,25 @@ def emitters(core):
     return core["input_nx"] * core["input_units"]
 
 
-def stage(half, junction, values, core, bench, vcc, vbq):
+def quad_base(base, vcc, share):
+    """The divider's tap, a share of the way from the input stage's base line up to the supply."""
+    return base + share * (vcc - base)
+
+
+def stage(half, junction, values, core, bench, vcc, share):
     emitter = values["emitter"]
     vbe_in = junction.at(half / emitters(core))
     vbe_quad = junction.at(half / 2 / core["quad_nx"])
-    vbe_quad_on = junction.at(half / core["quad_nx"])
     rf = vbe_in + half * emitter
     q1_emitter = rf + half * emitter
     base = q1_emitter + vbe_in
+    vbq = quad_base(base, vcc, share)
     quad_emitter = vbq - vbe_quad
     output = vcc - half * values["load"]
     bias = half * core["bias_nx"] / emitters(core)
     bias_vbe = junction.at(bias / core["bias_nx"])
-    quad_peak = vbq + bench["lo_peak_v"] - vbe_quad_on
+    # the LO lifts the quad's emitters at its peak by the lift that the two-tone runs measure
+    quad_peak = quad_emitter + bench["lo_lift_v"]
     vce = {
         "q1": quad_emitter - q1_emitter,
         "q2": vbe_in,
@@ -153,7 +159,7 @@ def stage(half, junction, values, core, bench, vcc, vbq):
         "bias_lower": bias_vbe,
     }
     return {
-        "nodes": {"rfin": rf, "input_emitter": q1_emitter, "input_base": base,
+        "nodes": {"rfin": rf, "input_emitter": q1_emitter, "input_base": base, "quad_base": vbq,
                   "quad_emitter": quad_emitter, "output": output},
         "vce": vce,
         "quad_lo_min": output - quad_peak,
@@ -176,7 +182,8 @@ def gain(half, junction, values, bench):
 
 
 def margin(results, budget):
-    high = budget["vce_max_v"] - max(max(result["vce"].values()) for result in results)
+    # Q1 and Q4 are held under the bound at the LO peak too, where the quad lifts their collectors
+    high = budget["vce_max_v"] - max(max(*result["vce"].values(), result["q1_lo_max"]) for result in results)
     quad = min(result["quad_lo_min"] for result in results) - budget["quad_floor_v"]
     inputs = min(result["vce"]["q1"] for result in results) - budget["input_floor_v"]
     return min(high, quad, inputs)
@@ -193,8 +200,10 @@ def units(current, unit, what):
 
 
 def reference(dac, folder):
-    # zero temperature coefficient of the branch current, rppd's own coefficient included
+    # zero temperature coefficient of the branch current, rppd's own coefficient included;
+    # QA is reference_units devices in parallel, so each carries that share of the ptat current
     unit = dac["unit_ua"] * 1e-6
+    devices = dac["reference_units"]
     branch = dac["branch_units"] * unit
     width = dac["reference_width_um"]
     cold, typical, hot = (Junction("typ", temp, folder / f"vbe_typ_{temp}") for temp in (-40, 27, 85))
@@ -205,8 +214,8 @@ def reference(dac, folder):
     log_ratio = math.log(dac["ratio"])
     ptat = branch / 2
     for _ in range(30):
-        slope = (hot.at(ptat * 358.15 / 300.15) - cold.at(ptat * 233.15 / 300.15)) / 125
-        vbe = typical.at(ptat)
+        slope = (hot.at(ptat / devices * 358.15 / 300.15) - cold.at(ptat / devices * 233.15 / 300.15)) / 125
+        vbe = typical.at(ptat / devices)
         share = 1.0
         for _ in range(30):
             equivalent = typical.vt * log_ratio + share * vbe
@@ -228,8 +237,9 @@ def dac_counts(targets):
     dac, modes, core = targets["dac"], targets["modes"], targets["core"]
     unit = dac["unit_ua"] * 1e-6
     sink = dac["feed_units"] * unit
-    counts = {"branch": dac["branch_units"], "startup": dac["startup_units"],
-              "feed": dac["feed_units"], "quad": dac["quad_units"], "lo_base": dac["lo_base_units"]}
+    counts = {"branch": dac["branch_units"], "startup": dac["startup_units"], "feed": dac["feed_units"],
+              "lo_base": dac["lo_base_units"], "reference": dac["reference_units"],
+              "replica": dac["replica_units"], "pulldown": dac["pulldown_units"], "pullup": dac["pullup_count"]}
     ibias, tail = [], []
     for name in ("relaxed", "moderate", "demanding"):
         half = modes[name]["core_half_ma"] * 1e-3
@@ -244,25 +254,21 @@ def dac_counts(targets):
     return counts
 
 
-def bias_dac(targets, ref, quad_base, folder):
+def bias_dac(targets, ref, share, folder):
     dac, modes, core, buffer = targets["dac"], targets["modes"], targets["core"], targets["lo_buffer"]
     unit = dac["unit_ua"] * 1e-6
     sink = dac["feed_units"] * unit
     counts = dac_counts(targets)
 
-    # quad base string, less the quad's base current
-    string = dac["quad_units"] * unit
-    totals, base_currents = [], []
+    # quad base divider and the follower's sink
+    total = dac["divider_ohm"]
+    if not 0 < share < 1:
+        raise SizingError(f"a divider share of {share} does not lie between 0 and 1")
+    base_currents = []
     for name in ("relaxed", "moderate", "demanding"):
         half = modes[name]["core_half_ma"] * 1e-3
-        device = half / 2 / core["quad_nx"]
-        beta = current_gain("typ", 27, device, folder / f"gain_{name}")
+        beta = current_gain("typ", 27, half / 2 / core["quad_nx"], folder / f"gain_{name}")
         base_currents.append(2 * half / beta)
-        totals.append(quad_base[name] / (string - base_currents[-1]))
-    if not totals[0] > totals[1] > totals[2]:
-        raise SizingError("the quad base bias must fall from relaxed to demanding")
-    quad_ohms = {"quad_top": totals[2], "quad_step2": totals[1] - totals[2],
-                 "quad_step1": totals[0] - totals[1]}
 
     # lo buffer base, a fixed drop below VCC
     typical = Junction("typ", 27, folder / "vbe_typ_27")
@@ -273,14 +279,17 @@ def bias_dac(targets, ref, quad_base, folder):
         raise SizingError("the LO buffer needs its bases above VCC")
     lo_base_ohm = drop / (dac["lo_base_units"] * sink)
 
-    ohms = {"ptat": ref["ptat_ohm"], "ctat": ref["ctat_ohm"], **quad_ohms, "lo_base": lo_base_ohm,
+    ohms = {"ptat": ref["ptat_ohm"], "ctat": ref["ctat_ohm"], "divider_top": (1 - share) * total,
+            "divider_bottom": share * total, "sink": dac["sink_ohm"], "lo_base": lo_base_ohm,
             "lo_load": load_ohm, "termination": buffer["termination_ohm"]}
     record = {key: dac[key] for key in ("unit_ua", "ratio", "filter_units", "quad_filter_units",
-                                        "cmim_um", "pmos_unit", "nmos_unit", "cascode", "pullup",
-                                        "kick", "inverter_p", "inverter_n", "switch_p", "switch_n")}
+                                        "cmim_um", "pmos_unit", "nmos_unit", "cascode", "follower",
+                                        "replica", "pullup", "kick", "inverter_p", "inverter_n",
+                                        "switch_p", "switch_n")}
     record.update({
         "counts": counts,
         "reference": {key: value for key, value in ref.items() if not key.endswith("_ohm")},
+        "quad_share": share,
         "quad_base_current_ua": [round(current * 1e6, 3) for current in base_currents],
         "lo_base_drop_v": round(drop, 4),
     })
@@ -288,8 +297,8 @@ def bias_dac(targets, ref, quad_base, folder):
     return record, buffer_record, ohms
 
 
-WIDTHS = {"ptat": "reference_width_um", "ctat": "reference_width_um", "quad_top": "quad_width_um",
-          "quad_step1": "quad_width_um", "quad_step2": "quad_width_um", "lo_base": "lo_base_width_um"}
+WIDTHS = {"ptat": "reference_width_um", "ctat": "reference_width_um", "divider_top": "divider_width_um",
+          "divider_bottom": "divider_width_um", "sink": "sink_width_um", "lo_base": "lo_base_width_um"}
 
 
 def place_resistors(targets, dac, buffer, ohms, folder):
@@ -304,12 +313,15 @@ def place_resistors(targets, dac, buffer, ohms, folder):
     buffer["termination"] = sized("termination", targets["lo_buffer"]["termination_width_um"])
 
 
-def trim(targets, core_parts, dac, buffer, ohms, quad_base, folder, rounds=3):
-    # hand values of the reference and the quad base string, corrected by ngspice at tt
+def trim(targets, core_parts, dac, buffer, ohms, inputs, folder, rounds=3):
+    """Hand values of the reference and the divider corrected by ngspice at tt.
+
+    The divider's split is moved until Q1's VCE, averaged over the modes, is the hand figure of inputs,
+    so the headroom is split as the hand equations chose.
+    """
     unit = targets["dac"]["unit_ua"] * 1e-6
     order = ("relaxed", "moderate", "demanding")
-    strings = {"relaxed": ("quad_top", "quad_step1", "quad_step2"),
-               "moderate": ("quad_top", "quad_step2"), "demanding": ("quad_top",)}
+    total = ohms["divider_top"] + ohms["divider_bottom"]
     history = {}
     for attempt in range(rounds + 1):
         place_resistors(targets, dac, buffer, ohms, folder / f"trim_{attempt}")
@@ -328,59 +340,94 @@ def trim(targets, core_parts, dac, buffer, ohms, quad_base, folder, rounds=3):
                 "RLOAD ifp ifn 200",
                 ".control",
                 "op",
-                "echo $&@n.xdut.xdac.xpa1.nsg13_hv_pmos[ids] $&v(xdut.vbq) > trim.dat",
+                "let vce = v(xdut.xcore.rfp) - v(xdut.xcore.e1)",
+                "echo $&@n.xdut.xdac.xpa1.nsg13_hv_pmos[ids] $&v(xdut.vbq) $&v(xdut.ibias) $&i(vcc) $&vce > trim.dat",
                 ".endc",
                 ".end",
                 ""])
             row = sweeps.run(deck, folder / f"trim_{attempt}_{name}", ["trim.dat"])["trim.dat"][0]
-            measured[name] = {"unit": abs(row[0]), "vbq": row[1]}
+            measured[name] = {"unit": abs(row[0]), "share": (row[1] - row[2]) / (3.3 - row[2]),
+                              "span": 3.3 - row[2], "supply": -row[3], "vce": row[4]}
         history.setdefault("unit_ua", []).append(round(float(measured["demanding"]["unit"]) * 1e6, 4))
         for name in order:
-            history.setdefault(f"vbq_{name}_v", []).append(round(float(measured[name]["vbq"]), 4))
+            history.setdefault(f"input_vce_{name}_v", []).append(round(float(measured[name]["vce"]), 4))
         if attempt == rounds:
             break
 
-        # reference current, then each mode's string length
+        # reference current, then the divider's split
         scale = measured["demanding"]["unit"] / unit
         ohms["ptat"] *= scale
         ohms["ctat"] *= scale
-        totals = {name: sum(ohms[part] for part in strings[name]) * quad_base[name] / measured[name]["vbq"]
-                  / scale for name in order}
-        ohms["quad_top"] = totals["demanding"]
-        ohms["quad_step2"] = totals["moderate"] - totals["demanding"]
-        ohms["quad_step1"] = totals["relaxed"] - totals["moderate"]
-        if min(ohms["quad_step1"], ohms["quad_step2"]) <= 0:
-            raise SizingError("trimming left the quad base string without a step")
+        error = sum((inputs[name] - measured[name]["vce"]) / measured[name]["span"] for name in order) / len(order)
+        bottom = ohms["divider_bottom"] / total + error
+        if not 0 < bottom < 1:
+            raise SizingError(f"trimming moved the divider's tap out of the divider ({bottom:.3f})")
+        ohms["divider_bottom"] = bottom * total
+        ohms["divider_top"] = (1 - bottom) * total
+    history["supply_ma"] = [round(float(measured[name]["supply"]) * 1e3, 4) for name in order]
+
+    # the trimmed reference across temperature, for the budget's drift
+    drift = []
+    for temp in (-40, 85):
+        deck = "\n".join([
+            "micromixer reference drift",
+            sweeps.model_lines(),
+            f".temp {temp}",
+            text,
+            "VCC vcc 0 3.3",
+            "VEN1 en1 0 3.3",
+            "VEN2 en2 0 3.3",
+            "XDUT vcc 0 rfin lop lon ifp ifn en1 en2 micromixer",
+            "RLOAD ifp ifn 200",
+            ".control",
+            "op",
+            "echo $&@n.xdut.xdac.xpa1.nsg13_hv_pmos[ids] > drift.dat",
+            ".endc",
+            ".end",
+            ""])
+        row = sweeps.run(deck, folder / f"drift_{temp}", ["drift.dat"])["drift.dat"][0]
+        drift.append(round(abs(float(row[0])) * 1e6, 4))
+    history["unit_cold_hot_ua"] = drift
     return history
 
 
-def block_currents(unit_ua, counts, mode):
+def block_currents(unit_ua, counts, mode, follower_ma=0.0):
     unit = unit_ua * 1e-3
     steps = {1: 0, 2: 1, 3: 2}[mode]
     ibias = counts["ibias_base"] + (steps >= 1) * counts["ibias_step1"] + (steps >= 2) * counts["ibias_step2"]
     tail = counts["tail_base"] + (steps >= 1) * counts["tail_step1"] + (steps >= 2) * counts["tail_step2"]
     sink = counts["feed"] * unit
-    bias = unit * (2 * counts["branch"] + counts["startup"] + counts["feed"] + counts["quad"] + ibias)
+    # the start-up's replica branch and its mirror carry about a unit each
+    bias = unit * (2 * counts["branch"] + counts["startup"] + 2 + counts["feed"] + ibias)
     return {"ibias_ma": ibias * unit, "tail_ma": tail * sink,
-            "bias_ma": bias + counts["lo_base"] * sink}
+            "bias_ma": bias + counts["lo_base"] * sink + follower_ma}
 
 
-def quad_base_bias(half, corners, core, bench, budget):
-    # ground-referenced, so one value serves every corner of a mode
-    candidates = np.round(np.arange(2.0, 3.2, 0.01), 2)
+def quad_share(halves, corners, core, bench, budget, lifts=None):
+    """One divider share for every mode, the one with the widest margin over the modes and corners.
+
+    lifts, where given, holds each mode's LO lift in place of the bench's.
+    """
+    candidates = np.round(np.arange(0.30, 0.90, 0.005), 3)
+    benches = [bench if lifts is None else {**bench, "lo_lift_v": lift} for lift in (lifts or halves)]
     scores = []
-    for vbq in candidates:
-        results = [stage(half * values["current_factor"], junction, values, core, bench, vcc, vbq)
-                   for junction, values, vcc in corners]
-        scores.append(margin(results, budget))
+    for share in candidates:
+        scores.append(min(margin([stage(half * values["current_factor"], junction, values, core, mode_bench, vcc,
+                                        share) for junction, values, vcc in corners], budget)
+                          for half, mode_bench in zip(halves, benches)))
     best = int(np.argmax(scores))
     if best in (0, len(candidates) - 1):
-        raise SizingError("no quad base bias inside the searched range")
+        raise SizingError("no divider share inside the searched range")
     return float(candidates[best]), float(scores[best])
 
 
 def size(targets, folder):
-    core, bench, budget = targets["core"], targets["bench"], targets["budget"]
+    core, budget = targets["core"], targets["budget"]
+    lifts = targets["bench"]["lo_lift_v"]
+    # the hand equations take each mode's largest lift of any corner
+    mode_lifts = {name: max(row[settings["number"] - 1] for row in lifts.values())
+                  for name, settings in targets["modes"].items()}
+    bench = {**targets["bench"], "lo_lift_v": max(mode_lifts.values())}
     modes = targets["modes"]
     conditions = {condition["name"]: condition for condition in targets["condition"]}
     folder = Path(folder)
@@ -419,23 +466,28 @@ def size(targets, folder):
     corners = {name: (junctions[(condition["hbt"], condition["temp"])], values[name],
                       condition["vcc"]) for name, condition in conditions.items()}
 
+    # one divider share serves every mode, because the tap follows the input stage's base line
+    share, share_margin = quad_share([settings["core_half_ma"] * 1e-3 for settings in modes.values()],
+                                     corners.values(), core, bench, budget, list(mode_lifts.values()))
+
     # modes
     record_modes = {}
     headroom = []
     for mode, settings in modes.items():
         half = settings["core_half_ma"] * 1e-3
-        vbq, vbq_margin = quad_base_bias(half, corners.values(), core, bench, budget)
-        tt = stage(half, typical, values["tt"], core, bench, conditions["tt"]["vcc"], vbq)
+        mode_bench = {**bench, "lo_lift_v": mode_lifts[mode]}
+        tt = stage(half, typical, values["tt"], core, mode_bench, conditions["tt"]["vcc"], share)
         iip3, _ = input_stage_iip3(half, values["tt"]["emitter"], typical.vt, emitters(core),
                                    bench["source_ohm"])
-        currents = block_currents(targets["dac"]["unit_ua"], counts, settings["number"])
+        follower = (tt["nodes"]["input_base"] - targets["dac"]["follower_vgs_v"]) / targets["dac"]["sink_ohm"]
+        currents = block_currents(targets["dac"]["unit_ua"], counts, settings["number"], follower * 1e3)
         total = 2 * settings["core_half_ma"] + currents["tail_ma"] + currents["bias_ma"]
         record_modes[mode] = {
             "number": settings["number"],
             "core_half_ma": settings["core_half_ma"],
             "input_bias_ua": round(tt["bias_ua"], 2),
-            "quad_base_v": vbq,
-            "quad_base_margin_v": round(vbq_margin, 3),
+            "quad_base_v": round(tt["nodes"]["quad_base"], 3),
+            "input_vce_v": round(tt["vce"]["q1"], 3),
             **{key: round(value, 2) for key, value in
                gain(half, typical, values["tt"], bench).items()},
             "input_stage_iip3_dbm": round(iip3, 2),
@@ -445,7 +497,7 @@ def size(targets, folder):
         }
         for name, (junction, corner_values, vcc) in corners.items():
             factor = corner_values["current_factor"]
-            result = stage(half * factor, junction, corner_values, core, bench, vcc, vbq)
+            result = stage(half * factor, junction, corner_values, core, mode_bench, vcc, share)
             figures = gain(half * factor, junction, corner_values, bench)
             iip3, _ = input_stage_iip3(half * factor, corner_values["emitter"], junction.vt,
                                        emitters(core), bench["source_ohm"])
@@ -460,21 +512,26 @@ def size(targets, folder):
                 "q1_lo_max": round(result["q1_lo_max"], 3),
                 **{key: round(value, 2) for key, value in figures.items()},
                 "input_stage_iip3_dbm": round(iip3, 2),
-                "total_ma": round(total * factor * (1 + budget["reference_drift"]), 3),
+                "total_ma": round(total * factor, 3),
             })
 
     # bias dac and lo buffer
-    quad_base = {mode: settings["quad_base_v"] for mode, settings in record_modes.items()}
-    dac, buffer, ohms = bias_dac(targets, ref, quad_base, folder / "dac")
+    dac, buffer, ohms = bias_dac(targets, ref, share, folder / "dac")
     recorded = {name: {**part, "ohm_typ": round(values["tt"][name], 2)}
                 for name, part in resistors.items() if name != "reference"}
     core_parts = {"core": {key: core[key] for key in ("input_nx", "input_units", "bias_nx", "quad_nx")},
                   "resistors": recorded}
-    dac["trim"] = trim(targets, core_parts, dac, buffer, ohms, quad_base, folder / "dac")
+    inputs = {mode: settings["input_vce_v"] for mode, settings in record_modes.items()}
+    dac["trim"] = trim(targets, core_parts, dac, buffer, ohms, inputs, folder / "dac")
 
-    # current budget
+    # current budget: the rppd corner, the trimmed reference's drift over temperature and three sigma
+    # of the measured mismatch spread
     highest = max(values[name]["current_factor"] for name in conditions)
-    ceiling = budget["supply_max_ma"] / (highest * (1 + budget["reference_drift"]))
+    typical_unit = dac["trim"]["unit_ua"][-1]
+    drift = max(abs(unit / typical_unit - 1) for unit in dac["trim"]["unit_cold_hot_ua"])
+    spread = 1 + 3 * budget["supply_sigma"]
+    ceiling = budget["supply_max_ma"] / (highest * (1 + drift) * spread)
+    simulated = dac["trim"]["supply_ma"]
     return {
         "sweep": sweep_record(folder, junctions),
         "core": {key: core[key] for key in ("input_nx", "input_units", "bias_nx", "quad_nx")},
@@ -484,12 +541,17 @@ def size(targets, folder):
         "lo_buffer": buffer,
         "dac": dac,
         "budget": {
+            "input_floor_v": budget["input_floor_v"],
+            "quad_floor_v": budget["quad_floor_v"],
+            "lo_lift_v": lifts,
+            "quad_share_margin_v": round(share_margin, 3),
             "current_factor_max": round(highest, 4),
+            "supply_sigma": budget["supply_sigma"],
             "demanding_ceiling_ma": round(ceiling, 3),
-            "demanding_typical_ma": record_modes["demanding"]["total_typical_ma"],
-            "demanding_worst_ma": max(row["total_ma"] for row in headroom
-                                      if row["mode"] == "demanding"),
-            "relaxed_worst_ma": max(row["total_ma"] for row in headroom if row["mode"] == "relaxed"),
+            "demanding_typical_ma": simulated[2],
+            "reference_drift": round(drift, 4),
+            "demanding_worst_ma": round(simulated[2] * highest * (1 + drift) * spread, 3),
+            "relaxed_worst_ma": round(simulated[0] * highest * (1 + drift) * spread, 3),
         },
         "headroom": headroom,
     }
