@@ -18,8 +18,11 @@ CLOP locouple_p lop 10p
 CLON locouple_n lon 10p
 RLOAD ifp ifn 200
 
+.options method=gear
+
 .control
-* where gmin and source stepping fail, a transient with the supply ramped in 1 us, as at power-up, finds the op
+* where gmin and source stepping fail, a transient with the supply ramped in 1 us, as at power-up, finds the op;
+* gear, as a trapezoidal transient op left one fast_hot sample 2 % off its dc point
 optran 1 1 1 10n 3u 1u
 op
 

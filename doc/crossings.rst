@@ -3,7 +3,7 @@ Crossing runs
 
 The specification's corners pair fast devices with heat and high supply, and slow devices with cold and low supply. The crossings below take the ranges apart, and each block's shortest bench is run at each of them once, outside CI. For the micromixer that bench is the operating point, which holds the largest collector-emitter voltage of every HBT against the specification's 1.5 V.
 
-The crossings are listed in benches/crossings.toml. ``python -m placemix.measure.crossings`` (``make crossings``) writes each run from the bench deck and the block schematic with the models of the crossing, one ngspice run and one folder for each crossing and mode, and holds every figure that a binding row reads from that bench against the row's limit. It prints the worst value of each row and every miss, and exits 1 on a miss and 2 when a run cannot be read.
+The crossings are listed in benches/crossings.toml. ``python -m placemix.measure.crossings`` (``make crossings``) writes each run from the bench deck and the block schematic with the models of the crossing, one ngspice run and one folder for each crossing and mode, and holds every figure that a binding row reads from that bench against the row's limit. ``--bench`` names another deck, and ``--post MODULE`` runs ``python -m MODULE --dir FOLDER`` on each run folder for a bench whose figures come from files; a module that exits non-zero fails the command. It prints the worst value of each row and every miss, and exits 1 on a miss and 2 when a run cannot be read.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +89,61 @@ Results
      - 3.795 mA
 
 No run misses. The largest value, 1.446 V, is on the quad (Q6B) in the moderate mode at 3.6 V and -40 C, where VBQ is held to ground while the loads follow the supply. The relaxed supply current is at most 2.167 mA (fast_cold). The other benches have not been run at the crossings.
+
+With the bias that follows the input stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` at commit d912217 (10 s on 2 jobs), on the whole block schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - vce_max_v, relaxed
+     - moderate
+     - demanding
+     - least Q1 and Q4 VCE, any mode
+     - supply current, demanding
+   * - fast_hot_low_supply
+     - 1.116 V
+     - 0.991 V
+     - 0.964 V
+     - 0.745 V
+     - 4.347 mA
+   * - slow_cold_high_supply
+     - 1.384 V
+     - 1.200 V
+     - 1.087 V
+     - 0.960 V
+     - 3.568 mA
+   * - slow_hot
+     - 1.163 V
+     - 1.036 V
+     - 1.016 V
+     - 0.673 V
+     - 3.458 mA
+   * - fast_cold
+     - 1.366 V
+     - 1.167 V
+     - 1.057 V
+     - 0.991 V
+     - 4.339 mA
+   * - passives_fast
+     - 1.269 V
+     - 1.101 V
+     - 1.053 V
+     - 0.808 V
+     - 4.225 mA
+   * - passives_slow
+     - 1.244 V
+     - 1.049 V
+     - 1.007 V
+     - 0.879 V
+     - 3.632 mA
+
+No run misses. The largest value, 1.384 V, is in the relaxed mode at 3.6 V and -40 C, and the relaxed supply current is at most 2.135 mA (fast_cold). VBQ now rises with the supply, so the largest VCE at 3.6 V and -40 C falls from 1.446 V (commit 269a5ea) to 1.384 V. The least Q1 and Q4 VCE, 0.673 V at slow_hot in the demanding mode, is where the quad's base current is largest (wcs HBTs, 85 C), and it stays 0.45 V above the input floor.
+
+``python -m placemix.measure.crossings --bench benches/startup.sp --post placemix.measure.startup --jobs 3`` at commit d912217 (70 s) runs the start-up bench at every crossing through its measure module and holds settle_ns to the startup row. Every run settles, from 306.1 ns (fast_cold, demanding) to 740.3 ns (slow_hot, relaxed), and 444.9 ns to 494.9 ns at slow_cold and 3.6 V.
 
 Two-tone at the crossings
 -------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the micromixer was reviewed before design work began, by reviewers who had only the requirements and the plan, and the plan was corrected. The bias that holds under mismatch (DR11 to DR14 and the findings below them) changed the architecture, so its circuit was written as the note in Bias under mismatch and reviewed once more by a reviewer who had only the specification and that note. Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding that nothing covers yet has an ``unbuilt:review`` row in signoff/pending.
+The plan of the micromixer was reviewed before design work began, by reviewers who had only the requirements and the plan, and the plan was corrected. The bias that holds under mismatch (DR11 to DR14) changed the architecture, so its circuit was written as the note in Bias under mismatch and reviewed once more by a reviewer who had only the specification and that note; its findings are R1 to R7. Each finding is kept here with its failing case, its severity, the fix and the test or run that covers it. A finding that nothing covers yet has an ``unbuilt:review`` row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -62,6 +62,61 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - blocks the block from starting
      - The start-up lets go at twice the current: PK at w = 0.5 um and l = 20 um, and NK at w = 1 um and l = 2 um so that the later kick stays gentle. The release point depends on the supply, so slow_cold at 3.6 V is left open (unbuilt:startup:supply).
      - 30-sample op and startup runs at slow_cold relaxed and at tt and fast_hot in the relaxed and demanding modes, ``signoff sim signoff/micromixer.toml op`` and ``startup --schematic --samples 30``, and forced-VSG sweeps of 30 samples at each corner, in a scratch copy whose bias DAC schematic is that of commit 6cb74da but for the name of one instance (XNS1 for XNS): every sample starts and settles (bias DAC manual, Start-up under mismatch). ``make mismatch`` at commit 6cb74da finds every sample of the three corners and modes at the intended operating point, and the startup row of ``signoff run`` holds the nominal corners (563.1 ns at most on the schematic).
+   * - DR11
+     - At the measured times with KLU (55 s a ripple run and 126 s a two-tone run on the block with its three extracted sub-cells), the benches alone take 127 core-minutes, 64 minutes on 2 cores.
+     - breaks the CI limit
+     - The run budget is measured on the extracted top cell, and a ripple run must come to about 20 s.
+     - Not covered yet: the top cell is not drawn (unbuilt:review:DR11, unbuilt:budget:run_time). At commit d912217 the extracted sub-cells in the block took 198 s to 213 s a ripple run and 364 s to 531 s a two-tone run with ngspice's default solver, six side by side (mixer core manual).
+   * - DR12
+     - Sampled guard rows at tt pass the bias of e380afd, which fails 14 of 30 samples at slow_cold and 3 of 30 at fast_hot.
+     - the mismatch fix would go unguarded
+     - The guard rows run 30 samples at slow_cold and fast_hot on the .op bench, the quad's VCE at the LO peak taken as its .op VCE less the measured LO lift.
+     - vce_max_mismatch, vce_input_floor, vce_quad_floor, idd_demanding_mismatch and idd_relaxed_mismatch in ``signoff run``. ``signoff sim signoff/micromixer.toml op --schematic`` at commit d912217: at most 1.349 V, at least 0.571 V and 0.498 V, and 4.852 mA and 2.411 mA (bench manual). The start-up over samples and crossings ran outside CI (bias DAC manual, Start-up).
+   * - DR13
+     - Averaging the reference cannot reach the headroom bound, and the current bound needs its own remedy.
+     - a chosen remedy may not close both
+     - VBQ follows the input stage through a follower and a divider, for the headroom; QA of 8 and QB of 64 HBTs, NA and NB of 24 um by 12 um and a demanding core current of 1.45 mA per side, set from the measured sigma, for the current. The floors were measured by a sweep (floor manual).
+     - ``make mismatch`` at commit d912217 (bias DAC manual, Mismatch): Q1 and Q4 from 0.571 V to 1.268 V with a sigma of 4.6 mV to 8.1 mV, the demanding supply current's mean + 3 sigma at most 4.852 mA and the relaxed one's 2.411 mA; and the guard rows.
+   * - DR14
+     - The bias step rewrites the cells that the top cell freezes, and sets the load fault's margin.
+     - rework, and a fault that may turn into a miss
+     - The bias step comes first, and the top cell is drawn once on the final bias; the load fault's mis-size is chosen last, on the extracted top cell.
+     - The bias is finished at commit d912217, and the top cell is not drawn yet. The fault load_missized stays on the pending list until it is chosen on the extracted top cell (unbuilt:review:DR14, unbuilt:fault:load_missized).
+   * - R1
+     - The note holds Q1 and Q4 to 1.5 V only at the .op (1.376 V at fast_hot, relaxed). The LO also lifts their collectors, the quad's emitters, at its peak, which the note leaves out.
+     - may break vce_max at the LO peak
+     - The sizing bounds Q1's VCE plus its LO lift by 1.5 V (q1_lo_max in the margin of the divider share), with the lift measured by ``python -m placemix.measure.floors --lift``. The share fell from 0.62 to 0.575.
+     - ``python -m placemix.measure.floors --lift`` on the schematic of commit d912217: Q1 and Q4 reach at most 1.339 V over the two-tone window (fast_hot, relaxed), and 1.254 V at the .op (floor manual, LO lift).
+   * - R2
+     - VBQ = H + s (VCC - H) holds only while H stays at V(IBIAS), which needs the follower NF to carry current; with an 11 kohm sink and a 20 um by 2 um follower, NF's current and H's offset follow the corner.
+     - may move VBQ off its design
+     - The sink is 9.1 kohm and NF and ND 40 um by 2 um, so that NF carries at least about 20 uA at every corner and mode; the follower's offset enters the hand sigma of Q1's VCE.
+     - ``make mismatch`` at commit d912217: NF carries at least 20.4 uA (fast_hot, relaxed), and VBQ - V(IBIAS) has a sigma of 3.6 mV to 6.4 mV (bias DAC manual, Results). tests/test_spread.py holds the hand sigma of Q1's VCE, follower term included, against the samples.
+   * - R3
+     - The quad's base current flows in the divider's lower resistor and lowers VBQ, most where beta is low (wcs HBTs, hot).
+     - may take Q1 toward the input floor
+     - The sizing and the hand VBQ of tests/test_bias_dac.py take the quad's base current in the divider (quad_base_current_ua of the record).
+     - ``make crossings`` at commit d912217: the least Q1 and Q4 VCE over the crossings is 0.673 V at slow_hot in the demanding mode, 0.45 V above the input floor (crossing manual).
+   * - R4
+     - The start-up lets go when twice the replica current exceeds one unit plus the series PMOS current, and the series PMOS current follows the supply (about 30 % to 57 % of a unit over the supply range).
+     - a release point that follows the supply, as in DR10
+     - The replica's current, 4.4 uA at tt against a unit of 3.1 uA, gives two NMOS units of pull-down (8.8 uA) 1.8 to 2.2 times what PS and the series PMOS supply, so the supply-dependent part moves the release point but does not decide it.
+     - Startup runs at 30 samples and three corners, and at the six crossings, at commit d912217: all settle, 444.9 ns to 494.9 ns at slow_cold and 3.6 V. At that crossing .op puts K at 59 mV and NK at 1 aA (bias DAC manual, Start-up and Results).
+   * - R5
+     - A mean + 3 sigma from 30 samples is a point estimate; the note's 4.946 mA leaves almost nothing for the uncertainty of the sigma.
+     - the current bound may hold by chance
+     - The demanding core current fell from 1.5 mA to 1.45 mA per side, and the bound is also read with the one-sided tolerance factor for 99.87 % coverage at 95 % confidence from 30 samples, 3.91.
+     - ``make mismatch`` at commit d912217: mean + 3 sigma 4.852 mA, and mean + 3.91 sigma 4.988 mA, at fast_hot in the demanding mode (bias DAC manual, Mismatch).
+   * - R6
+     - The note's 1 Tohm from every node to ground would make an open gate look driven, and could hide a wiring fault that the .op should show.
+     - a fault could pass
+     - The shunt was removed. The .op finds hard points by a transient .op from a ramped supply (optran) in the op, dac_op and startup benches. An open gate is not caught by .op with or without the transient .op, so it is lvs's to catch.
+     - signoff/micromixer.toml holds no [spice] options; lvs of bias_dac passes in ``signoff run``. No op run of 270 at commit d912217 failed to converge (bench manual).
+   * - R7
+     - The note gives schematic figures only, and the extracted runs should cover every row in every mode.
+     - a row may fail after extraction unseen
+     - The three extracted sub-cells are run in the block against the schematic.
+     - Partly covered: at commit d912217 twotone in the demanding mode at three corners and ripple at tt in each mode, with every binding row holding (mixer core manual). Twotone in the relaxed and moderate modes and the rows over samples are left to the extracted top cell (unbuilt:review:R7).
 
 Bias under mismatch
 -------------------
@@ -76,3 +131,8 @@ The first bias DAC holds every row at tt, slow_cold and fast_hot without mismatc
 * Start-up. K is pulled up by one PMOS unit on the gate line PG and by four 0.5 um by 10 um PMOS in series with their gates on VSS. While K is high, NK (0.5 um by 10 um) pulls PG down. A replica of branch A, an NMOS NC (4 um by 4 um) with its gate on the cascode gate GN and 8 diode-connected npn13G2 below it, carries current only when the bandgap's diodes conduct. Its current is mirrored twice, by a PMOS pair and then an NMOS pair into two NMOS units, and pulls K down. The start-up therefore lets go when twice the replica current exceeds one unit current plus the small current of the series PMOS, a ratio of currents of the reference itself rather than a current that follows the supply.
 * Floors. Sweeps of a forced VBQ on the block schematic put the input floor (VCE of Q1 and Q4) at 0.21 V and the quad floor (VCE at the LO peak) at 0.16 V at slow_cold in the demanding mode, where gain or IIP3 falls 0.5 dB below its best. The LO lifts the quad's emitters by 0.20 V to 0.27 V at its peak.
 * Results on the block schematic, 30 samples in each mode. Q1 and Q4 lie between 0.620 V (slow_cold, demanding) and 1.376 V (fast_hot, relaxed), with a sigma of 4 mV to 8 mV. The quad lies between 0.692 V and 1.238 V at the operating point. An ngspice option puts 1 Tohm from every node to ground, because without it the operating point of 2 of 60 samples at fast_hot did not converge.
+
+After the review
+~~~~~~~~~~~~~~~~
+
+The findings R1 to R7 are in the table above. The design of commit d912217 differs from the note as follows: the divider share is 0.575 (0.584 after the trim) instead of 0.62 (R1); the sink from F is 9.1 kohm and NF and ND are 40 um by 2 um (R2); the demanding core current is 1.45 mA per side (R5); and the 1 Tohm shunt is gone, with a transient .op in the op, dac_op and startup benches in its place (R6). The floors of the note are those of the sizing, 0.22 V and 0.16 V. The layout of the DAC was first drawn while the note was written, before the review, and was redrawn by its generator after these changes. The figures of the final design are in the bias DAC manual.

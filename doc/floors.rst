@@ -788,3 +788,101 @@ LO lift
 -------
 
 ``python -m placemix.measure.floors --lift`` runs the same extended deck on the block as it is, without forcing VBQ, at the corners of ``--corners`` (tt, slow_cold and fast_hot by default) in the modes of ``--modes``. It prints, for each run, the quad's least .op VCE and least VCE at the LO peak, the LO lift between them, the greatest .op VCE of Q1 and Q4 and their greatest VCE over the window (input_peak, where the LO lifts their collectors), and the two-tone figures. The lift table of the sizing record ([bench.lo_lift_v] of the targets) comes from this command, and the quad floor row of signoff/micromixer.toml subtracts it from each sample's .op VCE (placemix.measure.quad_peak). A run that fails makes the command exit with 1.
+
+The runs below are on the block schematic of commit d912217 (build/netlist/micromixer.spice, sha1 07c8b27dbab7a9a622532d199d665ee178778814), with the bias that follows the input stage: ``PDK=ihp-sg13g2 .venv/bin/python -m placemix.measure.floors --lift --schematic SCHEMATIC --work WORK --jobs 6``, 296 s for the nine runs with other simulations on the machine. The lift table of the targets holds these lifts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, mode
+     - quad .op VCE, V
+     - quad VCE at the LO peak, V
+     - LO lift, V
+     - Q1/Q4 .op VCE, greatest, V
+     - Q1/Q4 VCE over the window, greatest, V
+     - gain_db
+     - iip3_dbm
+     - idd_ma
+   * - tt, relaxed
+     - 1.253
+     - 1.049
+     - 0.204
+     - 0.971
+     - 1.059
+     - 0.699
+     - 1.708
+     - 1.938
+   * - tt, moderate
+     - 1.069
+     - 0.833
+     - 0.236
+     - 0.904
+     - 1.016
+     - 2.807
+     - 5.432
+     - 2.977
+   * - tt, demanding
+     - 0.903
+     - 0.631
+     - 0.272
+     - 0.850
+     - 0.986
+     - 3.723
+     - 8.321
+     - 3.924
+   * - slow_cold, relaxed
+     - 1.167
+     - 0.957
+     - 0.210
+     - 0.692
+     - 0.782
+     - 1.048
+     - 0.035
+     - 1.743
+   * - slow_cold, moderate
+     - 0.983
+     - 0.746
+     - 0.237
+     - 0.633
+     - 0.745
+     - 2.886
+     - 4.439
+     - 2.674
+   * - slow_cold, demanding
+     - 0.820
+     - 0.548
+     - 0.272
+     - 0.584
+     - 0.720
+     - 3.658
+     - 7.523
+     - 3.524
+   * - fast_hot, relaxed
+     - 1.325
+     - 1.128
+     - 0.197
+     - 1.254
+     - 1.339
+     - 0.643
+     - 3.399
+     - 2.188
+   * - fast_hot, moderate
+     - 1.136
+     - 0.906
+     - 0.231
+     - 1.181
+     - 1.292
+     - 2.925
+     - 6.665
+     - 3.361
+   * - fast_hot, demanding
+     - 0.965
+     - 0.697
+     - 0.268
+     - 1.125
+     - 1.261
+     - 3.942
+     - 9.390
+     - 4.427
+
+The LO lifts Q1 and Q4 by 85 mV to 136 mV over the window as well. Their greatest VCE, 1.339 V at fast_hot in the relaxed mode, stays 0.16 V below the 1.5 V of vce_max. The quad's least VCE at the LO peak, 0.548 V at slow_cold in the demanding mode, is 0.39 V above the quad floor.

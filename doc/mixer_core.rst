@@ -697,6 +697,57 @@ The capacitance at the input stage's emitters and at the quad's emitters costs m
 
 The ripple rejection falls by about 30 to 45 dB with extraction, because the extracted loads and routes are no longer exact copies of each other. It still leaves about 60 dB to the specification's 35 dB. The mismatch samples of the psrr row were not run on the extracted cells.
 
+With the final bias
+~~~~~~~~~~~~~~~~~~~
+
+With the bias that holds under mismatch (bias DAC manual), all three sub-cells were extracted with ``signoff extract signoff/micromixer.toml mixer_core lo_buffer bias_dac`` (rc) at commit d912217 and put in the block schematic in place of their schematics by ``python -m placemix.measure.extracted --cells mixer_core lo_buffer bias_dac --runs twotone:tt:3 twotone:slow_cold:3 twotone:fast_hot:3 ripple:tt:1 ripple:tt:2 ripple:tt:3 --schematic --jobs 6`` (532 s in all, six runs side by side, ngspice's default solver). Each cell gives the schematic first and the extracted cells second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - gain (dB)
+     - IIP3 (dBm)
+     - S11 (dB)
+     - supply (mA)
+     - run time (s)
+   * - twotone tt, demanding
+     - 3.723 / 3.308
+     - 8.321 / 6.376
+     - -14.25 / -14.87
+     - 3.924 / 3.834
+     - 40 / 391
+   * - twotone slow_cold, demanding
+     - 3.658 / 3.301
+     - 7.523 / 5.489
+     - -14.79 / -15.37
+     - 3.524 / 3.448
+     - 50 / 531
+   * - twotone fast_hot, demanding
+     - 3.942 / 3.462
+     - 9.390 / 7.485
+     - -13.35 / -14.01
+     - 4.427 / 4.313
+     - 41 / 364
+
+.. list-table::
+   :header-rows: 1
+
+   * - ripple at tt
+     - ripple rejection (dB)
+     - run time (s)
+   * - relaxed
+     - 142.2 / 91.8
+     - 18 / 206
+   * - moderate
+     - 141.4 / 88.7
+     - 20 / 213
+   * - demanding
+     - 140.5 / 86.7
+     - 16 / 198
+
+Every binding row still holds. Against the runs of commit a4c54d2 above, the demanding core current is 1.45 mA per side instead of 1.55 mA, and at slow_cold the extracted IIP3 is 5.489 dBm (3.49 dB above the 2 dBm of iip3_demanding) against 6.561 dBm, and the extracted gain 3.301 dB against 3.369 dB. The supply current of the extracted block is 2 % to 3 % below the schematic's, where the earlier runs, with the DAC still a schematic, lost 0.4 % to 0.6 %. That difference was not traced further here. The relaxed and moderate modes were not run on the extracted cells at this commit.
+
 Limits of this view
 -------------------
 

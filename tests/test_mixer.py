@@ -183,6 +183,8 @@ def test_current_budget_holds_the_ceiling():
     assert budget["demanding_typical_ma"] <= budget["demanding_ceiling_ma"]
     assert budget["demanding_worst_ma"] <= 5.0
     assert budget["relaxed_worst_ma"] <= 2.5
+    assert budget["relaxed_worst_ma"] == pytest.approx(
+        trim["supply_ma"][0] * budget["current_factor_max"] * (1 + drift) * (1 + 3 * budget["relaxed_sigma"]), abs=1e-3)
 
 
 def test_committed_record_is_current(tmp_path):

@@ -551,7 +551,8 @@ def size(targets, folder):
             "demanding_typical_ma": simulated[2],
             "reference_drift": round(drift, 4),
             "demanding_worst_ma": round(simulated[2] * highest * (1 + drift) * spread, 3),
-            "relaxed_worst_ma": round(simulated[0] * highest * (1 + drift) * spread, 3),
+            "relaxed_sigma": budget["relaxed_sigma"],
+            "relaxed_worst_ma": round(simulated[0] * highest * (1 + drift) * (1 + 3 * budget["relaxed_sigma"]), 3),
         },
         "headroom": headroom,
     }
