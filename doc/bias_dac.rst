@@ -50,7 +50,7 @@ The loop current of the core enters IBIAS from VCC. A base group of PMOS units i
      - 2.600 V
      - 3.913 mA
 
-VBQ and the totals are from ``signoff sim signoff/micromixer.toml op --schematic`` and ``make mismatch`` at commit d912217 (Results).
+VBQ is the mean of ``make mismatch`` at commit c48c8f6, and the totals are from ``signoff sim signoff/micromixer.toml op --schematic`` at commit d912217 (Results).
 
 Ports
 -----
@@ -218,7 +218,7 @@ Sizing
 
 The hand equations set R1 for a branch current of three units and the ratio R1/R2 for a zero temperature coefficient of the current, with the slope of VBE at the PTAT current from the kit's model (-1.38 mV/K) and rppd's own coefficient (+160 ppm/K). The divider's share is chosen by the sizing study (quad_share in placemix/sizing/mixer.py): one share for all modes that keeps Q1 and Q4 above the input floor, the quad above the quad floor at the LO peak, and Q1 and Q4 below 1.5 V at the LO peak, over the three corners and the six crossings, with the record's quad_share_margin_v left on the tightest side. The floors come from the floor study (doc/floors.rst) and the LO lift from its --lift runs. R1 and R2 are then trimmed by ngspice .op of the whole block at tt, scaling them by the measured unit current, and the divider split is trimmed so that the simulated Q1 VCE at tt equals the hand figure. The record keeps each round.
 
-The current budget holds the demanding supply current's mean plus three sigma below 5.0 mA: the typical current times the largest corner factor (rppd at bcs), the reference drift over temperature and 1 + 3 sigma, with the sigma over mean of the mismatch study (3.5 % demanding, 4.1 % relaxed, from ``make mismatch`` at commit d912217). The demanding core current is 1.45 mA per side, and the record puts the demanding ceiling at 3.993 mA against a typical 3.913 mA, and the worst demanding and relaxed figures at 4.900 mA and 2.430 mA.
+The current budget holds the demanding supply current's mean plus three sigma below 5.0 mA: the typical current times the largest corner factor (rppd at bcs), the reference drift over temperature and 1 + 3 sigma, with the sigma over mean of the mismatch study (3.5 % demanding, 4.1 % relaxed, from ``make mismatch`` at commits d912217 and c48c8f6). The demanding core current is 1.45 mA per side, and the record puts the demanding ceiling at 3.993 mA against a typical 3.913 mA, and the worst demanding and relaxed figures at 4.900 mA and 2.430 mA.
 
 The hand calculation of tests/test_bias_dac.py repeats the reference from the record's resistors and VBE, the mode currents from the unit counts and VBQ from the divider, and holds them against .op of the block at tt (commit d912217).
 
@@ -279,7 +279,7 @@ Results
 
 The quad VCE at the LO peak is the .op VCE less the LO lift of the record (python -m placemix.measure.quad_peak, doc/benches.rst). At fast_hot in the demanding mode the .op current, 4.410 mA, is 0.4 % below the two-tone bench's 4.427 mA with LO and RF applied (``python -m placemix.measure.floors --lift`` on the schematic of commit d912217, doc/floors.rst).
 
-VBQ above V(IBIAS) and the follower's current, from ``make mismatch`` at commit d912217 (30 samples, mean and least):
+VBQ above V(IBIAS) and the follower's current, from ``make mismatch`` at commit c48c8f6 (30 samples, mean and least):
 
 .. list-table::
    :header-rows: 1
@@ -366,7 +366,7 @@ The bench benches/dac_op.sp runs .op on the whole block with LO off and prints t
 
 signoff/dac_mismatch.toml includes signoff/micromixer.toml and adds one stretch row without a limit for every figure, so that ``signoff sim`` writes each sample to spec/values.csv. ``make mismatch`` rebuilds the bias_dac and micromixer schematics, runs ``signoff sim signoff/dac_mismatch.toml dac_op --schematic --samples 30 --corner CORNER --at mode=1,2,3`` at tt, slow_cold and fast_hot, keeps each values.csv as build/mismatch/values_CORNER.csv, records the commit and the sha1 of the bias_dac netlist in build/mismatch/commit, and ends with ``python -m placemix.measure.mismatch`` on the three files. That prints the mean, sigma, minimum and maximum of every figure in each corner and mode, and holds idd_ma in the demanding mode to 5.0 mA as mean + 3 sigma and as the worst sample. Sigma is the sample standard deviation (n - 1). Sample N runs with seed N in every mode and corner.
 
-The figures below are from ``make mismatch`` at commit d912217 (47 s on 8 cores). build/netlist/bias_dac.spice had sha1 9417c6a8448d3daa40d0e5178e5372a9e5deeb51, and the bias_dac subcircuit of the runs sha1 7ce5a94e9dad242c10ac1cd4ad3bb38186d1b074 at all three corners. Q1 and Q4 are taken together.
+The figures below are from ``make mismatch`` at commit c48c8f6 (47 s on 8 cores). build/netlist/bias_dac.spice had sha1 9417c6a8448d3daa40d0e5178e5372a9e5deeb51, and the bias_dac subcircuit of the runs sha1 7ce5a94e9dad242c10ac1cd4ad3bb38186d1b074 at all three corners. Q1 and Q4 are taken together.
 
 .. list-table::
    :header-rows: 1
@@ -424,7 +424,7 @@ The figures below are from ``make mismatch`` at commit d912217 (47 s on 8 cores)
      - 1.4 mV
      - 1.164 to 1.196 V, 7.3 mV
      - 1.090 V
-     - 3.334, 0.126, 3.713, 3.579 mA
+     - 3.332, 0.123, 3.701, 3.579 mA
    * - fast_hot, demanding
      - 3.488 uA, 2.78 %
      - 1.4 mV

@@ -71,12 +71,12 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - Sampled guard rows at tt pass the bias of e380afd, which fails 14 of 30 samples at slow_cold and 3 of 30 at fast_hot.
      - the mismatch fix would go unguarded
      - The guard rows run 30 samples at slow_cold and fast_hot on the .op bench, the quad's VCE at the LO peak taken as its .op VCE less the measured LO lift.
-     - vce_max_mismatch, vce_input_floor, vce_quad_floor, idd_demanding_mismatch and idd_relaxed_mismatch in ``signoff run``. ``signoff sim signoff/micromixer.toml op --schematic`` at commit d912217: at most 1.349 V, at least 0.571 V and 0.498 V, and 4.852 mA and 2.411 mA (bench manual). The start-up over samples and crossings ran outside CI (bias DAC manual, Start-up).
+     - vce_max_mismatch, vce_input_floor, vce_quad_floor, idd_demanding_mismatch and idd_relaxed_mismatch in ``signoff run``. ``signoff sim signoff/micromixer.toml op --schematic`` at commits d912217 and c48c8f6: at most 1.349 V, at least 0.571 V and 0.498 V, and 4.852 mA and 2.411 mA (bench manual). The start-up over samples and crossings ran outside CI (bias DAC manual, Start-up).
    * - DR13
      - Averaging the reference cannot reach the headroom bound, and the current bound needs its own remedy.
      - a chosen remedy may not close both
      - VBQ follows the input stage through a follower and a divider, for the headroom; QA of 8 and QB of 64 HBTs, NA and NB of 24 um by 12 um and a demanding core current of 1.45 mA per side, set from the measured sigma, for the current. The floors were measured by a sweep (floor manual).
-     - ``make mismatch`` at commit d912217 (bias DAC manual, Mismatch): Q1 and Q4 from 0.571 V to 1.268 V with a sigma of 4.6 mV to 8.1 mV, the demanding supply current's mean + 3 sigma at most 4.852 mA and the relaxed one's 2.411 mA; and the guard rows.
+     - ``make mismatch`` at commit c48c8f6 (bias DAC manual, Mismatch): Q1 and Q4 from 0.571 V to 1.268 V with a sigma of 4.6 mV to 8.1 mV, the demanding supply current's mean + 3 sigma at most 4.852 mA and the relaxed one's 2.411 mA; and the guard rows.
    * - DR14
      - The bias step rewrites the cells that the top cell freezes, and sets the load fault's margin.
      - rework, and a fault that may turn into a miss
@@ -91,7 +91,7 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - VBQ = H + s (VCC - H) holds only while H stays at V(IBIAS), which needs the follower NF to carry current; with an 11 kohm sink and a 20 um by 2 um follower, NF's current and H's offset follow the corner.
      - may move VBQ off its design
      - The sink is 9.1 kohm and NF and ND 40 um by 2 um, so that NF carries at least about 20 uA at every corner and mode; the follower's offset enters the hand sigma of Q1's VCE.
-     - ``make mismatch`` at commit d912217: NF carries at least 20.4 uA (fast_hot, relaxed), and VBQ - V(IBIAS) has a sigma of 3.6 mV to 6.4 mV (bias DAC manual, Results). tests/test_spread.py holds the hand sigma of Q1's VCE, follower term included, against the samples.
+     - ``make mismatch`` at commit c48c8f6: NF carries at least 20.4 uA (fast_hot, relaxed), and VBQ - V(IBIAS) has a sigma of 3.6 mV to 6.4 mV (bias DAC manual, Results). tests/test_spread.py holds the hand sigma of Q1's VCE, follower term included, against the samples.
    * - R3
      - The quad's base current flows in the divider's lower resistor and lowers VBQ, most where beta is low (wcs HBTs, hot).
      - may take Q1 toward the input floor
@@ -106,12 +106,12 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - A mean + 3 sigma from 30 samples is a point estimate; the note's 4.946 mA leaves almost nothing for the uncertainty of the sigma.
      - the current bound may hold by chance
      - The demanding core current fell from 1.5 mA to 1.45 mA per side, and the bound is also read with the one-sided tolerance factor for 99.87 % coverage at 95 % confidence from 30 samples, 3.91.
-     - ``make mismatch`` at commit d912217: mean + 3 sigma 4.852 mA, and mean + 3.91 sigma 4.988 mA, at fast_hot in the demanding mode (bias DAC manual, Mismatch).
+     - ``make mismatch`` at commit c48c8f6: mean + 3 sigma 4.852 mA, and mean + 3.91 sigma 4.988 mA, at fast_hot in the demanding mode (bias DAC manual, Mismatch).
    * - R6
      - The note's 1 Tohm from every node to ground would make an open gate look driven, and could hide a wiring fault that the .op should show.
      - a fault could pass
      - The shunt was removed. The .op finds hard points by a transient .op from a ramped supply (optran) in the op, dac_op and startup benches. An open gate is not caught by .op with or without the transient .op, so it is lvs's to catch.
-     - signoff/micromixer.toml holds no [spice] options; lvs of bias_dac passes in ``signoff run``. No op run of 270 at commit d912217 failed to converge (bench manual).
+     - signoff/micromixer.toml holds no [spice] options; lvs of bias_dac passes in ``signoff run``. No op run of 270 at commit d912217 failed to converge; one of them, at fast_hot, took the transient .op, which at commit c48c8f6 runs with the gear rule and equals the end state of that sample's start-up transient (bench manual).
    * - R7
      - The note gives schematic figures only, and the extracted runs should cover every row in every mode.
      - a row may fail after extraction unseen
