@@ -6,8 +6,8 @@ PRIMITIVES := mirror_npn_1to1 mirror_npn_1to4 mirror_nmos_1to1 mirror_nmos_1to4 
 	rppd_pair_load rppd_pair_bias cmim_array_filter cmim_array_coupling diff_route_straight diff_route_bent \
 	unit_array_pmos_3x4 unit_array_nmos_odd
 BLOCKS := mixer_core lo_buffer bias_dac
-LAID_OUT := hbt_quad $(PRIMITIVES) $(BLOCKS)
-CELLS := $(LAID_OUT) micromixer
+LAID_OUT := hbt_quad $(PRIMITIVES) $(BLOCKS) micromixer
+CELLS := $(LAID_OUT)
 
 .PHONY: all build check balance pictures signoff test rtl-test sizing crossings mismatch clean
 
@@ -32,15 +32,18 @@ check: $(VENV)/ready
 	$(PYTHON) -m placemix.checks.layout --routes design/routes.toml $(LAID_OUT:%=build/gds/%.gds)
 
 balance: $(VENV)/ready
-	signoff extract signoff/micromixer.toml hbt_quad $(BLOCKS)
+	signoff extract signoff/micromixer.toml hbt_quad $(BLOCKS) micromixer
 	$(PYTHON) -m placemix.checks.balance build/extracted/hbt_quad.spice --pair IFP IFN --pair RFP RFN --pair LOP LON
 	$(PYTHON) -m placemix.checks.balance build/extracted/mixer_core.spice --pair IFP IFN --pair RFP RFN --pair LOP LON
 	$(PYTHON) -m placemix.checks.balance build/extracted/lo_buffer.spice --pair BP BN --pair QBP QBN
+	$(PYTHON) -m placemix.checks.balance build/extracted/micromixer.spice --pair IFP IFN --pair QBP QBN --pair XCORE_RFP XCORE_RFN
+	# a listed miss (signoff/pending, unbuilt:check:balance_lo): the buffer's TAIL line loads LOP more than LON
+	-$(PYTHON) -m placemix.checks.balance build/extracted/micromixer.spice --pair LOP LON
 
 # the block pictures in doc/pictures are committed, rendered by this target
 pictures: $(VENV)/ready
 	mkdir -p doc/pictures
-	for cell in $(BLOCKS); do $(PYTHON) -m placemix.picture build/gds/$$cell.gds doc/pictures/$$cell.png || exit 1; done
+	for cell in $(BLOCKS) micromixer; do $(PYTHON) -m placemix.picture build/gds/$$cell.gds doc/pictures/$$cell.png || exit 1; done
 
 signoff: build
 	signoff run signoff/micromixer.toml

@@ -216,7 +216,7 @@ Each pin is led on its own metal to a landing beyond its cell's edge and stacked
 Sizing
 ------
 
-The hand equations set R1 for a branch current of three units and the ratio R1/R2 for a zero temperature coefficient of the current, with the slope of VBE at the PTAT current from the kit's model (-1.38 mV/K) and rppd's own coefficient (+160 ppm/K). The divider's share is chosen by the sizing study (quad_share in placemix/sizing/mixer.py): one share for all modes that keeps Q1 and Q4 above the input floor, the quad above the quad floor at the LO peak, and Q1 and Q4 below 1.5 V at the LO peak, over the three corners and the six crossings, with the record's quad_share_margin_v left on the tightest side. The floors come from the floor study (doc/floors.rst) and the LO lift from its --lift runs. R1 and R2 are then trimmed by ngspice .op of the whole block at tt, scaling them by the measured unit current, and the divider split is trimmed so that the simulated Q1 VCE at tt equals the hand figure. The record keeps each round.
+The hand equations set R1 for a branch current of three units and the ratio R1/R2 for a zero temperature coefficient of the current, with the slope of VBE at the PTAT current from the kit's model (-1.38 mV/K) and rppd's own coefficient (+160 ppm/K). The divider's share is chosen by the sizing study (quad_share of placemix.sizing.mixer): one share for all modes that keeps Q1 and Q4 above the input floor, the quad above the quad floor at the LO peak, and Q1 and Q4 below 1.5 V at the LO peak, over the three corners and the six crossings, with the record's quad_share_margin_v left on the tightest side. The floors come from the floor study (doc/floors.rst) and the LO lift from its --lift runs. R1 and R2 are then trimmed by ngspice .op of the whole block at tt, scaling them by the measured unit current, and the divider split is trimmed so that the simulated Q1 VCE at tt equals the hand figure. The record keeps each round.
 
 The current budget holds the demanding supply current's mean plus three sigma below 5.0 mA: the typical current times the largest corner factor (rppd at bcs), the reference drift over temperature and 1 + 3 sigma, with the sigma over mean of the mismatch study (3.5 % demanding, 4.1 % relaxed, from ``make mismatch`` at commits d912217 and c48c8f6). The demanding core current is 1.45 mA per side, and the record puts the demanding ceiling at 3.993 mA against a typical 3.913 mA, and the worst demanding and relaxed figures at 4.900 mA and 2.430 mA.
 

@@ -44,7 +44,7 @@ Drawing helpers
      - an instance whose ``pin(name)`` and ``box(name)`` are in the parent's frame
    * - ``via``, ``via_row``, ``via_pair``
      - one via, a centred row at minimum pitch, two vias side by side
-   * - ``contact_row``, ``contact_band``
+   * - ``contact_row`` (defined in guard_ring.py), ``contact_band``
      - Cont rows on substrate ties and gate pads
    * - ``tie_sides``, ``tie_dummy``
      - the sides of an npn13G2's own substrate tie, and a dummy's terminals joined to the ring

@@ -6,6 +6,8 @@ from placemix.checks import layout as layout_check
 from placemix.checks.connectivity import Nets
 from placemix.primitives import cmim_array
 
+PAIRED = [name for name in sorted(cells.CMIM_ARRAY) if len(cmim_array.capacitors(**cells.CMIM_ARRAY[name])) == 2]
+
 
 @pytest.fixture(scope="module", params=sorted(cells.CMIM_ARRAY))
 def built(request):
@@ -60,11 +62,9 @@ def test_centroids_meet_at_array_centre(built):
         assert sum(point.y for point in centres) == len(centres) * centre.y
 
 
+@pytest.mark.parametrize("built", PAIRED, indirect=True)
 def test_capacitors_are_wired_alike(built):
     nets = built["nets"]
-    ports = cmim_array.ports(cmim_array.capacitors(**built["params"]))
-    if len(ports) < 5:
-        pytest.skip("one capacitor")
     for plate, layers in (("PLUS", ("TopMetal1", "Metal5", "Metal4", "Metal3")), ("MINUS", ("Metal5", "Metal4", "Metal3"))):
         for name in layers:
             assert nets.shapes(plate + "A", name).area() == nets.shapes(plate + "B", name).area()

@@ -10,6 +10,8 @@ from placemix.primitives.draw import npn_geometry
 # NWell space to a substrate tie outside ThickGateOx, um
 NW_F = 0.24
 
+PMOS = [name for name in sorted(cells.MIRROR) if cells.MIRROR[name]["device"] == "pmos"]
+
 
 @pytest.fixture(scope="module", params=sorted(cells.MIRROR))
 def built(request):
@@ -73,10 +75,9 @@ def test_guard_ring(built):
     assert count == len(units) and faults == []
 
 
+@pytest.mark.parametrize("built", PMOS, indirect=True)
 def test_pmos_well(built):
     name, params, layout, top, units = built
-    if params["device"] != "pmos":
-        pytest.skip("no well")
     region = {key: db.Region(top.begin_shapes_rec(pdk.layer(layout, key))).merged()
               for key in ("NWell", "Activ", "pSD", "Cont")}
     assert region["NWell"].count() == 1

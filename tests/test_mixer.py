@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from placemix import netlist
 from placemix.sizing import mixer, sweeps
+from placemix.sizing.mixer import __main__ as command
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "design" / "micromixer.toml"
@@ -156,7 +158,7 @@ def test_targets_without_a_corner_fail(tmp_path):
     path.write_text(text)
     with pytest.raises(mixer.SizingError, match="slow_cold"):
         mixer.load_targets(path)
-    assert mixer.main(["--targets", str(path), "--out", str(tmp_path / "record.toml")]) == 2
+    assert command.main(["--targets", str(path), "--out", str(tmp_path / "record.toml")]) == 2
     assert not (tmp_path / "record.toml").exists()
 
 
@@ -188,7 +190,7 @@ def test_current_budget_holds_the_ceiling():
 
 
 def test_committed_record_is_current(tmp_path):
-    record = mixer.size(mixer.load_targets(), tmp_path)
+    record = mixer.size(mixer.load_targets(), tmp_path, netlist.block_netlist)
     mixer.write_record(record, tmp_path / "record.toml")
     assert (tmp_path / "record.toml").read_text() == RECORD.read_text()
 

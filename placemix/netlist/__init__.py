@@ -1,20 +1,5 @@
-from pathlib import Path
-
-import jinja2
-
-TEMPLATES = Path(__file__).parent / "templates"
-
-environment = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
-
-
-def render(name, **values):
-    return environment.get_template(f"{name}.spice.j2").render(**values)
+from placemix import cells
+from placemix.templates import render
 
 
 def quad_netlist(record):
@@ -22,9 +7,6 @@ def quad_netlist(record):
 
 
 def core_netlist(record):
-    # imported here because the primitives render their own schematics through this module
-    from placemix import cells
-
     units = [chr(ord("A") + index) for index in range(record["core"]["input_units"])]
     resistors = {name: entry for name, entry in cells.mixer_core_cells(record).items()
                  if entry[0] in ("rppd_pair", "rppd_single")}
@@ -33,16 +15,12 @@ def core_netlist(record):
 
 
 def lo_buffer_netlist(record):
-    from placemix import cells
-
     parts = {name: entry for name, entry in cells.lo_buffer_cells(record).items()
              if entry[0] in ("rppd_pair", "cmim_array")}
     return render("lo_buffer", buffer=record["lo_buffer"], parts=cells.schematics(parts))
 
 
 def bias_dac_netlist(record):
-    from placemix import cells
-
     parts = {name: entry for name, entry in cells.bias_dac_cells(record).items()
              if entry[0] in ("rppd_pair", "rppd_single", "cmim_array")}
     return render("bias_dac", dac=record["dac"], parts=cells.schematics(parts))

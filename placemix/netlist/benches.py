@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from placemix import netlist
+from placemix import templates
 from placemix.netlist.hbts import NetlistError, hbts, ports, probe
 
 # devices whose smallest VCE the op bench prints: the input pair Q1 and Q4 and the quad
@@ -31,7 +31,7 @@ def op_deck(schematic_text, cell="micromixer"):
         members = [index for index, device in enumerate(devices, 1) if pattern.match(device["path"])]
         if members:
             groups[group] = members
-    return netlist.environment.get_template("op.sp.j2").render(
+    return templates.environment.get_template("op.sp.j2").render(
         title=f"{cell} operating point", cell=cell, ports=nets, devices=devices, groups=groups)
 
 

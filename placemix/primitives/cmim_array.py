@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from placemix import netlist, pdk
+from placemix import pdk, templates
 from placemix.primitives import guard_ring
 from placemix.primitives.draw import cmim_geometry, label, via_pair, via_row
 
@@ -258,5 +258,5 @@ def schematic(name, arrangement, unit):
     letters = capacitors(arrangement, unit)
     units = "".join(arrangement).count("A")
     dummies = 2 * (len(arrangement[0]) + 2) + 2 * len(arrangement)
-    return netlist.render("cmim_array", cell=name, ports=ports(letters), suffixes=suffixes(letters),
-                          units=units, dummies=dummies, size=f"{unit:g}")
+    return templates.render("cmim_array", cell=name, ports=ports(letters), suffixes=suffixes(letters),
+                            units=units, dummies=dummies, size=f"{unit:g}")

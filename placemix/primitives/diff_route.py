@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from placemix import netlist, pdk
+from placemix import pdk, templates
 from placemix.primitives.draw import contact_row, label
 
 LAYER = "Metal3"
@@ -212,4 +212,4 @@ def build(layout, name, path, width=0.5, spacing=0.5, shield_gap=0.5, shield_wid
 
 
 def schematic(name, **params):
-    return netlist.render("diff_route", cell=name)
+    return templates.render("diff_route", cell=name)

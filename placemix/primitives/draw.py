@@ -1,6 +1,8 @@
 import klayout.db as db
 
 from placemix import pdk
+from placemix.primitives import guard_ring
+from placemix.primitives.guard_ring import contact_row
 
 
 # labels and pins
@@ -140,18 +142,6 @@ def via_stack(cell, box, low, high):
 
 # contacts and substrate ties
 
-def contact_row(start, end, pitch, size, margin):
-    step = pdk.um(pdk.GRID)
-    length = end - start - 2 * margin - 2 * step
-    if length < size:
-        return []
-    count = (length - size) // pitch + 1
-    used = (count - 1) * pitch + size
-    first = start + (end - start - used) // 2
-    first -= first % step
-    return [first + index * pitch for index in range(count)]
-
-
 def contact_band(cell, band):
     layout = cell.layout()
     size = pdk.um(pdk.rule("Cnt.a"))
@@ -203,8 +193,6 @@ def npn_row(cell, device, geometry, order):
 
     Returns the (letter, trans) of every site and the outer box and hole of the row's ties.
     """
-    from placemix.primitives import guard_ring
-
     layout = cell.layout()
     outer, hole, ring = geometry["outer"], geometry["hole"], geometry["ring"]
     pitch = outer.width() - ring

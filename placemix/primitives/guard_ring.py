@@ -1,7 +1,18 @@
 import klayout.db as db
 
 from placemix import pdk
-from placemix.primitives.draw import contact_row
+
+
+def contact_row(start, end, pitch, size, margin):
+    step = pdk.um(pdk.GRID)
+    length = end - start - 2 * margin - 2 * step
+    if length < size:
+        return []
+    count = (length - size) // pitch + 1
+    used = (count - 1) * pitch + size
+    first = start + (end - start - used) // 2
+    first -= first % step
+    return [first + index * pitch for index in range(count)]
 
 
 def draw(cell, box, width=0.42, space=0.0, fill_implant=True):

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from placemix import netlist, pdk
+from placemix import pdk, templates
 from placemix.primitives import guard_ring
 from placemix.primitives.draw import contact_band, label, npn_geometry, tie_dummy, tie_sides, via_pair
 
@@ -191,4 +191,4 @@ def build(layout, name="hbt_quad", nx=2, arrangement=ARRANGEMENT):
 def schematic(name="hbt_quad", nx=2, arrangement=ARRANGEMENT):
     # the arrangement places the halves and leaves the circuit as it is
     check(nx, arrangement)
-    return netlist.render("hbt_quad", cell=name, half=nx // 2)
+    return templates.render("hbt_quad", cell=name, half=nx // 2)

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from placemix import netlist, pdk
+from placemix import pdk, templates
 from placemix.primitives import guard_ring
 from placemix.primitives.draw import (contact_band, contact_row, label, mos_geometry, npn_geometry, npn_row,
                                       tie_dummy, via, via_pair)
@@ -93,9 +93,9 @@ def build(layout, name, device, input_units, output_units, w=None, l=None):
 
 def schematic(name, device, input_units, output_units, w=None, l=None):
     w, l = check(device, input_units, output_units, w, l)
-    return netlist.render("mirror", cell=name, device=device, ports=" ".join(PORTS[device]),
-                          input_units=input_units, output_units=output_units,
-                          w=None if w is None else f"{w:g}u", l=None if l is None else f"{l:g}u")
+    return templates.render("mirror", cell=name, device=device, ports=" ".join(PORTS[device]),
+                            input_units=input_units, output_units=output_units,
+                            w=None if w is None else f"{w:g}u", l=None if l is None else f"{l:g}u")
 
 
 def build_npn(cell, order):

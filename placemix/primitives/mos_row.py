@@ -2,7 +2,7 @@ import re
 
 import klayout.db as db
 
-from placemix import netlist, pdk
+from placemix import pdk, templates
 from placemix.primitives import guard_ring
 from placemix.primitives.draw import contact_band, contact_row, label, mos_geometry, via, via_row
 
@@ -111,8 +111,8 @@ def schematic(name, device, devices, dummies=True):
         rows = ([(DUMMIES[0], rail, rail, rail, first["w"], first["l"])] + rows
                 + [(DUMMIES[1], rail, rail, rail, last["w"], last["l"])])
     rows = [(*row[:4], f"{row[4]:g}u", f"{row[5]:g}u") for row in rows]
-    return netlist.render("mos_row", cell=name, ports=" ".join(ports(device, devices)), model=MODELS[device],
-                          bulk=rail, dummies=dummies, devices=rows)
+    return templates.render("mos_row", cell=name, ports=" ".join(ports(device, devices)), model=MODELS[device],
+                            bulk=rail, dummies=dummies, devices=rows)
 
 
 class Site:

@@ -3,7 +3,7 @@ import re
 
 import klayout.db as db
 
-from placemix import netlist, pdk
+from placemix import pdk, templates
 from placemix.primitives.draw import label, npn_geometry, npn_row, tie_dummy, via_array, via_pair
 
 MAX_ROWS = 12
@@ -272,6 +272,6 @@ def schematic(name, rows, nets):
     check(rows, nets)
     counts = {letter: "".join(rows).count(letter) for letter in sorted(nets)}
     dummies = (len(rows) + 2) * (len(rows[0]) + 2) - len(rows) * len(rows[0])
-    return netlist.render("npn_array", cell=name, ports=" ".join(ports(rows, nets)), rows=rows,
-                          groups=[(letter, nets[letter], count) for letter, count in counts.items()],
-                          dummies=dummies)
+    return templates.render("npn_array", cell=name, ports=" ".join(ports(rows, nets)), rows=rows,
+                            groups=[(letter, nets[letter], count) for letter, count in counts.items()],
+                            dummies=dummies)

@@ -2,7 +2,7 @@ import re
 
 import klayout.db as db
 
-from placemix import netlist, pdk
+from placemix import pdk, templates
 from placemix.primitives.draw import label, npn_geometry, npn_row, tie_dummy, via_array, via_row
 
 MAX_DEVICES = 16
@@ -217,4 +217,4 @@ def schematic(name, nx, order, nets, collectors=None):
         counts[letter] = counts.get(letter, 0) + 1
         terminals = (GROUND, GROUND, GROUND) if letter == "D" else tuple(nets[letter])
         devices.append((f"{letter}{counts[letter]}",) + terminals)
-    return netlist.render("npn_pair", cell=name, ports=" ".join(ports(nets)), nx=nx, order=order, devices=devices)
+    return templates.render("npn_pair", cell=name, ports=" ".join(ports(nets)), nx=nx, order=order, devices=devices)

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from placemix import netlist, pdk
+from placemix import pdk, templates
 from placemix.primitives import guard_ring
 from placemix.primitives.draw import label, rppd_geometry, via_row
 
@@ -266,5 +266,5 @@ def build(layout, name, width, length, bends, segments, connection="series"):
 
 def schematic(name, width, length, bends, segments, connection="series"):
     check(width, length, bends, segments, connection)
-    return netlist.render("rppd_pair", cell=name, width=width, length=length, bends=bends,
-                          space=BEND_SPACE, segments=segments, connection=connection)
+    return templates.render("rppd_pair", cell=name, width=width, length=length, bends=bends,
+                            space=BEND_SPACE, segments=segments, connection=connection)

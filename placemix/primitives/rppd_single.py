@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from placemix import netlist, pdk
+from placemix import pdk, templates
 from placemix.primitives import guard_ring, rppd_pair
 from placemix.primitives.draw import label, rppd_geometry, via_stack
 
@@ -69,4 +69,4 @@ def build(layout, name, width, length, bends, reach=REACH):
 
 def schematic(name, width, length, bends, reach=REACH):
     check(width, length, bends)
-    return netlist.render("rppd_single", cell=name, width=width, length=length, bends=bends)
+    return templates.render("rppd_single", cell=name, width=width, length=length, bends=bends)

@@ -3,7 +3,7 @@ import re
 
 import klayout.db as db
 
-from placemix import netlist, pdk
+from placemix import pdk, templates
 from placemix.primitives import guard_ring
 from placemix.primitives.draw import contact_band, label, mos_geometry, via, via_stack
 from placemix.primitives.mirror import ACTIV_GAP, PAD_IMPLANT, RAIL, check_unit, gate_pad
@@ -302,9 +302,9 @@ def schematic(name, device, groups, w, l, gate="G", columns=None):
     grid = arrangement(groups, columns)
     rows, count = len(grid), len(grid[0])
     dummies = 2 * (rows + count + 2) + sum(row.count(None) for row in grid)
-    return netlist.render("unit_array", cell=name, device=device, ports=" ".join(ports(device, groups, gate)),
-                          groups=list(groups.items()), gate=gate, rail=RAIL[device], dummies=dummies,
-                          model=MODELS[device], w=f"{w:g}u", l=f"{l:g}u")
+    return templates.render("unit_array", cell=name, device=device, ports=" ".join(ports(device, groups, gate)),
+                            groups=list(groups.items()), gate=gate, rail=RAIL[device], dummies=dummies,
+                            model=MODELS[device], w=f"{w:g}u", l=f"{l:g}u")
 
 
 def build(layout, name, device, groups, w, l, gate="G", columns=None):

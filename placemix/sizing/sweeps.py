@@ -32,7 +32,9 @@ def simulate(deck, folder, timeout=300):
     # ngspice 45 starts two threads for the kit's osdi devices unless told otherwise
     init = (pdk_root() / "libs.tech/ngspice/.spiceinit").read_text()
     (folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
-    (folder / "run.sp").write_text(deck)
+    # klu, as on extracted netlists it runs three times as fast as sparse with the same figures
+    title, _, body = deck.partition("\n")
+    (folder / "run.sp").write_text(f"{title}\n.options klu\n{body}")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.out"], cwd=folder, env=env,

@@ -1,19 +1,19 @@
-import argparse
 import math
-import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from placemix import netlist
 from placemix.sizing import sweeps
 
-TARGETS = Path(__file__).with_name("targets.toml")
+TARGETS = Path(__file__).parents[1] / "targets.toml"
 RECORD = Path("design/micromixer.toml")
 BOLTZMANN_OVER_Q = 8.617333262e-5
 GRID_UM = 0.01
+
+# with klu the hot .op can fail in newton, so a transient from a ramped supply stands behind it
+TRANSIENT_OP = ("optran 1 1 1 10n 3u 1u", "op")
 
 
 class SizingError(ValueError):
@@ -313,7 +313,7 @@ def place_resistors(targets, dac, buffer, ohms, folder):
     buffer["termination"] = sized("termination", targets["lo_buffer"]["termination_width_um"])
 
 
-def trim(targets, core_parts, dac, buffer, ohms, inputs, folder, rounds=3):
+def trim(targets, core_parts, dac, buffer, ohms, inputs, block_netlist, folder, rounds=3):
     """Hand values of the reference and the divider corrected by ngspice at tt.
 
     The divider's split is moved until Q1's VCE, averaged over the modes, is the hand figure of inputs,
@@ -325,7 +325,7 @@ def trim(targets, core_parts, dac, buffer, ohms, inputs, folder, rounds=3):
     history = {}
     for attempt in range(rounds + 1):
         place_resistors(targets, dac, buffer, ohms, folder / f"trim_{attempt}")
-        text = netlist.block_netlist({**core_parts, "lo_buffer": buffer, "dac": dac})
+        text = block_netlist({**core_parts, "lo_buffer": buffer, "dac": dac})
         measured = {}
         for number, name in enumerate(order, 1):
             deck = "\n".join([
@@ -338,8 +338,9 @@ def trim(targets, core_parts, dac, buffer, ohms, inputs, folder, rounds=3):
                 f"VEN2 en2 0 {3.3 if number >= 3 else 0}",
                 "XDUT vcc 0 rfin lop lon ifp ifn en1 en2 micromixer",
                 "RLOAD ifp ifn 200",
+                ".options method=gear",
                 ".control",
-                "op",
+                *TRANSIENT_OP,
                 "let vce = v(xdut.xcore.rfp) - v(xdut.xcore.e1)",
                 "echo $&@n.xdut.xdac.xpa1.nsg13_hv_pmos[ids] $&v(xdut.vbq) $&v(xdut.ibias) $&i(vcc) $&vce > trim.dat",
                 ".endc",
@@ -379,8 +380,9 @@ def trim(targets, core_parts, dac, buffer, ohms, inputs, folder, rounds=3):
             "VEN2 en2 0 3.3",
             "XDUT vcc 0 rfin lop lon ifp ifn en1 en2 micromixer",
             "RLOAD ifp ifn 200",
+            ".options method=gear",
             ".control",
-            "op",
+            *TRANSIENT_OP,
             "echo $&@n.xdut.xdac.xpa1.nsg13_hv_pmos[ids] > drift.dat",
             ".endc",
             ".end",
@@ -421,7 +423,7 @@ def quad_share(halves, corners, core, bench, budget, lifts=None):
     return float(candidates[best]), float(scores[best])
 
 
-def size(targets, folder):
+def size(targets, folder, block_netlist):
     core, budget = targets["core"], targets["budget"]
     lifts = targets["bench"]["lo_lift_v"]
     # the hand equations take each mode's largest lift of any corner
@@ -522,7 +524,7 @@ def size(targets, folder):
     core_parts = {"core": {key: core[key] for key in ("input_nx", "input_units", "bias_nx", "quad_nx")},
                   "resistors": recorded}
     inputs = {mode: settings["input_vce_v"] for mode, settings in record_modes.items()}
-    dac["trim"] = trim(targets, core_parts, dac, buffer, ohms, inputs, folder / "dac")
+    dac["trim"] = trim(targets, core_parts, dac, buffer, ohms, inputs, block_netlist, folder / "dac")
 
     # current budget: the rppd corner, the trimmed reference's drift over temperature and three sigma
     # of the measured mismatch spread
@@ -610,24 +612,3 @@ def load_record(path=RECORD):
         return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"cannot read the sizing record {path}: {error}") from error
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="size the micromixer core by hand equations")
-    parser.add_argument("--targets", type=Path, default=TARGETS)
-    parser.add_argument("--out", type=Path, default=RECORD)
-    parser.add_argument("--work", type=Path, default=None)
-    arguments = parser.parse_args(argv)
-    try:
-        targets = load_targets(arguments.targets)
-        record = size(targets, arguments.work or Path(sweeps.scratch()))
-    except (SizingError, sweeps.SweepError) as error:
-        print(f"sizing failed: {error}", file=sys.stderr)
-        return 2
-    write_record(record, arguments.out)
-    print(f"wrote {arguments.out}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
