@@ -10,7 +10,7 @@ On a fresh machine, from the project root:
 | --- | --- |
 | `make` | builds every layout and netlist into build/, runs the common-centroid checks of the quad and the unit arrays, the layout check and the balance check, then runs `signoff run signoff/micromixer.toml` |
 | `make check` | runs the guard-ring and shield check on the layouts in build/gds |
-| `make balance` | extracts the quad and the blocks with `signoff extract` and compares the members of each differential pair of the quad, the mixer core and the LO buffer (doc/balance.rst) |
+| `make balance` | extracts the quad, the blocks and the top cell with `signoff extract` and compares the members of each differential pair of the quad, the mixer core, the LO buffer and the top cell (doc/balance.rst, doc/micromixer.rst) |
 | `make pictures` | renders the block layouts to doc/pictures with the kit's layer properties |
 | `make test` | runs the mode register's Icarus testbench (`make rtl-test`) and the pytest files |
 | `python -m placemix.sizing.primitives` | prints the schematic values of the primitive cells (mirror ratios, pair resistances, array capacitances) at tt |
@@ -34,7 +34,7 @@ Both create .venv from requirements.txt on their first run. PDK_ROOT must name t
 | --- | --- |
 | Python 3.11 with venv | the library and its tests |
 | numpy, scipy, jinja2, spicelib, pytest, klayout | from PyPI; every package that the statement of work names is served there, so none is substituted |
-| ngspice 45 | the sizing sweeps, the bias trim and the bench tests, with the kit's models and .spiceinit |
+| ngspice 45 | the sizing sweeps, the bias trim and the bench tests, with the kit's models and .spiceinit, and KLU as the solver |
 | Icarus Verilog (iverilog, vvp) | the mode register's testbench |
 | IHP SG13G2 kit under $PDK_ROOT | SG13_dev PCells (through the kit's KLayout python folder), layer map, models |
 | signoff | the sign-off: the kit's DRC deck, LVS, extraction, and the benches held against the specification |
@@ -47,7 +47,7 @@ Both create .venv from requirements.txt on their first run. PDK_ROOT must name t
 | --- | --- |
 | placemix/pdk.py | kit paths, PCell access, layer table and the layout rules that the generators use |
 | placemix/primitives/ | generators of the guard ring, HBT quad, mirror, npn pair, npn array, MOS unit array, MOS row, rppd pair, single rppd, cmim array and shielded route, and draw.py, the drawing helpers that they share (doc/composition.rst) |
-| placemix/blocks/ | generators of the mixer core, the LO buffer and the bias DAC, which place primitives and join them by pin name, and the bias DAC's channel router |
+| placemix/blocks/ | generators of the mixer core, the LO buffer, the bias DAC and the micromixer top cell, which place primitives or blocks and join them by pin name, and the bias DAC's channel router |
 | placemix/cells.py | the sizes of every cell of fixed size, read from the sizing record |
 | placemix/sizing/ | receiver cascade, npn13G2 and rppd sweeps in ngspice, hand equations of the mixer core and of the VCE spread of Q1 and Q4 |
 | placemix/templates.py | the jinja2 renderer that the primitives and the block netlists share |
@@ -79,7 +79,7 @@ The limits file is a copy of the locked specification, refreshed with `rsync -rl
 | lo_buffer | doc/lo_buffer.rst | drc, lvs and pex (rc) pass in `signoff run`; balance check and shielded route pass |
 | unit_array_pmos_3x4, unit_array_nmos_odd | doc/unit_array.rst | drc, lvs and pex (rc) pass in `signoff run`; common-centroid check passes |
 | bias_dac | doc/bias_dac.rst | drc, lvs and pex (rc) pass in `signoff run`; common-centroid check of both unit arrays and the npn array passes; the startup_disconnected fault runs in `signoff run` |
-| micromixer | doc/benches.rst, doc/bias_dac.rst, doc/crossings.rst, doc/floors.rst | schematic of the whole block; the op, startup, twotone and ripple benches and the guard rows over 30 samples at slow_cold and fast_hot run on it in `signoff run` |
+| micromixer | doc/micromixer.rst, doc/benches.rst, doc/bias_dac.rst, doc/crossings.rst, doc/floors.rst | top cell of the three blocks; drc, lvs and pex (rc) pass in `signoff run`, and every row runs on its extracted netlist, the guard rows over 30 samples at slow_cold and fast_hot; balance check passes but for LOP and LON (a listed miss); the if_short fault runs in `signoff run` |
 | mode_register | doc/mode_register.rst | Verilog, tested in Icarus by `make rtl-test`; the mode_bit_inverted fault runs in `signoff run` |
 
 Every laid-out cell passes the layout check of doc/layout_check.rst. Every other cell, bench, fault and view of the plan is listed in signoff/pending as unbuilt.
