@@ -76,9 +76,14 @@ def offsets(devices):
         raise LayoutError(f"no HBT found for {', '.join(missing)}")
     if not dummies:
         raise LayoutError("no row-end dummy HBT, so the array has no centre")
+    return from_centre(emitters, dummies)
+
+
+def from_centre(groups, dummies):
+    """Offset of each group's centroid from the centroid of the dummies, in dbu."""
     centre_x, centre_y = centroid(dummies)
     result = {}
-    for name, boxes in emitters.items():
+    for name, boxes in groups.items():
         x, y = centroid(boxes)
         result[name] = (x - centre_x, y - centre_y)
     return result
@@ -107,12 +112,7 @@ def npn_groups(devices):
         raise LayoutError(f"every HBT is a dummy on {GROUND}")
     if not dummies:
         raise LayoutError("no dummy HBT, so the array has no centre")
-    centre_x, centre_y = centroid(dummies)
-    result = {}
-    for name, boxes in members.items():
-        x, y = centroid(boxes)
-        result[name] = (x - centre_x, y - centre_y)
-    return result
+    return from_centre(members, dummies)
 
 
 def units(layout, top):
