@@ -212,3 +212,51 @@ The two blocks are checked by ``make balance`` on the netlists that ``signoff ex
 Every pair passes. RFP, RFN, BP and BN reach npn13G2 terminals, and signoff extracts no resistance in such wires, so they are judged by capacitance alone.
 
 tests/test_balance.py holds the limits on hand-written netlists in tests/cases/balance_*.spice. An equal pair passes, 5.1 % fails with the larger value on either member, and 4.9 % passes, both for capacitance and for wire resistance. A missing file, a missing net, a capacitor without a value, an unreadable value, an unknown element, a netlist cut short before .ends and a netlist without capacitors each end with exit 2.
+
+The top cell is extracted with the blocks (``signoff extract signoff/micromixer.toml hbt_quad mixer_core lo_buffer bias_dac micromixer``, rc), and ``make balance`` checks its IF pair, the buffer outputs QBP and QBN, and the core's RFP and RFN under their top-cell names. At commit 2add5fc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - C first (fF)
+     - C second (fF)
+     - C diff (%)
+     - R first (ohm)
+     - R second (ohm)
+     - R diff (%)
+     - verdict
+   * - IFP IFN
+     - 26.832
+     - 27.024
+     - 0.72
+     - 15.76
+     - 16.07
+     - 1.97
+     - pass
+   * - QBP QBN
+     - 72.483
+     - 71.288
+     - 1.68
+     - 50.54
+     - 50.26
+     - 0.56
+     - pass
+   * - XCORE_RFP XCORE_RFN
+     - 44.295
+     - 43.822
+     - 1.08
+     - \-
+     - \-
+     - \-
+     - pass
+   * - LOP LON
+     - 13.655
+     - 12.784
+     - 6.81
+     - 26.84
+     - 26.96
+     - 0.44
+     - fail, a listed miss
+
+The LO input pair fails inside the LO buffer, whose own LOP and LON were never checked: the buffer's TAIL line on Metal3 runs beside the base track of QL1 and couples 1.96 fF to LOP against 0.59 fF to LON, and the buffer's netlist alone gives 10.7 %. The top cell's shielded route adds 4.54 fF and 4.55 fF. ``make balance`` runs this pair as its last step and does not stop on it, and signoff/pending lists it as unbuilt:check:balance_lo.

@@ -41,7 +41,7 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - One load resistor at up to twice its value still gives 77 dB to 97 dB of ripple rejection with ideal bias.
      - fault may be uncatchable
      - The fault aims at psrr_corners with a mis-size chosen from the measured ripple current; if none fails the row, it is a listed miss with its figure.
-     - The ripple bench runs the psrr and psrr_corners rows in ``signoff run``. ``python -m placemix.measure.sensitivity load --values 1.1 1.3 2.0`` at commit 868e0ae mis-sizes RC1 alone and gives at worst 54.2 dB, 45.4 dB and 36.9 dB against 35 dB (bench manual). No realistic mis-size fails the row, so the fault stays on the pending list as unbuilt with these figures.
+     - The ripple bench runs the psrr and psrr_corners rows in ``signoff run``. ``python -m placemix.measure.sensitivity load --values 1.1 1.3 2.0`` at commit 868e0ae mis-sizes RC1 alone and gives at worst 54.2 dB, 45.4 dB and 36.9 dB against 35 dB (bench manual). With the final bias, four times the value fails the row on the block schematic (29.2 dB to 30.0 dB, commit f06deed) and on the extracted top cell (22.6 dB to 29.8 dB), and the fault load_missized draws RC1 so (DR14).
    * - DR7
      - An ideal 2/π switching gain differs from the transistor quad by 0.6 dB to 5.7 dB, beyond the 1 dB tolerance.
      - CI would fail a good design
@@ -81,7 +81,7 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - The bias step rewrites the cells that the top cell freezes, and sets the load fault's margin.
      - rework, and a fault that may turn into a miss
      - The bias step comes first, and the top cell is drawn once on the final bias; the load fault's mis-size is chosen last, on the extracted top cell.
-     - The bias was finished at commit d912217 and the top cell drawn on it at commit 2add5fc, without a change to the sub-cells. The fault load_missized is not chosen yet on the extracted top cell (unbuilt:review:DR14, unbuilt:fault:load_missized).
+     - The bias was finished at commit d912217 and the top cell drawn on it at commit 2add5fc, without a change to the sub-cells. The fault load_missized was chosen last, on the extracted top cell: RC1 at about four times its value fails psrr_corners in all nine runs (22.6 dB to 29.8 dB, bench manual, Sensitivity runs), and ``signoff run`` runs it.
    * - R1
      - The note holds Q1 and Q4 to 1.5 V only at the .op (1.376 V at fast_hot, relaxed). The LO also lifts their collectors, the quad's emitters, at its peak, which the note leaves out.
      - may break vce_max at the LO peak
