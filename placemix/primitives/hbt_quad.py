@@ -142,7 +142,8 @@ def build(layout, name="hbt_quad", nx=2, arrangement=ARRANGEMENT):
     metal2 = cell.shapes(pdk.layer(layout, "Metal2"))
     metal3 = cell.shapes(pdk.layer(layout, "Metal3"))
     metal4 = cell.shapes(pdk.layer(layout, "Metal4"))
-    tracks = {(net, band) for (row, net), band in track_of.items()}
+    # sorted, so that the shapes are written in one order whatever the string hash
+    tracks = sorted({(net, band) for (row, net), band in track_of.items()})
     for net, (bottom, top) in tracks:
         metal3.insert(db.Box(x_low, bottom, x_high, top))
 
