@@ -51,7 +51,7 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - 90 ripple runs on one core take 137 minutes, and the plan came to at least 142 minutes on 2 cores.
      - breaks the CI limit
      - Run counts times a budget for each run on 2 cores, a coarser ripple step, and faults aimed at rows with few runs.
-     - The ripple bench reads one 20 MHz period at a 25 ps step, and the twotone bench a 200 ns window at 20 ps (window and step studies in the bench manual). On the schematic at commit bf152dc one run takes 32.1 s to 41.9 s (twotone) and 14.3 s to 18.1 s (ripple), about 33 minutes serial for every run of ``signoff run`` (bench manual). The ripple run is already at the plan's 15 s budget on the schematic. On a clean clone at commit 4f6e2d4, ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` took 1046 s on 2 cores, of which the spec check of ``signoff run`` took 921 s. At commit 11a51e7 the same command took 1053 s, of which the spec check took 931 s, and at commit 6c84886, with the bias DAC and its start-up fault added, 1410 s, of which the spec check took 1169 s and the fault runs 96 s. At commit b8fd520, with the guard rows, 1497 s, of which the spec check took 1240 s (and 717 s on 8 cores). With the mixer core and the LO buffer extracted in the block schematic (commit a4c54d2, ``python -m placemix.measure.extracted``, one run alone), a ripple run takes 24 s against its 15 s budget and a twotone run 56 s at tt and 78 s at slow_cold against 60 s. The extracted top cell's figures are in DR11.
+     - The ripple bench reads one 20 MHz period at a 25 ps step, and the twotone bench a 200 ns window at 20 ps (window and step studies in the bench manual). On the schematic at commit bf152dc one run takes 32.1 s to 41.9 s (twotone) and 14.3 s to 18.1 s (ripple), about 33 minutes serial for every run of ``signoff run`` (bench manual). The ripple run is already at the plan's 15 s budget on the schematic. On a clean clone at commit 4f6e2d4, ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` took 1046 s on 2 cores, of which the spec check of ``signoff run`` took 921 s. At commit 11a51e7 the same command took 1053 s, of which the spec check took 931 s, and at commit 6c84886, with the bias DAC and its start-up fault added, 1410 s, of which the spec check took 1169 s and the fault runs 96 s. At commit b8fd520, with the guard rows, 1497 s, of which the spec check took 1240 s (and 717 s on 8 cores). At commit f06deed, with every row on the extracted top cell, 5156 s, of which the spec check took 4472 s and the faults 464 s (1722 s on 8 cores at commit 814a4c8). With the mixer core and the LO buffer extracted in the block schematic (commit a4c54d2, ``python -m placemix.measure.extracted``, one run alone), a ripple run takes 24 s against its 15 s budget and a twotone run 56 s at tt and 78 s at slow_cold against 60 s. The extracted top cell's figures are in DR11.
    * - DR9
      - The quad's own IIP3 falls only from 17.6 dBm to 14.4 dBm when Nx goes from 4 to 1.
      - fault may be uncatchable
@@ -66,7 +66,7 @@ The plan of the micromixer was reviewed before design work began, by reviewers w
      - At the measured times with KLU (55 s a ripple run and 126 s a two-tone run on the block with its three extracted sub-cells), the benches alone take 127 core-minutes, 64 minutes on 2 cores.
      - breaks the CI limit
      - The run budget is measured on the extracted top cell, and a ripple run must come to about 20 s.
-     - KLU runs in every simulation (bench manual, Solver). On the extracted top cell at commit 2add5fc a ripple run takes 56 s to 58 s and a two-tone run 162 s, one thread each, and the benches take 128 core-minutes, 64 minutes on 2 cores (bench manual, On the extracted top cell). The ripple run was not cut to 20 s, so the 2-core limit is not met (unbuilt:review:DR11, unbuilt:budget:run_time).
+     - KLU runs in every simulation (bench manual, Solver). On the extracted top cell at commit 2add5fc a ripple run takes 56 s to 58 s and a two-tone run 162 s, one thread each, and the benches take 128 core-minutes, 64 minutes on 2 cores (bench manual, On the extracted top cell). The ripple run was not cut to 20 s, so the 2-core limit is not met: ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone at commit f06deed took 5156 s, 86 minutes against the 50 of the budget (unbuilt:review:DR11, unbuilt:budget:run_time).
    * - DR12
      - Sampled guard rows at tt pass the bias of e380afd, which fails 14 of 30 samples at slow_cold and 3 of 30 at fast_hot.
      - the mismatch fix would go unguarded
