@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from placemix import pdk
+from placemix.pdk import um
 from placemix.blocks import bias_dac, lo_buffer, mixer_core
 from placemix.primitives.draw import label, place, via_array, via_stack
 
@@ -48,9 +49,6 @@ TOP_PLANE_MARGIN = 0.4
 IF_ROUTE_MIN = 10.0
 PLANE_STRAP = 4.0
 
-
-def um(value):
-    return pdk.um(value)
 
 
 class Metals:

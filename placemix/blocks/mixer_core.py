@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from placemix import cells, pdk
+from placemix.pdk import um
 from placemix.primitives import rppd_pair
 from placemix.primitives.draw import label, pin, place, rppd_geometry, via_array, via_row
 from placemix.primitives.draw import via_stack as stack
@@ -37,9 +38,6 @@ RAIL_GAP = 1.5
 FRAME = 0.6
 FRAME_GAP = 0.65
 SPINE = 3.0
-
-def um(value):
-    return pdk.um(value)
 
 
 def shapes(cell, metal):
