@@ -1,7 +1,7 @@
 LO buffer
 =========
 
-The LO buffer takes the external differential LO, limits it and drives the four quad bases. The LO is AC-coupled on the board and enters at LOP and LON, where RTP and RTN (50 ohm each) terminate it to VLB, so the input presents 100 ohm differential. VLB comes from the bias DAC, a fixed drop below VCC, so the buffer's collector-emitter voltage does not follow the supply. QL1 and QL2 form an npn13G2 pair on the DAC's switched tail, with the rppd loads RLN and RLP to VCC. The outputs BP and BN drive the quad bases (QBP and QBN) through a matched pair of cmim coupling capacitors, and the mixer core biases those bases from VBQ through its 2 kohm resistors.
+The LO buffer takes the external differential LO, limits it and drives the four quad bases. The LO is AC-coupled on the board and enters at LOP and LON, where RTP and RTN (50 ohm each) terminate it to VLB, so the schematic presents 100 ohm differential. In the layout each LO strap reaches its termination through one Via2 and one Via3 cut, which adds series resistance, so the laid-out input presents more than 100 ohm. The rc extraction puts 18.7 ohm (LOP) and 18.8 ohm (LON) between the pin and the node that feeds both halves of RTP or RTN (``signoff extract signoff/micromixer.toml lo_buffer`` at commit c89e3f7). VLB comes from the bias DAC, a fixed drop below VCC, so the buffer's collector-emitter voltage does not follow the supply. QL1 and QL2 form an npn13G2 pair on the DAC's switched tail, with the rppd loads RLN and RLP to VCC. The outputs BP and BN drive the quad bases (QBP and QBN) through a matched pair of cmim coupling capacitors, and the mixer core biases those bases from VBQ through its 2 kohm resistors.
 
 At the bench level of -5 dBm available from 100 ohm, the input swing is 0.25 V differential peak, about ten thermal voltages, so the pair switches fully in every mode. The output swing is then set by the tail current times the load and follows the mode, 0.55 mA, 0.70 mA and 0.85 mA at the typical targets.
 
@@ -22,7 +22,7 @@ Ports
      - ground and substrate
    * - LOP, LON
      - input
-     - differential LO, 100 ohm differential termination
+     - differential LO, terminated to VLB by RTP and RTN (100 ohm differential on the schematic, more in the layout)
    * - QBP, QBN
      - output
      - quad bases, through the coupling capacitors

@@ -167,4 +167,4 @@ Every binding row of the specification holds on the extracted top cell. ``signof
      - 2.411 mA
      - 2.364 mA
 
-The extracted top cell keeps at least 3.2 dB of gain and 3.5 dB of IIP3 margin in the demanding mode at slow_cold, where the limits bind. Against the mixer core's runs with three extracted sub-cells in the block schematic (mixer core manual, With the final bias), the top cell's routes take a further 0.06 dB of gain at slow_cold, and the IIP3 there is 0.04 dB higher. The supply current runs 1.7 % to 2.8 % below the schematic's, as with the extracted sub-cells. The ripple rejection falls by 32 dB (slow_cold) to 54 dB (tt) with extraction, and the worst mismatch sample still keeps 19.6 dB above the 35 dB of psrr. The stretch rows of the reference cascade's IIP3 (6.74 dBm, 3.35 dBm and -0.87 dBm) are missed at slow_cold on the extracted top cell (5.53 dBm, 2.50 dBm and -1.83 dBm), where the schematic meets them. They gate nothing.
+The extracted top cell keeps at least 3.2 dB of gain and 3.5 dB of IIP3 margin in the demanding mode at slow_cold, where the limits bind. Against the mixer core's runs with three extracted sub-cells in the block schematic (mixer core manual, With the final bias), the top cell's routes take a further 0.06 dB of gain at slow_cold, and the IIP3 there is 0.04 dB higher. The supply current runs 1.7 % to 2.8 % below the schematic's, as with the extracted sub-cells. The ripple rejection falls by 32 dB (slow_cold) to 54 dB (tt) with extraction, and the worst mismatch sample still keeps 19.6 dB above the 35 dB of psrr. The stretch rows of the reference cascade's IIP3 (6.74 dBm, 3.35 dBm and -0.87 dBm) are missed at slow_cold on the extracted top cell (5.53 dBm, 2.50 dBm and -1.83 dBm), and the demanding one at tt as well (6.389 dBm), where the schematic meets them. They gate nothing.
