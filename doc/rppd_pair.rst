@@ -139,7 +139,7 @@ The schematics of A and B are alike, so the two simulated values are equal by co
 Single resistor
 ---------------
 
-placemix/primitives/rppd_single.py draws one rppd between two dummies of the same size, at the pair's 0.82 um gap, inside a guard ring. The pads of the resistor reach 2 um outward on Metal1 and Metal2 with Via1 between them and carry the ports A1 and A2. Each pad of a dummy is tied to the nearer side of the ring. The width and length follow the rules of the pair.
+placemix/primitives/rppd_single.py draws one rppd between two dummies of the same size, at the pair's 0.82 um gap, inside a guard ring. The pads of the resistor reach 2 um outward on Metal1 and Metal2 with Via1 between them and carry the ports A1 and A2. Where the two pads sit side by side closer than 0.24 um, their Metal2 and Via1 are cut back from the gap until it is 0.24 um (Mn.e: beside a line wider than 0.39 um, over a run of more than 1 um), and Metal1 keeps the pad's full width. At the PCell's ps of 0.18 um a single bend leaves the pads of a 1 um wide resistor 0.22 um apart, so the DAC's sink resistor is cut back by 10 nm on each side. Each pad of a dummy is tied to the nearer side of the ring. The width and length follow the rules of the pair.
 
 A single resistor may have 0, 1, 3 or 5 bends. With an odd b both heads lie below the body and A1 is the left one, otherwise A1 is the lower one. From b = 2 on, the PCell moves the contacts out of the legs at ps = 0.18 um, shortens every leg and lengthens the last one by the difference. The total leg length stays (b + 1) l, so the formula above holds. An even b of 2 or more is refused, because Magic extracts a dummy of that shape, with both heads on VSS, at twice its length and with a wrong width, and lvs and pex then fail. That was seen at b = 2, 4 and 6, while every odd b tried, up to 7, passed.
 

@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from placemix import cells, pdk
@@ -46,3 +47,44 @@ def test_quad_schematic_takes_its_name_and_refuses_odd_nx():
     assert "Nx=2" in text
     with pytest.raises(ValueError):
         hbt_quad.schematic("quad_copy", nx=3)
+
+
+def bar(left, right, bottom=0, top=2300):
+    return db.Box(pdk.um(left), pdk.um(bottom), pdk.um(right), pdk.um(top))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_metal2_bars_cut_back_to_the_wide_space(swap):
+    bars = [bar(0, 0.96), bar(1.18, 2.14)]
+    trimmed = rppd_single.metal2_bars(bars[::-1] if swap else bars)
+    first, second = sorted(trimmed, key=lambda box: box.left)
+    assert (first.left, second.right) == (0, pdk.um(2.14))
+    assert second.left - first.right == pdk.um(0.24)
+
+
+@pytest.mark.parametrize("gap, expected", [(0.235, 0.245), (0.24, 0.24), (0.245, 0.245)])
+def test_metal2_bars_at_the_space(gap, expected):
+    first, second = rppd_single.metal2_bars([bar(0, 0.96), bar(0.96 + gap, 1.92 + gap)])
+    assert second.left - first.right == pdk.um(expected)
+
+
+def test_metal2_bars_apart_in_height_are_kept():
+    bars = [bar(0, 0.96, 0, 2.3), bar(1.18, 2.14, 2.3, 4.6)]
+    assert rppd_single.metal2_bars(bars) == bars
+
+
+@pytest.mark.parametrize("count", [1, 3])
+def test_metal2_bars_refuse_other_than_two(count):
+    with pytest.raises(ValueError):
+        rppd_single.metal2_bars([bar(3 * at, 3 * at + 0.96) for at in range(count)])
+
+
+@pytest.mark.parametrize("name", ["rppd_single_dac_ptat", "rppd_single_dac_divider_top",
+                                  "rppd_single_dac_divider_bottom", "rppd_single_dac_sink",
+                                  "rppd_single_dac_lo_base"])
+def test_dac_resistor_pads_hold_the_wide_space_on_metal2(name):
+    layout = pdk.new_layout()
+    cell = rppd_single.build(layout, name, **cells.bias_dac_cells(cells.RECORD_VALUES)[name][1])
+    metal2 = db.Region(cell.begin_shapes_rec(pdk.layer(layout, "Metal2"))).merged()
+    assert metal2.count() == 2
+    assert metal2.space_check(pdk.um(pdk.rule("Mn.e"))).is_empty()

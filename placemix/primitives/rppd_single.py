@@ -19,6 +19,23 @@ def check(width, length, bends):
     rppd_pair.check(width, length, 0, 1, "parallel")
 
 
+def metal2_bars(bars):
+    """The pads' Metal2 bars, cut back from their gap to the Mn.e space where they sit side by side."""
+    if len(bars) != 2:
+        raise ValueError(f"a single resistor has two pads, not {len(bars)}")
+    left, right = sorted(range(2), key=lambda at: bars[at].left)
+    first, second = bars[left], bars[right]
+    short = pdk.um(pdk.rule("Mn.e")) - (second.left - first.right)
+    if short <= 0 or first.top <= second.bottom or second.top <= first.bottom:
+        return list(bars)
+    step = pdk.um(pdk.GRID)
+    cut = -(-short // (2 * step)) * step
+    trimmed = list(bars)
+    trimmed[left] = db.Box(first.left, first.bottom, first.right - cut, first.top)
+    trimmed[right] = db.Box(second.left + cut, second.bottom, second.right, second.top)
+    return trimmed
+
+
 def build(layout, name, width, length, bends, reach=REACH):
     """One rppd between two dummies, its pads brought up as Metal2 pins A1 and A2.
 
@@ -45,8 +62,11 @@ def build(layout, name, width, length, bends, reach=REACH):
             bar = db.Box(pad.left, pad.bottom - pdk.um(reach), pad.right, pad.top)
         else:
             bar = db.Box(pad.left, pad.bottom, pad.right, pad.top + pdk.um(reach))
-        via_stack(cell, bar, "Metal1", "Metal2")
+        cell.shapes(pdk.layer(layout, "Metal1")).insert(bar)
         bars.append(bar)
+    bars = metal2_bars(bars)
+    for bar in bars:
+        via_stack(cell, bar, "Metal1", "Metal2")
 
     hole = cell.bbox().enlarged(pdk.um(rppd_pair.RING_MARGIN), pdk.um(rppd_pair.RING_MARGIN))
     outer = guard_ring.draw(cell, hole, fill_implant=False)
