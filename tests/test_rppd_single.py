@@ -49,7 +49,7 @@ def test_quad_schematic_takes_its_name_and_refuses_odd_nx():
         hbt_quad.schematic("quad_copy", nx=3)
 
 
-def bar(left, right, bottom=0, top=2300):
+def bar(left, right, bottom=0, top=2.3):
     return db.Box(pdk.um(left), pdk.um(bottom), pdk.um(right), pdk.um(top))
 
 
